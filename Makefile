@@ -1,0 +1,37 @@
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+XSCHEM  ?= xschem
+HOME    ?= $(CURDIR)/build/home
+
+NETLIST := build/xschem/slateladder.spice
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlist test pytest signoff clean
+
+all: netlist cosim
+
+include rtl/rtl.mk
+
+# TOP-LEVEL NETLIST
+# xschem wants a user folder, so one is made where HOME has none.
+netlist: $(NETLIST)
+
+$(NETLIST): xschem/slateladder.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	cd xschem && $(XSCHEM) -n -s -q -x --rcfile xschemrc \
+		--tcl 'set top_is_subckt 1; set undo_type memory' -o ../$(dir $@) slateladder.sch
+	@grep -q '^\.subckt slateladder ' $@ || { echo "netlist: no .subckt slateladder in $@" >&2; exit 1; }
+
+# TESTS
+test: pytest rtl-bench
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# SIGN-OFF
+signoff: all
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+clean:
+	rm -rf build

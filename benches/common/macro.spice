@@ -1,0 +1,2 @@
+.include ../../build/xschem/slateladder.spice
+.include ../../cells/ladder_core_parasitic.spice

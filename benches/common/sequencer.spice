@@ -1,0 +1,30 @@
+.subckt sequencer CLK RST_N EN CODE3 CODE2 CODE1 CODE0 PARK BIAS_ON READY CODE_Q3 CODE_Q2 CODE_Q1 CODE_Q0 VDDL VSS
+
+* INPUT BRIDGES
+* One threshold at half the rail: a band between in_low and in_high gives X,
+* and Icarus takes 0 to X as a clock or reset edge.
+ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(EN VSS) %vd(CODE3 VSS) %vd(CODE2 VSS) %vd(CODE1 VSS) %vd(CODE0 VSS)]
++ [clk_d rst_n_d en_d code3_d code2_d code1_d code0_d] sequencer_in
+.model sequencer_in adc_bridge in_low=0.9 in_high=0.9
+
+* LOGIC
+* One input and one output vector, first node on the most significant bit.
+adut [clk_d rst_n_d en_d code3_d code2_d code1_d code0_d]
++ [park_d bias_on_d ready_d code_q3_d code_q2_d code_q1_d code_q0_d] sequencer_logic
+.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer_cosim.vvp"]
+
+* OUTPUT BRIDGES
+aout [park_d bias_on_d ready_d code_q3_d code_q2_d code_q1_d code_q0_d]
++ [park_a bias_on_a ready_a code_q3_a code_q2_a code_q1_a code_q0_a] sequencer_out
+.model sequencer_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9
+
+* OUTPUT BUFFERS
+xpark    park_a    VSS VSS VDDL VDDL PARK    sky130_fd_sc_hd__buf_2
+xbias_on bias_on_a VSS VSS VDDL VDDL BIAS_ON sky130_fd_sc_hd__buf_2
+xready   ready_a   VSS VSS VDDL VDDL READY   sky130_fd_sc_hd__buf_2
+xcode_q3 code_q3_a VSS VSS VDDL VDDL CODE_Q3 sky130_fd_sc_hd__buf_2
+xcode_q2 code_q2_a VSS VSS VDDL VDDL CODE_Q2 sky130_fd_sc_hd__buf_2
+xcode_q1 code_q1_a VSS VSS VDDL VDDL CODE_Q1 sky130_fd_sc_hd__buf_2
+xcode_q0 code_q0_a VSS VSS VDDL VDDL CODE_Q0 sky130_fd_sc_hd__buf_2
+
+.ends sequencer

@@ -1,0 +1,72 @@
+level shifter delays and 1.8 V terminal stress, PARK and BIAS_ON shifters driving the park switches
+
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../cells/ladder_core_parasitic.spice
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd_logic}
+
+* SEQUENCER OUTPUTS
+* BIAS_ON rises at 100 ns and PARK falls at 200 ns, as in a wake-up. Both return at 400 ns,
+* as when EN falls.
+vpark park_in 0 pwl(0 {vdd_logic} 200n {vdd_logic} 201n 0 400n 0 401n {vdd_logic})
+xbufpark park_in 0 0 vddl vddl park sky130_fd_sc_hd__buf_2
+vbias bias_in 0 pwl(0 0 100n 0 101n {vdd_logic} 400n {vdd_logic} 401n 0)
+xbufbias bias_in 0 0 vddl vddl bias_on sky130_fd_sc_hd__buf_2
+
+* SHIFTERS
+xlspark park park_h parkb_h vddl vdd 0 level_shifter
+xlsbias bias_on bias_h biasb_h vddl vdd 0 level_shifter
+
+* LOADS
+xsw xp xn yp yn outp outn vcas parkb_h biasb_h sleep_h vddl vdd 0 park_switches
+xcore inp inn xp xn yp yn outp outn vdd 0 ladder_core_parasitic
+xtail outp outn iref vcas vddl vddl vddl vddl sleep_h vddl vdd 0 tail_mirror
+vinp inp 0 {vdd-0.5}
+vinn inn 0 {vdd-0.5}
+iref vdd iref 5u
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+.control
+set num_threads=1
+save v(vdd) v(vddl) v(park) v(bias_on) v(parkb_h) v(biasb_h) v(park_h) v(bias_h)
++ v(xlspark.inb) v(xlsbias.inb) v(xbufpark.a_27_47#) v(xbufbias.a_27_47#) v(park_in) v(bias_in)
+tran 0.02n 600n
+
+* DELAYS
+let logic_half = v(vddl)[0]/2
+let high_half = v(vdd)[0]/2
+meas tran park_release trig v(park) val=$&logic_half fall=1 targ v(parkb_h) val=$&high_half rise=1
+meas tran park_assert trig v(park) val=$&logic_half rise=1 targ v(parkb_h) val=$&high_half fall=1
+meas tran bias_enable trig v(bias_on) val=$&logic_half rise=1 targ v(biasb_h) val=$&high_half fall=1
+meas tran bias_disable trig v(bias_on) val=$&logic_half fall=1 targ v(biasb_h) val=$&high_half rise=1
+let park_release_ns = park_release * 1e9
+let park_assert_ns = park_assert * 1e9
+let bias_enable_ns = bias_enable * 1e9
+let bias_disable_ns = bias_disable * 1e9
+print park_release_ns park_assert_ns bias_enable_ns bias_disable_ns
+
+* SETTLED LEVELS
+meas tran parkb_low max v(parkb_h) from=450n to=600n
+meas tran parkb_high min v(parkb_h) from=250n to=400n
+let parkb_low_mv = parkb_low * 1e3
+let parkb_high_drop_mv = (v(vdd)[0] - parkb_high) * 1e3
+print parkb_low_mv parkb_high_drop_mv
+
+* 1.8 V STRESS
+* Every 1.8 V device of the buffers and shifter inverters has its terminals among these
+* nodes, VDDL and VSS, so the widest spread between them at each instant bounds every pair.
+let hi = v(vddl)
+let lo = 0 * v(vddl)
+foreach node park bias_on xlspark.inb xlsbias.inb xbufpark.a_27_47# xbufbias.a_27_47# park_in bias_in
+  let hi = (hi + v($node) + abs(hi - v($node))) / 2
+  let lo = (lo + v($node) - abs(lo - v($node))) / 2
+end
+let spread = hi - lo
+let max_v18 = vecmax(spread)
+print max_v18
+.endc
+
+.end

@@ -1,0 +1,55 @@
+slateladder wake-up at code 1 with the sequencer
+
+.include common/macro.spice
+.include common/sequencer.spice
+.include common/channel.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd_logic}
+
+* CLOCK, RESET AND ENABLE
+* EN rises 12.5 ns after a clock edge, clear of both edges.
+vclk clk_l 0 pulse(0 {vdd_logic} 0 1n 1n 24n 50n)
+vrst rst_l 0 pwl(0 0 0.2u 0 0.201u {vdd_logic})
+ven en_l 0 pwl(0 0 1.0125u 0 1.0135u {vdd_logic})
+
+* SOURCE, 1 KOHM PER SIDE, +100 MV DIFFERENTIAL
+vcm cm 0 {vdd-0.5}
+vinp in_p cm 50m
+vinn in_n cm -50m
+rsp in_p inp 1k
+rsn in_n inn 1k
+
+* CHANNEL AT CODE 1
+xch inp inn outp outn ready clk_l rst_l en_l vdd vddl 0 channel code=1
+clp outp 0 1p
+cln outn 0 1p
+cready ready 0 5f
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(ready) v(xch.en)
+tran 1n 14u 0 1n
+
+let diff = v(outp) - v(outn)
+let common = (v(outp) + v(outn)) / 2
+meas tran diff_final avg diff from=13u to=14u
+meas tran cm_final avg common from=13u to=14u
+meas tran en_time when v(xch.en)=0.9 rise=1
+meas tran ready_time when v(ready)=0.9 rise=1
+meas tran diff_ready find diff at=ready_time
+meas tran cm_ready find common at=ready_time
+let diff_out = abs(diff - diff_final) - 0.01 * abs(diff_final)
+meas tran diff_time when diff_out=0 cross=last
+
+let diff_error_pct = 100 * abs(diff_ready - diff_final) / abs(diff_final)
+let cm_error_pct = 100 * abs(cm_ready - cm_final) / abs(cm_final)
+let ready_error_pct = max(diff_error_pct, cm_error_pct)
+let ready_us = (ready_time - en_time) * 1e6
+let diff_settle_us = (diff_time - en_time) * 1e6
+print ready_error_pct diff_error_pct cm_error_pct ready_us diff_settle_us
+.endc
+
+.end

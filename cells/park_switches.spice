@@ -1,0 +1,29 @@
+.subckt park_switches XP XN YP YN OUTP OUTN VCAS PARKB_H BIASB_H SLEEP_H VDDL VDD VSS
+
+* PARK SWITCHES
+* OUTP and OUTN carry the load, C4 and the tail current, and X and Y follow through much
+* smaller switches, so the three nodes of a side rise together.
+xparkxp XP PARKB_H VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xparkxn XN PARKB_H VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xparkyp YP PARKB_H VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xparkyn YN PARKB_H VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xparkop OUTP PARKB_H VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+xparkon OUTN PARKB_H VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+
+* VCAS CLAMPS
+xclampb VCAS BIASB_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xclamps VCAS SLEEP_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+
+* FORCED PARK
+xforce PARKB_H SLEEP_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+
+* VDDL SENSE
+* The long pull-up sets the trip point near 1 V and draws well under 1 uA while VDDL is present.
+xsensep SENSE VDDL VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xsensen SENSE VDDL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xbufp SENSEB SENSE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as=0.42 pd=2.68 ps=2.68
+xbufn SENSEB SENSE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xdrvp SLEEP_H SENSEB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xdrvn SLEEP_H SENSEB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+
+.ends park_switches

@@ -1,0 +1,42 @@
+# SEQUENCER RTL
+IVERILOG     ?= iverilog
+VVP          ?= vvp
+NGSPICE_LIB  ?= /usr/local/lib/ngspice
+RTL_BUILD    := build/rtl
+RTL_SOURCES  := rtl/wake_sequencer.sv
+RTL_BENCH    := rtl/wake_sequencer_tb.sv
+RTL_COSIM    := rtl/wake_sequencer_cosim.sv
+RTL_BENCH_VVP := $(RTL_BUILD)/wake_sequencer_tb.vvp
+RTL_BENCH_LOG := $(RTL_BUILD)/wake_sequencer_tb.log
+RTL_COSIM_VVP := $(RTL_BUILD)/wake_sequencer_cosim.vvp
+
+.PHONY: rtl-bench cosim rtl-tools cosim-tools
+
+rtl-tools:
+	@command -v $(IVERILOG) >/dev/null || { echo "rtl: $(IVERILOG) not found" >&2; exit 1; }
+	@command -v $(VVP) >/dev/null || { echo "rtl: $(VVP) not found" >&2; exit 1; }
+
+cosim-tools: rtl-tools
+	@test -f $(NGSPICE_LIB)/ivlng.vpi || { echo "cosim: $(NGSPICE_LIB)/ivlng.vpi not found" >&2; exit 1; }
+	@test -f $(NGSPICE_LIB)/ivlng.so || { echo "cosim: $(NGSPICE_LIB)/ivlng.so not found" >&2; exit 1; }
+
+$(RTL_BUILD):
+	@mkdir -p $@
+
+$(RTL_BENCH_VVP): $(RTL_BENCH) $(RTL_SOURCES) | rtl-tools $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -s wake_sequencer_tb -o $@ $(RTL_BENCH) $(RTL_SOURCES)
+
+# The bench exits 0 with any count, so a planted fault shows as a figure.
+# Only a missing tool, a failed compile or a missing count line fails here.
+rtl-bench: $(RTL_BENCH_VVP)
+	@$(VVP) -n $(RTL_BENCH_VVP) >$(RTL_BENCH_LOG) 2>&1; status=$$?; \
+	cat $(RTL_BENCH_LOG); \
+	if [ $$status -ne 0 ]; then echo "rtl-bench: vvp exited with $$status" >&2; exit 1; fi; \
+	if [ "$$(grep -cE '^failures = [0-9]+$$' $(RTL_BENCH_LOG))" -ne 1 ]; then \
+		echo "rtl-bench: no single 'failures = N' line in $(RTL_BENCH_LOG)" >&2; exit 1; fi
+
+# d_cosim loads the first root module it finds, so the wrapper is named as the only root.
+$(RTL_COSIM_VVP): $(RTL_COSIM) $(RTL_SOURCES) | cosim-tools $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -s wake_sequencer_cosim -o $@ $(RTL_COSIM) $(RTL_SOURCES)
+
+cosim: $(RTL_COSIM_VVP)

@@ -1,0 +1,626 @@
+// Self-checking testbench of wake_sequencer.
+
+`timescale 1ns / 1ps
+
+module wake_sequencer_tb;
+
+    localparam int CODE_LATENCY = 4;    // edges from a CODE pin change to the CODE_Q load
+    localparam int EN_LATENCY   = 3;    // edges from an EN rise to BIAS
+    localparam int BIAS_CYCLES  = 4;
+    localparam int RUN_LIMIT    = 200;  // edges allowed for any wait
+
+    // SETTLE LENGTH BY CODE
+    int settle_cycles [16] = '{140, 140, 100, 80, 64, 56, 48, 44, 40, 36, 32, 30, 28, 26, 25, 24};
+
+    // DUT
+    logic       CLK   = 1'b0;
+    logic       RST_N = 1'bx;
+    logic       EN    = 1'bx;
+    logic [3:0] CODE  = 4'bxxxx;
+    logic       PARK, BIAS_ON, READY;
+    logic [3:0] CODE_Q;
+
+    wake_sequencer dut (
+        .CLK     (CLK),
+        .RST_N   (RST_N),
+        .EN      (EN),
+        .CODE    (CODE),
+        .PARK    (PARK),
+        .BIAS_ON (BIAS_ON),
+        .READY   (READY),
+        .CODE_Q  (CODE_Q)
+    );
+
+    // CLOCK
+    // 20 MHz. Clearing clock_running holds CLK at its present level.
+    logic clock_running = 1'b0;
+
+    always #25 if (clock_running) CLK = ~CLK;
+
+    // FAILURE COUNT
+    // Every check counts and reports its failure and the run goes on, so one
+    // planted fault shows in the final count with all the checks it broke.
+    int failures = 0;
+
+    task automatic fail(input string what);
+        failures++;
+        $display("FAIL at %0.3f ns: %s", $realtime, what);
+    endtask
+
+    task automatic check(input logic condition, input string what);
+        if (condition !== 1'b1)
+            fail(what);
+    endtask
+
+    // Icarus 13 returns 1 from $isunknown on any concatenation, so the reduction
+    // XOR is used, which is X when any bit is X or Z.
+    function automatic logic outputs_unknown;
+        return (^{PARK, BIAS_ON, READY, CODE_Q}) === 1'bx;
+    endfunction
+
+    task automatic expect_outputs(input logic park, input logic bias_on, input logic ready, input string what);
+        if (PARK !== park || BIAS_ON !== bias_on || READY !== ready)
+            fail($sformatf("%s: PARK BIAS_ON READY are %b %b %b, expected %b %b %b",
+                           what, PARK, BIAS_ON, READY, park, bias_on, ready));
+    endtask
+
+    task automatic expect_sleep(input string what);
+        expect_outputs(1'b1, 1'b0, 1'b0, what);
+    endtask
+
+    task automatic expect_settle(input string what);
+        expect_outputs(1'b0, 1'b1, 1'b0, what);
+    endtask
+
+    task automatic expect_ready(input string what);
+        expect_outputs(1'b0, 1'b1, 1'b1, what);
+    endtask
+
+    task automatic expect_edge(input int found, input int expected, input string what);
+        if (found != expected)
+            fail($sformatf("%s on edge %0d, expected edge %0d", what, found, expected));
+    endtask
+
+    // EDGE HISTORY
+    // Inputs are logged as each edge samples them, eight edges deep.
+    int   edge_index = 0;
+    logic en_at_edge [8];
+    logic [3:0] code_at_edge [8];
+
+    always @(posedge CLK) begin
+        edge_index = edge_index + 1;
+        en_at_edge[edge_index % 8] = EN;
+        code_at_edge[edge_index % 8] = CODE;
+    end
+
+    // CONTINUOUS RULES
+    // Checked 1 ns after every edge once the reset test has passed. Each rule
+    // is written from the specification, not from the RTL.
+    logic       checking = 1'b0;
+    logic       reset_since_sample = 1'b0;
+    logic       late_reported = 1'b0;
+    logic       prev_park = 1'b1, prev_bias_on = 1'b0, prev_ready = 1'b0;
+    logic [3:0] prev_code_q = 4'd0;
+    int         bias_rise_edge = -1, park_fall_edge = -1, ready_rise_edge = -1, code_q_load_edge = -1;
+    int         settle_start_edge = -1;
+
+    task automatic take_sample;
+        prev_park = PARK;
+        prev_bias_on = BIAS_ON;
+        prev_ready = READY;
+        prev_code_q = CODE_Q;
+        reset_since_sample = 1'b0;
+    endtask
+
+    task automatic check_edge;
+        int now;
+        now = edge_index;
+
+        if (outputs_unknown())
+            fail($sformatf("X or Z on an output: PARK %b BIAS_ON %b READY %b CODE_Q %b", PARK, BIAS_ON, READY, CODE_Q));
+
+        case ({READY, PARK, BIAS_ON})
+            3'b010, 3'b011, 3'b001, 3'b101: ;
+            default: fail($sformatf("illegal output set READY PARK BIAS_ON %b %b %b", READY, PARK, BIAS_ON));
+        endcase
+
+        // sleep entry from a code load is an edge event, so it is judged first
+        if (CODE_Q !== prev_code_q && !reset_since_sample) begin
+            code_q_load_edge = now;
+            if (code_at_edge[(now - 2) % 8] !== CODE_Q || code_at_edge[(now - 3) % 8] !== CODE_Q)
+                fail($sformatf("CODE_Q loaded %0d without two equal synchronised samples (%0d then %0d)",
+                               CODE_Q, code_at_edge[(now - 3) % 8], code_at_edge[(now - 2) % 8]));
+            if (READY)
+                fail("READY still high on the edge that loaded CODE_Q");
+            if (!PARK) begin
+                settle_start_edge = now;
+                late_reported = 1'b0;
+            end
+        end
+
+        if (CODE_Q == 4'd0 && !(PARK && !BIAS_ON && !READY))
+            fail("CODE_Q is 0 but the outputs are not SLEEP");
+
+        if (BIAS_ON && !prev_bias_on) begin
+            bias_rise_edge = now;
+            if (!(en_at_edge[(now - 2) % 8] && en_at_edge[(now - 1) % 8] && en_at_edge[now % 8]))
+                fail("BIAS entered before EN had passed the synchroniser");
+        end
+
+        if (!PARK && prev_park) begin
+            park_fall_edge = now;
+            settle_start_edge = now;
+            late_reported = 1'b0;
+            if (!prev_bias_on)
+                fail("PARK fell without a BIAS phase");
+            else if (now - bias_rise_edge != BIAS_CYCLES)
+                fail($sformatf("BIAS lasted %0d cycles, expected %0d", now - bias_rise_edge, BIAS_CYCLES));
+        end
+
+        if (READY && !prev_ready) begin
+            ready_rise_edge = now;
+            if (now - settle_start_edge != settle_cycles[CODE_Q])
+                fail($sformatf("READY rose %0d cycles into SETTLE at code %0d, expected %0d",
+                               now - settle_start_edge, CODE_Q, settle_cycles[CODE_Q]));
+        end
+
+        if (!READY && !PARK && !late_reported && now - settle_start_edge > settle_cycles[CODE_Q]) begin
+            fail($sformatf("READY still low %0d cycles into SETTLE at code %0d", now - settle_start_edge, CODE_Q));
+            late_reported = 1'b1;
+        end
+
+        take_sample();
+    endtask
+
+    always @(posedge CLK) begin
+        #1;
+        if (checking)
+            check_edge();
+    end
+
+    always @(negedge RST_N)
+        reset_since_sample = 1'b1;
+
+    // EN low or RST_N low must reach the outputs with no clock edge. The
+    // outputs are then taken as the last sample, so the next edge's rules see
+    // a wake from SLEEP even when EN comes back before that edge.
+    always @(negedge EN or negedge RST_N) begin
+        #0.01;
+        if (checking) begin
+            expect_sleep("outputs not asleep just after EN or RST_N fell");
+            prev_park = PARK;
+            prev_bias_on = BIAS_ON;
+            prev_ready = READY;
+        end
+    end
+
+    // READY is never high while EN is low.
+    always @(EN or READY) begin
+        #0.001;
+        if (EN === 1'b0 && READY !== 1'b0)
+            fail($sformatf("READY is %b while EN is low", READY));
+    end
+
+    // TEST HELPERS
+    // next_edges leaves the bench 5 ns after an edge, where inputs may change.
+    task automatic next_edges(input int count);
+        repeat (count) @(posedge CLK);
+        #5;
+    endtask
+
+    task automatic goto_edge(input int target);
+        for (int n = 0; n < RUN_LIMIT && edge_index < target; n++)
+            next_edges(1);
+        if (edge_index != target)
+            fail($sformatf("bench lost its place: at edge %0d, wanted %0d", edge_index, target));
+    endtask
+
+    task automatic hold_sleep(input int count, input string what);
+        for (int n = 0; n < count; n++) begin
+            next_edges(1);
+            expect_sleep(what);
+        end
+    endtask
+
+    // Drops EN, sets the code and waits until CODE_Q holds it.
+    task automatic sleep_at(input logic [3:0] code);
+        EN = 1'b0;
+        CODE = code;
+        next_edges(CODE_LATENCY + 2);
+        check(CODE_Q === code, $sformatf("CODE_Q is %0d after setting code %0d asleep", CODE_Q, code));
+        expect_sleep("asleep before a test");
+    endtask
+
+    task automatic raise_en(output int rise_edge);
+        EN = 1'b1;
+        rise_edge = edge_index;
+    endtask
+
+    task automatic wait_for_ready(input string what);
+        for (int n = 0; n < RUN_LIMIT && READY !== 1'b1; n++)
+            next_edges(1);
+        if (READY !== 1'b1)
+            fail($sformatf("%s: READY never rose", what));
+    endtask
+
+    task automatic wait_for_settle(input string what);
+        for (int n = 0; n < RUN_LIMIT && PARK !== 1'b0; n++)
+            next_edges(1);
+        if (PARK !== 1'b0)
+            fail($sformatf("%s: PARK never fell", what));
+    endtask
+
+    // Full wake from an EN rise after edge rise_edge, at the code in CODE_Q.
+    task automatic expect_full_wake(input int rise_edge, input string what);
+        int code;
+        code = CODE_Q;
+        wait_for_ready(what);
+        expect_edge(bias_rise_edge, rise_edge + EN_LATENCY, {what, ": BIAS_ON rose"});
+        expect_edge(park_fall_edge, rise_edge + EN_LATENCY + BIAS_CYCLES, {what, ": PARK fell"});
+        expect_edge(ready_rise_edge, rise_edge + EN_LATENCY + BIAS_CYCLES + settle_cycles[code], {what, ": READY rose"});
+    endtask
+
+    // Sets CODE so that CODE_Q loads it on edge load_edge.
+    task automatic load_code_at(input int load_edge, input logic [3:0] code);
+        goto_edge(load_edge - CODE_LATENCY);
+        CODE = code;
+    endtask
+
+    // TESTS
+    task automatic test_reset;
+        int release_edge;
+
+        #10 RST_N = 1'b0;
+        #10;
+        if (outputs_unknown())
+            fail($sformatf("X or Z on an output in reset with the clock stopped: %b %b %b %b",
+                           PARK, BIAS_ON, READY, CODE_Q));
+        expect_sleep("reset with the clock stopped");
+        check(CODE_Q === 4'd0, "CODE_Q not 0 in reset");
+
+        EN = 1'b0;
+        CODE = 4'd15;
+        clock_running = 1'b1;
+        next_edges(3);
+        if (outputs_unknown())
+            fail("X or Z on an output in reset with the clock running");
+        expect_sleep("reset with the clock running");
+
+        RST_N = 1'b1;
+        release_edge = edge_index;
+        take_sample();
+        checking = 1'b1;
+        next_edges(CODE_LATENCY + 2);
+        expect_edge(code_q_load_edge, release_edge + CODE_LATENCY, "CODE_Q loaded after reset");
+        check(CODE_Q === 4'd15, "CODE_Q not 15 after reset");
+        expect_sleep("after reset with EN low");
+    endtask
+
+    task automatic test_wake_every_code;
+        int rise;
+        for (int code = 1; code < 16; code++) begin
+            sleep_at(code);
+            raise_en(rise);
+            expect_full_wake(rise, $sformatf("wake at code %0d", code));
+        end
+        EN = 1'b0;
+    endtask
+
+    task automatic test_en_drop;
+        int rise;
+        string state_name [4] = '{"SLEEP while EN syncs", "BIAS", "SETTLE", "READY"};
+        int offset [4] = '{1, 4, 15, 40};
+
+        for (int n = 0; n < 4; n++) begin
+            sleep_at(4'd15);
+            raise_en(rise);
+            goto_edge(rise + offset[n]);
+            case (n)
+                0: expect_sleep("EN syncing");
+                1: expect_outputs(1'b1, 1'b1, 1'b0, "in BIAS");
+                2: expect_settle("in SETTLE");
+                3: expect_ready("in READY");
+            endcase
+            #7 EN = 1'b0;
+            #0.5 expect_sleep({"EN dropped in ", state_name[n]});
+            hold_sleep(10, {"EN low after dropping in ", state_name[n]});
+            raise_en(rise);
+            expect_full_wake(rise, {"wake after EN dropped in ", state_name[n]});
+        end
+        EN = 1'b0;
+    endtask
+
+    task automatic test_en_glitches;
+        int rise, bias_before;
+
+        // high pulse between edges, missed by the first flip-flop
+        sleep_at(4'd15);
+        bias_before = bias_rise_edge;
+        #10 EN = 1'b1;
+        #5  EN = 1'b0;
+        check(en_at_edge[edge_index % 8] === 1'b0, "bench: the EN pulse between edges was sampled");
+        hold_sleep(10, "EN pulse between edges");
+
+        // high pulse across one edge, caught by the first flip-flop
+        #42 EN = 1'b1;
+        #6  EN = 1'b0;
+        check(en_at_edge[edge_index % 8] === 1'b1, "bench: the EN pulse across one edge was not sampled");
+        hold_sleep(10, "EN pulse across one edge");
+
+        // high pulse across two edges, which reaches the second flip-flop
+        #42 EN = 1'b1;
+        #56 EN = 1'b0;
+        check(en_at_edge[edge_index % 8] === 1'b1 && en_at_edge[(edge_index - 1) % 8] === 1'b1,
+              "bench: the EN pulse across two edges was not sampled twice");
+        hold_sleep(10, "EN pulse across two edges");
+        expect_edge(bias_rise_edge, bias_before, "BIAS_ON rose after an EN pulse");
+
+        // low pulse between edges while READY
+        raise_en(rise);
+        wait_for_ready("wake before an EN low pulse");
+        #10 EN = 1'b0;
+        #1  expect_sleep("EN low pulse in READY");
+        #4  EN = 1'b1;
+        rise = edge_index;
+        expect_full_wake(rise, "wake after an EN low pulse in READY");
+
+        // low pulse across an edge while in SETTLE
+        goto_edge(edge_index + 1);
+        EN = 1'b0;
+        sleep_at(4'd15);
+        raise_en(rise);
+        goto_edge(rise + 12);
+        #42 EN = 1'b0;
+        #6  EN = 1'b1;
+        rise = edge_index;
+        expect_full_wake(rise, "wake after an EN low pulse in SETTLE");
+
+        // RST_N low pulse while READY clears CODE_Q too
+        #10 RST_N = 1'b0;
+        #1  expect_sleep("RST_N low pulse in READY");
+        check(CODE_Q === 4'd0, "CODE_Q not 0 after an RST_N pulse");
+        #4  RST_N = 1'b1;
+        rise = edge_index;
+        wait_for_ready("wake after an RST_N pulse");
+        expect_edge(code_q_load_edge, rise + CODE_LATENCY, "CODE_Q reloaded after an RST_N pulse");
+        expect_edge(bias_rise_edge, rise + CODE_LATENCY, "BIAS_ON rose after an RST_N pulse");
+        expect_edge(ready_rise_edge, rise + CODE_LATENCY + BIAS_CYCLES + settle_cycles[15], "READY rose after an RST_N pulse");
+        EN = 1'b0;
+    endtask
+
+    task automatic test_code_zero;
+        int rise, load;
+
+        // SLEEP with EN high holds until the code is nonzero
+        sleep_at(4'd0);
+        raise_en(rise);
+        hold_sleep(20, "EN high at code 0");
+        load = edge_index + CODE_LATENCY;
+        CODE = 4'd15;
+        wait_for_ready("wake once code 0 is left");
+        expect_edge(code_q_load_edge, load, "CODE_Q left 0");
+        expect_edge(bias_rise_edge, load, "BIAS_ON rose with the code load");
+        expect_edge(ready_rise_edge, load + BIAS_CYCLES + settle_cycles[15], "READY rose after leaving code 0");
+
+        // BIAS, SETTLE and READY, each followed by a wake at code 15 with EN still high
+        for (int n = 0; n < 3; n++) begin
+            sleep_at(4'd15);
+            raise_en(rise);
+            case (n)
+                0: load = rise + EN_LATENCY + 2;
+                1: load = rise + EN_LATENCY + BIAS_CYCLES + 10;
+                2: load = rise + EN_LATENCY + BIAS_CYCLES + settle_cycles[15] + 5;
+            endcase
+            load_code_at(load, 4'd0);
+            goto_edge(load - 1);
+            case (n)
+                0: expect_outputs(1'b1, 1'b1, 1'b0, "BIAS before code 0 loads");
+                1: expect_settle("SETTLE before code 0 loads");
+                2: expect_ready("READY before code 0 loads");
+            endcase
+            next_edges(1);
+            check(CODE_Q === 4'd0, "CODE_Q did not load 0");
+            expect_sleep($sformatf("code 0 loaded on edge %0d, case %0d", load, n));
+            hold_sleep(5, "code 0 with EN high");
+
+            load = edge_index + CODE_LATENCY;
+            CODE = 4'd15;
+            wait_for_ready("wake after code 0");
+            expect_edge(bias_rise_edge, load, "BIAS_ON rose after code 0");
+            expect_edge(ready_rise_edge, load + BIAS_CYCLES + settle_cycles[15], "READY rose after code 0");
+        end
+        EN = 1'b0;
+    endtask
+
+    task automatic test_code_changes;
+        int rise, settle, load, ready_edge;
+
+        // SLEEP: the new code is taken and used at the next wake
+        sleep_at(4'd15);
+        load = edge_index + CODE_LATENCY;
+        CODE = 4'd5;
+        hold_sleep(CODE_LATENCY + 2, "code change asleep");
+        expect_edge(code_q_load_edge, load, "CODE_Q loaded asleep");
+        raise_en(rise);
+        expect_full_wake(rise, "wake at code 5 after a change asleep");
+
+        // BIAS: inside the phase and on its last edge
+        for (int n = 0; n < 2; n++) begin
+            sleep_at(4'd15);
+            raise_en(rise);
+            load = rise + EN_LATENCY + (n == 0 ? 2 : BIAS_CYCLES);
+            load_code_at(load, 4'd1);
+            wait_for_ready("wake with a code change in BIAS");
+            expect_edge(code_q_load_edge, load, "CODE_Q loaded in BIAS");
+            expect_edge(park_fall_edge, rise + EN_LATENCY + BIAS_CYCLES, "PARK fell after a code change in BIAS");
+            expect_edge(ready_rise_edge, park_fall_edge + settle_cycles[1], "READY rose after a code change in BIAS");
+        end
+
+        // SETTLE at code 15, code 1 loads on cycle 22 of 24
+        sleep_at(4'd15);
+        raise_en(rise);
+        settle = rise + EN_LATENCY + BIAS_CYCLES;
+        load = settle + 22;
+        load_code_at(load, 4'd1);
+        goto_edge(load);
+        check(CODE_Q === 4'd1, "CODE_Q not 1 on cycle 22");
+        expect_settle("code 1 loaded on cycle 22 of 24");
+        goto_edge(settle + 25);
+        expect_settle("old count expired after a reload to code 1");
+        wait_for_ready("wake after 15 to 1 on cycle 22");
+        expect_edge(ready_rise_edge, load + 140, "READY after 15 to 1 on cycle 22");
+
+        // SETTLE at code 15, code 14 loads on the edge where the count expires
+        sleep_at(4'd15);
+        raise_en(rise);
+        settle = rise + EN_LATENCY + BIAS_CYCLES;
+        load = settle + settle_cycles[15];
+        load_code_at(load, 4'd14);
+        goto_edge(load);
+        check(CODE_Q === 4'd14, "CODE_Q not 14 on the expiry edge");
+        expect_settle("code loaded on the expiry edge");
+        wait_for_ready("wake after a load on the expiry edge");
+        expect_edge(ready_rise_edge, load + settle_cycles[14], "READY after a load on the expiry edge");
+
+        // SETTLE at code 1, code 15 loads on cycle 60 of 140
+        sleep_at(4'd1);
+        raise_en(rise);
+        settle = rise + EN_LATENCY + BIAS_CYCLES;
+        load = settle + 60;
+        load_code_at(load, 4'd15);
+        goto_edge(load);
+        check(CODE_Q === 4'd15, "CODE_Q not 15 on cycle 60");
+        expect_settle("code 15 loaded on cycle 60 of 140");
+        next_edges(1);
+        expect_settle("one cycle after 1 to 15 on cycle 60");
+        wait_for_ready("wake after 1 to 15 on cycle 60");
+        expect_edge(ready_rise_edge, load + settle_cycles[15], "READY after 1 to 15 on cycle 60");
+
+        // READY: falls on the load edge, then a full settle at the new code
+        ready_edge = ready_rise_edge;
+        load = ready_edge + 10;
+        load_code_at(load, 4'd8);
+        goto_edge(load - 1);
+        expect_ready("READY before the load");
+        next_edges(1);
+        check(CODE_Q === 4'd8, "CODE_Q not 8 on the load edge");
+        expect_settle("READY on the load edge");
+        wait_for_ready("settle after a change in READY");
+        expect_edge(ready_rise_edge, load + settle_cycles[8], "READY after a change in READY");
+
+        // READY: a one-cycle code pulse is not taken
+        CODE = 4'd3;
+        next_edges(1);
+        CODE = 4'd8;
+        for (int n = 0; n < 10; n++) begin
+            next_edges(1);
+            expect_ready("code pulse of one cycle in READY");
+            check(CODE_Q === 4'd8, "CODE_Q took a one-cycle code pulse");
+        end
+        EN = 1'b0;
+    endtask
+
+    // Moves CODE from one value to another with the given bits changing
+    // 3 ns before an edge and the rest 3 ns after it.
+    task automatic split_change(input logic [3:0] from, input logic [3:0] to, input logic [3:0] early_bits,
+                                input string what);
+        int rise, load;
+        logic [3:0] seen;
+
+        sleep_at(from);
+        raise_en(rise);
+        wait_for_ready({what, ": first wake"});
+        #42 CODE = (from & ~early_bits) | (to & early_bits);
+        #6  CODE = to;
+        check(code_at_edge[edge_index % 8] === ((from & ~early_bits) | (to & early_bits)),
+              {what, ": bench did not present the split value to an edge"});
+        load = edge_index + CODE_LATENCY;
+        for (int n = 0; n < CODE_LATENCY + 4; n++) begin
+            next_edges(1);
+            seen = CODE_Q;
+            check(seen === from || seen === to, $sformatf("%s: CODE_Q passed through %0d", what, seen));
+            expect_outputs(1'b0, 1'b1, READY, {what, ": core left awake"});
+        end
+        expect_edge(code_q_load_edge, load, {what, ": CODE_Q loaded"});
+        wait_for_ready({what, ": settle at the new code"});
+        expect_edge(ready_rise_edge, load + settle_cycles[to], {what, ": READY rose"});
+        EN = 1'b0;
+    endtask
+
+    task automatic test_split_codes;
+        split_change(4'd7, 4'd8, 4'b1000, "7 to 8 seen as 15");
+        split_change(4'd1, 4'd2, 4'b0001, "1 to 2 seen as 0");
+        split_change(4'd8, 4'd7, 4'b1000, "8 to 7 seen as 0");
+        split_change(4'd12, 4'd3, 4'b0011, "12 to 3 seen as 15");
+    endtask
+
+    task automatic test_stopped_clock;
+        int rise, restart;
+
+        // stopped low in READY, then EN falls
+        sleep_at(4'd15);
+        raise_en(rise);
+        wait_for_ready("wake before stopping the clock");
+        @(negedge CLK) #5 clock_running = 1'b0;
+        #200 expect_ready("clock stopped low in READY");
+        EN = 1'b0;
+        #1   expect_sleep("EN fell with the clock stopped low");
+        #500 expect_sleep("clock stopped low, EN low");
+        EN = 1'b1;
+        #500 expect_sleep("EN high again with the clock stopped");
+        restart = edge_index;
+        clock_running = 1'b1;
+        expect_full_wake(restart, "wake after the clock restarts");
+
+        // stopped high in SETTLE, then EN falls
+        sleep_at(4'd15);
+        raise_en(rise);
+        goto_edge(rise + 15);
+        @(posedge CLK) #5 clock_running = 1'b0;
+        #200 expect_settle("clock stopped high in SETTLE");
+        EN = 1'b0;
+        #1   expect_sleep("EN fell with the clock stopped high");
+        #500 expect_sleep("clock stopped high, EN low");
+        clock_running = 1'b1;
+        hold_sleep(10, "clock restarted with EN low");
+
+        // stopped in READY, then RST_N falls
+        raise_en(rise);
+        wait_for_ready("wake before a reset with the clock stopped");
+        @(negedge CLK) #5 clock_running = 1'b0;
+        #100 RST_N = 1'b0;
+        #1   expect_sleep("RST_N fell with the clock stopped");
+        check(CODE_Q === 4'd0, "CODE_Q not 0 after RST_N with the clock stopped");
+        #200 RST_N = 1'b1;
+        #200 expect_sleep("RST_N released with the clock stopped");
+        restart = edge_index;
+        clock_running = 1'b1;
+        wait_for_ready("wake after reset with the clock stopped");
+        expect_edge(bias_rise_edge, restart + CODE_LATENCY, "BIAS_ON rose after reset with the clock stopped");
+        EN = 1'b0;
+    endtask
+
+    // RUN
+    initial begin
+        test_reset();
+        test_wake_every_code();
+        test_en_drop();
+        test_en_glitches();
+        test_code_zero();
+        test_code_changes();
+        test_split_codes();
+        test_stopped_clock();
+        next_edges(5);
+        $display("failures = %0d", failures);
+        $finish(0);
+    end
+
+    // A hung test still ends the run with its count.
+    initial begin
+        #2ms;
+        fail("run did not finish within 2 ms of simulated time");
+        $display("failures = %0d", failures);
+        $finish(0);
+    end
+
+endmodule
