@@ -7,7 +7,7 @@ NETLIST := build/xschem/slateladder.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist test pytest signoff clean
+.PHONY: all setup netlist test pytest signoff crossings clean
 
 all: netlist cosim
 
@@ -23,8 +23,13 @@ $(NETLIST): xschem/slateladder.sch $(wildcard xschem/*.sym) xschem/xschemrc
 		--tcl 'set top_is_subckt 1; set undo_type memory' -o ../$(dir $@) slateladder.sch
 	@grep -q '^\.subckt slateladder ' $@ || { echo "netlist: no .subckt slateladder in $@" >&2; exit 1; }
 
+# SET-UP
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
 # TESTS
 test: pytest rtl-bench
+	@grep -qx 'failures = 0' $(RTL_BENCH_LOG) || { echo 'test: the sequencer bench has failures' >&2; exit 1; }
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -32,6 +37,10 @@ pytest:
 # SIGN-OFF
 signoff: all
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# CROSSINGS OUTSIDE CI
+crossings: all
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

@@ -5,14 +5,19 @@ slateladder function: two tones through the whole channel after ready
 .include common/channel.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* SUPPLIES
+* SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd_logic}
+iref vdd iref 5u
 
-* CLOCK, RESET AND ENABLE
-* EN rises 12.5 ns after a clock edge, clear of both edges.
+* CODE, CLOCK, RESET AND ENABLE
+vcode3 code3_l 0 {vdd_logic}
+vcode2 code2_l 0 {vdd_logic}
+vcode1 code1_l 0 {vdd_logic}
+vcode0 code0_l 0 {vdd_logic}
 vclk clk_l 0 pulse(0 {vdd_logic} 0 1n 1n 24n 50n)
 vrst rst_l 0 pwl(0 0 0.2u 0 0.201u {vdd_logic})
+* EN rises 12.5 ns after a clock edge, clear of both edges.
 ven en_l 0 pwl(0 0 1.0125u 0 1.0135u {vdd_logic})
 
 * SOURCE, 1 KOHM PER SIDE
@@ -27,7 +32,7 @@ rsp in_p inp 1k
 rsn in_n inn 1k
 
 * CHANNEL AT CODE 15
-xch inp inn outp outn ready clk_l rst_l en_l vdd vddl 0 channel code=15
+xch inp inn outp outn ready iref clk_l rst_l en_l code3_l code2_l code1_l code0_l vdd vddl 0 channel
 clp outp 0 1p
 cln outn 0 1p
 cready ready 0 5f

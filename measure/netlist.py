@@ -192,6 +192,7 @@ class Netlist:
         return words[1].strip("'\"")
 
     def read_include(self, parent, name, section):
+        name = os.path.expanduser(os.path.expandvars(name))  # as ngspice does: .include $PDK_ROOT/...
         candidates = [Path(name)] if Path(name).is_absolute() else [parent.parent / name, Path.cwd() / name]
         if any(candidate.resolve() in self.skip for candidate in candidates):
             return

@@ -49,8 +49,9 @@ def instance_path(device):
 # holds, at every frequency and in V/sqrt(Hz) at the output, one vector per generator and one
 # total per device. BSIM devices use dots, onoise.m.xa.xm1.msky130_fd_pr__nfet_01v8.id for the
 # channel and onoise.m.xa.xm1.msky130_fd_pr__nfet_01v8 for the device, and the others use
-# underscores, onoise_r.xa.rs_thermal and onoise_r.xa.rs. The noise2 plot holds the same names as
-# onoise_total..., integrated over the whole sweep. Because each vector is a square root, a negative
+# underscores, onoise_r.xa.rs_thermal and onoise_r.xa.rs (a top-level r1 gives onoise_r1_thermal).
+# The noise2 plot (Integrated Noise) holds the same names as v(onoise_total...) and v(inoise_total...),
+# integrated over the whole sweep. Because each vector is a square root, a negative
 # generator (the thermal noise of a fully-on nfet_g5v0d10v5 in this kit) reads NaN, while its
 # device total and onoise_spectrum still read a finite value that is too low. We therefore sum
 # generator by generator, and reject a device with any NaN generator.
@@ -66,6 +67,9 @@ def device_generators(plot):
         match = GENERATOR.match(rest)
         if match and match.group(1) in rests:
             children[match.group(1)].append(rest)
+    # A name with generators of its own is a device, even if it reads as a generator of another:
+    # r1_a (onoise_r1_a_thermal, ...) is not a generator of r1.
+    children = {device: [kid for kid in kids if kid not in children] for device, kids in children.items()}
     generators = {child for kids in children.values() for child in kids}
     return {device: [rests[kid] for kid in children.get(device, [device])]
             for device in rests if device in children or device not in generators}

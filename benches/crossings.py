@@ -1,0 +1,55 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CONFIG = "benches/crossings.toml"
+CORNERS = ["ss_hot_high_c", "ff_cold_low_c", "ff_hot_low_vdd", "tt_high_c", "tt_low_c"]
+BENCHES = ["ac", "level_shifter", "park_switches", "tail_mirror"]
+OUTPUT = Path("doc/crossings.md")
+SUMMARY = re.compile(r"^(\w+) (\w+)(?: mismatch)?: (.*)$")
+
+HEADER = """# Corner crossings
+
+This file is written by `make crossings` (benches/crossings.py), which runs each block's shortest
+bench once with `signoff sim benches/crossings.toml BENCH --corner CORNER` on the schematic. The
+crossings are not CI corners, so the figures are recorded here and judged by hand against the
+specification. A bench that failed to run is listed with its message.
+
+| Corner | Process | VDD | VDDL | Temperature | R and C |
+|---|---|---|---|---|---|
+| ss_hot_high_c | ss | 3.135 V | 1.71 V | 85 C | high |
+| ff_cold_low_c | ff | 3.465 V | 1.89 V | -40 C | low |
+| ff_hot_low_vdd | ff | 3.135 V | 1.71 V | 85 C | low |
+| tt_high_c | tt | 3.3 V | 1.8 V | 27 C | high |
+| tt_low_c | tt | 3.3 V | 1.8 V | 27 C | low |
+"""
+
+
+def run(bench, corner):
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
+                          capture_output=True, text=True)
+    for line in done.stdout.splitlines():
+        match = SUMMARY.match(line)
+        if match and match.group(1) == bench and match.group(2) == corner:
+            return match.group(3)
+    return f"no figures (exit {done.returncode}): {done.stdout.strip().splitlines()[-1:] or done.stderr[-200:]}"
+
+
+def main():
+    sections = [HEADER]
+    failed = 0
+    for bench in BENCHES:
+        sections.append(f"\n## {bench}\n\n| Corner | Figures |\n|---|---|")
+        for corner in CORNERS:
+            figures = run(bench, corner)
+            failed += figures.startswith("no figures") or "ngspice" in figures
+            sections.append(f"| {corner} | {figures} |")
+            print(f"{bench} {corner}: {figures}", flush=True)
+    OUTPUT.write_text("\n".join(sections) + "\n")
+    print(f"wrote {OUTPUT}; {failed} runs gave no figures")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,97 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import MeasureError  # noqa: E402
+from measure import spice, terminals  # noqa: E402
+from measure.cli import figure, run  # noqa: E402
+from measure.raw import read_plot  # noqa: E402
+
+SEQUENCER = spice.ROOT / "benches/common/sequencer.spice"
+CHANNEL = spice.ROOT / "benches/common/channel.spice"
+COSIM = spice.ROOT / "build/rtl/wake_sequencer_cosim.vvp"
+DESIGN = ("xch.xseq.", "xch.xdut.")  # the sequencer with its buffers, and the macro
+
+# Times in us. VDD comes up with VDDL still at 0, then VDDL ramps, reset is released, the
+# macro sleeps, wakes at code 15, steps 15 to 1 to 0 to 15 and sleeps again.
+DECK = """slateladder terminal voltages through power-up, wake-up, code steps and power-down
+%(includes)s
+.include sequencer.spice
+.include saves.spice
+
+* SUPPLIES AND REFERENCE
+vdd vdd 0 pwl(0 0 1u {vdd})
+vddl vddl 0 pwl(0 0 2u 0 3u {vdd_logic})
+iref vdd iref pwl(0 0 1u 5u)
+
+* CLOCK, RESET AND ENABLE
+vclk clk_l 0 pulse(0 {vdd_logic} 3u 1n 1n 24n 50n)
+vrst rst_l 0 pwl(0 0 3.5u 0 3.501u {vdd_logic})
+ven en_l 0 pwl(0 0 4.0125u 0 4.0135u {vdd_logic} 18.5125u {vdd_logic} 18.5135u 0)
+
+* CODE STEPS
+vcode3 code3_l 0 pwl(0 0 2u 0 3u {vdd_logic} 7.0125u {vdd_logic} 7.0135u 0 16.0125u 0 16.0135u {vdd_logic})
+vcode2 code2_l 0 pwl(0 0 2u 0 3u {vdd_logic} 7.0125u {vdd_logic} 7.0135u 0 16.0125u 0 16.0135u {vdd_logic})
+vcode1 code1_l 0 pwl(0 0 2u 0 3u {vdd_logic} 7.0125u {vdd_logic} 7.0135u 0 16.0125u 0 16.0135u {vdd_logic})
+vcode0 code0_l 0 pwl(0 0 2u 0 3u {vdd_logic} 15.0125u {vdd_logic} 15.0135u 0 16.0125u 0 16.0135u {vdd_logic})
+
+* SOURCE, 1 KOHM PER SIDE
+* The input common mode stays 0.5 V under VDD as it ramps, and carries a 500 kHz tone of
+* 200 mVpp differential from the start.
+bcm cm 0 v = max(v(vdd) - 0.5, 0)
+vinp in_p cm sin(0 50m 500k)
+vinn in_n cm sin(0 -50m 500k)
+rsp in_p inp 1k
+rsn in_n inn 1k
+
+* CHANNEL
+xch inp inn outp outn ready iref clk_l rst_l en_l code3_l code2_l code1_l code0_l vdd vddl 0 channel
+clp outp 0 1p
+cln outn 0 1p
+cready ready 0 5f
+
+.control
+set num_threads=1
+tran 1n 19.5u 0 1n
+write stress.raw
+.endc
+.end
+"""
+
+
+def main(argv=None):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/stress"))
+    folder.mkdir(parents=True, exist_ok=True)
+    if not COSIM.is_file():
+        raise MeasureError(f"{COSIM} does not exist: run make first")
+
+    # The sequencer's co-simulation image is named by its full path here.
+    (folder / "sequencer.spice").write_text(SEQUENCER.read_text().replace("$ROOT", str(spice.ROOT)))
+    (folder / "saves.spice").write_text("")
+    deck = folder / "stress.sp"
+    deck.write_text(DECK % {"includes": spice.macro_includes() + f"\n.include {CHANNEL}"})
+
+    # SAVE LIST
+    devices = terminals.low_voltage_devices(deck, skip=[folder / "saves.spice"])
+    nodes = terminals.terminal_nodes(devices)
+    (folder / "saves.spice").write_text("\n".join(terminals.save_lines(nodes)) + "\n")
+    design = [device for device in devices if device.path.startswith(DESIGN)]
+    drivers = [device for device in devices if not device.path.startswith(DESIGN)]
+    if not design or not drivers:
+        raise MeasureError("the deck's devices do not split into the design and the bench's drivers")
+    figure("devices", len(design))
+
+    # The bench's own buffers stand for the chip's logic and are printed apart from the design.
+    spice.run(deck.read_text(), folder, "stress")
+    plot = read_plot(folder / "stress.raw", "transient")
+    for name, group in (("driver_max_v", drivers), ("max_v", design)):
+        worst = terminals.scan(plot, group)
+        print(f"{name}: worst {worst.device} ({worst.model}) {worst.pair[0]}-{worst.pair[1]} "
+              f"at {worst.time * 1e6:.4g} us")
+        figure(name, worst.max_v)
+
+
+if __name__ == "__main__":
+    run(main)
