@@ -8,11 +8,11 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vdd_logic}
 
 * SEQUENCER OUTPUTS
-* BIAS_ON rises at 100 ns and PARK falls at 200 ns, as in a wake-up. Both return at 400 ns,
-* as when EN falls.
-vpark park_in 0 pwl(0 {vdd_logic} 200n {vdd_logic} 201n 0 400n 0 401n {vdd_logic})
+* BIAS_ON rises at 20 ns and PARK falls at 40 ns, as in a wake-up. Both return at 120 ns,
+* as when EN falls, with the core still slewing.
+vpark park_in 0 pwl(0 {vdd_logic} 40n {vdd_logic} 41n 0 120n 0 121n {vdd_logic})
 xbufpark park_in 0 0 vddl vddl park sky130_fd_sc_hd__buf_2
-vbias bias_in 0 pwl(0 0 100n 0 101n {vdd_logic} 400n {vdd_logic} 401n 0)
+vbias bias_in 0 pwl(0 0 20n 0 21n {vdd_logic} 120n {vdd_logic} 121n 0)
 xbufbias bias_in 0 0 vddl vddl bias_on sky130_fd_sc_hd__buf_2
 
 * SHIFTERS
@@ -33,7 +33,8 @@ cloadn outn 0 1p
 set num_threads=1
 save v(vdd) v(vddl) v(park) v(bias_on) v(parkb_h) v(biasb_h) v(park_h) v(bias_h)
 + v(xlspark.inb) v(xlsbias.inb) v(xbufpark.a_27_47#) v(xbufbias.a_27_47#) v(park_in) v(bias_in)
-tran 0.02n 600n
+* The 5 ps step resolves the Miller kicks on the 1.8 V nodes, which a 0.1 ns step overstates.
+tran 5p 160n
 
 * DELAYS
 let logic_half = v(vddl)[0]/2
@@ -49,8 +50,8 @@ let bias_disable_ns = bias_disable * 1e9
 print park_release_ns park_assert_ns bias_enable_ns bias_disable_ns
 
 * SETTLED LEVELS
-meas tran parkb_low max v(parkb_h) from=450n to=600n
-meas tran parkb_high min v(parkb_h) from=250n to=400n
+meas tran parkb_low max v(parkb_h) from=140n to=160n
+meas tran parkb_high min v(parkb_h) from=60n to=120n
 let parkb_low_mv = parkb_low * 1e3
 let parkb_high_drop_mv = (v(vdd)[0] - parkb_high) * 1e3
 print parkb_low_mv parkb_high_drop_mv

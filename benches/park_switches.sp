@@ -5,15 +5,17 @@ park switches and VDDL sense: VDD up with VDDL absent, VDDL ramp, parked with th
 
 * SUPPLIES
 * VDD rises at 0.5 us and VDDL ramps from 4 us to 14 us, slowly enough that the sense trips
-* quasi-statically.
+* quasi-statically. VDDL is lost again from 25 us to 26 us with the core awake.
 vdd vdd 0 pwl(0 0 0.5u 0 1.5u {vdd})
-vddl vddl 0 pwl(0 0 4u 0 14u {vdd_logic})
+vddl vddl 0 pwl(0 0 4u 0 14u {vdd_logic} 25u {vdd_logic} 26u 0)
 
 * SEQUENCER OUTPUTS
 * PARK and CODE_Q = 15 follow VDDL, as under reset. BIAS_ON rises at 16 us with the core still
-* parked, PARK falls at 18 us, and both return at 22 us, as when EN falls.
-vpark park_in 0 pwl(0 0 4u 0 14u {vdd_logic} 18u {vdd_logic} 18.001u 0 22u 0 22.001u {vdd_logic})
-vbias bias_in 0 pwl(0 0 16u 0 16.001u {vdd_logic} 22u {vdd_logic} 22.001u 0)
+* parked, PARK falls at 18 us, and both return at 22 us, as when EN falls. The core wakes again
+* at 23 us and is awake when VDDL goes, so SLEEP_H must flip the PARK shifter against its pull-up.
+vpark park_in 0 pwl(0 0 4u 0 14u {vdd_logic} 18u {vdd_logic} 18.001u 0 22u 0 22.001u {vdd_logic}
++ 23u {vdd_logic} 23.001u 0)
+vbias bias_in 0 pwl(0 0 16u 0 16.001u {vdd_logic} 22u {vdd_logic} 22.001u 0 23u 0 23.001u {vdd_logic})
 xbufpark park_in 0 0 vddl vddl park sky130_fd_sc_hd__buf_2
 xbufbias bias_in 0 0 vddl vddl bias_on sky130_fd_sc_hd__buf_2
 xbufcode0 vddl 0 0 vddl vddl code_q0 sky130_fd_sc_hd__buf_2
@@ -45,7 +47,7 @@ cloadn outn 0 1p
 set num_threads=1
 save v(vdd) v(vddl) v(sleep_h) v(parkb_h) v(vcas) v(xp) v(xn) v(yp) v(yn) v(outp) v(outn)
 + i(vtailp) i(vtailn) i(vsense)
-tran 2n 23u
+tran 2n 28u
 
 let vdd_final = v(vdd)[length(v(vdd)) - 1]
 let high_half = vdd_final / 2
@@ -93,6 +95,15 @@ let m3_vds = v(yp) - v(outp)
 meas tran m2_vds_max max m2_vds from=22u to=23u
 meas tran m3_vds_max max m3_vds from=22u to=23u
 print park_overshoot_mv
+
+* VDDL LOST WHILE AWAKE
+meas tran parkb_loss max v(parkb_h) from=27.5u to=28u
+meas tran vcas_loss max v(vcas) from=27.5u to=28u
+meas tran loss_low min core_low from=27.5u to=28u
+let parkb_loss_mv = parkb_loss * 1e3
+let vcas_loss_mv = vcas_loss * 1e3
+let loss_drop_mv = (vdd_final - loss_low) * 1e3
+print parkb_loss_mv vcas_loss_mv loss_drop_mv
 .endc
 
 .end

@@ -4,24 +4,23 @@ tail mirror currents at codes 15 and 1, compliance, bias current, sleep and 1.8 
 .include ../cells/ladder_core_parasitic.spice
 
 * SUPPLIES
-* VDDL is removed at 12 us with VDD still up, so SLEEP_H alone holds the macro parked.
+* VDDL is removed from 5.5 us to 6 us with VDD still up, so SLEEP_H alone holds the macro parked.
 vdd vdd 0 {vdd}
-vddl vddl 0 pwl(0 {vdd_logic} 12u {vdd_logic} 12.5u 0)
+vddl vddl 0 pwl(0 {vdd_logic} 5.5u {vdd_logic} 6u 0)
 
 * SEQUENCER OUTPUTS
-* Code 15 until 2 us, code 1 until 8 us, then parked with BIAS_ON low and code 0 from 8 us.
-vpark park_in 0 pwl(0 0 8u 0 8.001u {vdd_logic})
-vbias bias_in 0 pwl(0 {vdd_logic} 8u {vdd_logic} 8.001u 0)
-vcode0 code_in0 0 pwl(0 {vdd_logic} 8u {vdd_logic} 8.001u 0)
-vcode1 code_in1 0 pwl(0 {vdd_logic} 2u {vdd_logic} 2.001u 0)
-vcode2 code_in2 0 pwl(0 {vdd_logic} 2u {vdd_logic} 2.001u 0)
-vcode3 code_in3 0 pwl(0 {vdd_logic} 2u {vdd_logic} 2.001u 0)
+* Code 15 until 1 us, code 1 until 3 us, code 15 until 4.5 us, then parked with BIAS_ON low
+* and code 0.
+vpark park_in 0 pwl(0 0 4.5u 0 4.501u {vdd_logic})
+vbias bias_in 0 pwl(0 {vdd_logic} 4.5u {vdd_logic} 4.501u 0)
+vcodel code_low 0 pwl(0 {vdd_logic} 4.5u {vdd_logic} 4.501u 0)
+vcodeh code_high 0 pwl(0 {vdd_logic} 1u {vdd_logic} 1.001u 0 3u 0 3.001u {vdd_logic} 4.5u {vdd_logic} 4.501u 0)
 xbufpark park_in 0 0 vddl vddl park sky130_fd_sc_hd__buf_2
 xbufbias bias_in 0 0 vddl vddl bias_on sky130_fd_sc_hd__buf_2
-xbufcode0 code_in0 0 0 vddl vddl code_q0 sky130_fd_sc_hd__buf_2
-xbufcode1 code_in1 0 0 vddl vddl code_q1 sky130_fd_sc_hd__buf_2
-xbufcode2 code_in2 0 0 vddl vddl code_q2 sky130_fd_sc_hd__buf_2
-xbufcode3 code_in3 0 0 vddl vddl code_q3 sky130_fd_sc_hd__buf_2
+xbufcode0 code_low 0 0 vddl vddl code_q0 sky130_fd_sc_hd__buf_2
+xbufcode1 code_high 0 0 vddl vddl code_q1 sky130_fd_sc_hd__buf_2
+xbufcode2 code_high 0 0 vddl vddl code_q2 sky130_fd_sc_hd__buf_2
+xbufcode3 code_high 0 0 vddl vddl code_q3 sky130_fd_sc_hd__buf_2
 
 * REFERENCE CURRENT
 iref vdd iref 5u
@@ -45,81 +44,131 @@ vinn inn 0 {vdd-0.5}
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* COMPLIANCE COPY
-* The compliance sweep is a DC sweep, and the core's pw2dn diodes give a false DC operating
-* point (X at VDD), so a second copy of the cell with its own reference sinks into a source.
+* COPY INTO A SOURCE
+* The core's pw2dn diodes give a false DC operating point (X at VDD), so the code currents and
+* the compliance are taken in DC from a second copy that sinks from vcomp. Its VCAS has no clamp,
+* so the transient also shows that the SLEEP_H gate pull-downs alone cut the tail. Its codes
+* toggle at 2 ns and 8 ns for the fine-step edge run, and its DC values are altered per code.
 irefc vdd irefc 5u
-vcomp comp 0 {vdd/2}
+vcomp comp 0 1
 vcompp comp compp 0
 vcompn comp compn 0
-xtailc compp compn irefc vcasc code_q0 code_q1 code_q2 code_q3 sleep_h vddl vdd 0 tail_mirror
+vcodec0 codec_in0 0 dc {vdd_logic} pwl(0 {vdd_logic} 2n {vdd_logic} 3n 0 8n 0 9n {vdd_logic})
+vcodec1 codec_in1 0 dc {vdd_logic} pwl(0 {vdd_logic} 2n {vdd_logic} 3n 0 8n 0 9n {vdd_logic})
+vcodec2 codec_in2 0 dc {vdd_logic} pwl(0 {vdd_logic} 2n {vdd_logic} 3n 0 8n 0 9n {vdd_logic})
+vcodec3 codec_in3 0 dc {vdd_logic} pwl(0 {vdd_logic} 2n {vdd_logic} 3n 0 8n 0 9n {vdd_logic})
+xbufcodec0 codec_in0 0 0 vddl vddl codec_q0 sky130_fd_sc_hd__buf_2
+xbufcodec1 codec_in1 0 0 vddl vddl codec_q1 sky130_fd_sc_hd__buf_2
+xbufcodec2 codec_in2 0 0 vddl vddl codec_q2 sky130_fd_sc_hd__buf_2
+xbufcodec3 codec_in3 0 0 vddl vddl codec_q3 sky130_fd_sc_hd__buf_2
+xtailc compp compn irefc vcasc codec_q0 codec_q1 codec_q2 codec_q3 sleep_h vddl vdd 0 tail_mirror
 
 .control
 set num_threads=1
-save v(vdd) v(vddl) v(outp) v(outn) v(vcas) v(sleep_h) i(vtailp) i(vtailn) i(vbias_supply)
+save v(vdd) v(vddl) v(outp) v(outn) v(vcas) v(sleep_h) i(vtailp) i(vtailn) i(vbias_supply) i(vcompp)
 + v(xtail.dp) v(xtail.dn) v(xtail.vbn) v(xtail.biasn) v(xtail.gate0) v(xtail.gate1) v(xtail.gate2)
-+ v(xtail.gate3) v(xtail.codeb0) v(xtail.codeb1) v(xtail.codeb2) v(xtail.codeb3)
-+ v(code_q0) v(code_q1) v(code_q2) v(code_q3) v(code_in0) v(code_in1) v(code_in2) v(code_in3)
-+ v(xbufcode0.a_27_47#) v(xbufcode1.a_27_47#) v(xbufcode2.a_27_47#) v(xbufcode3.a_27_47#)
-+ v(comp) i(vcompp)
-tran 2n 14u
++ v(xtail.gate3)
+tran 0.5n 7u
 
-* CODES
-meas tran code15_p avg i(vtailp) from=1.5u to=2u
-meas tran code15_n avg i(vtailn) from=1.5u to=2u
-meas tran code1_p avg i(vtailp) from=7.5u to=8u
-meas tran code1_n avg i(vtailn) from=7.5u to=8u
-meas tran output_cm avg v(outp) from=1.5u to=2u
-let tail_ua_code15 = (code15_p + code15_n) / 2 * 1e6
-let tail_ua_code1 = (code1_p + code1_n) / 2 * 1e6
-let mismatch_pct_code15 = abs(code15_p - code15_n) / (code15_p + code15_n) * 200
-let mismatch_pct_code1 = abs(code1_p - code1_n) / (code1_p + code1_n) * 200
+* RUNNING AT CODE 15 INTO THE CORE
+meas tran core_p avg i(vtailp) from=0.5u to=1u
+meas tran core_n avg i(vtailn) from=0.5u to=1u
+meas tran output_cm avg v(outp) from=0.5u to=1u
+meas tran bias_supply avg i(vbias_supply) from=0.5u to=1u
+let tail_ua_core = (core_p + core_n) / 2 * 1e6
 let output_cm_v = output_cm
-print tail_ua_code15 tail_ua_code1 mismatch_pct_code15 mismatch_pct_code1 output_cm_v
+print tail_ua_core output_cm_v
 
 * BIAS CURRENT
 * IREF is drawn from VDD as well, so it counts.
-meas tran bias_supply avg i(vbias_supply) from=1.5u to=2u
 let bias_ua = bias_supply * 1e6 + 5
 print bias_ua
 
+* CODE 1 TO 15
+* Switching the gate lines onto VBN shares their charge with the reference diode, so VBN dips
+* and the tail recovers at the rate IREF recharges the lines.
+meas tran code_up_final avg i(vtailp) from=4.4u to=4.5u
+let code_up_error = abs(i(vtailp) / code_up_final - 1)
+meas tran code_up_settle when code_up_error=0.01 fall=last from=3u to=4.5u
+meas tran vbn_dip min v(xtail.vbn) from=3u to=4.5u
+let code_up_settle_ns = (code_up_settle - 3u) * 1e9
+let vbn_dip_v = vbn_dip
+print code_up_settle_ns vbn_dip_v
+
 * SLEEP
-meas tran sleep_p max i(vtailp) from=13.5u to=14u
-meas tran sleep_n max i(vtailn) from=13.5u to=14u
+meas tran sleep_p max i(vtailp) from=6.5u to=7u
+meas tran sleep_n max i(vtailn) from=6.5u to=7u
+meas tran sleep_copy max i(vcompp) from=6.5u to=7u
 let sleep_tail_na = (sleep_p + sleep_n + abs(sleep_p - sleep_n)) / 2 * 1e9
-print sleep_tail_na
+let sleep_unclamped_na = sleep_copy * 1e9
+print sleep_tail_na sleep_unclamped_na
 let gate_high = v(xtail.gate0)
 foreach node xtail.gate1 xtail.gate2 xtail.gate3
   let gate_high = (gate_high + v($node) + abs(gate_high - v($node))) / 2
 end
-meas tran sleep_gate max gate_high from=13.5u to=14u
+meas tran sleep_gate max gate_high from=6.5u to=7u
 let sleep_gate_mv = sleep_gate * 1e3
 print sleep_gate_mv
 
-* 1.8 V STRESS
-* Each 1.8 V device has its terminals within one of these groups, so the widest spread
-* inside a group at each instant bounds every terminal pair of its devices.
+* 1.8 V STRESS, POWER-DOWN
+* The mirror units, the reference and the bias sink have their terminals among these nodes and
+* VSS, so the widest spread at each instant bounds every terminal pair.
 let mirror_hi = 0 * v(vddl)
 let mirror_lo = 0 * v(vddl)
-foreach node xtail.dp xtail.dn xtail.vbn xtail.biasn xtail.gate0 xtail.gate1 xtail.gate2 xtail.gate3 code_q0 code_q1 code_q2 code_q3
+foreach node xtail.dp xtail.dn xtail.vbn xtail.biasn xtail.gate0 xtail.gate1 xtail.gate2 xtail.gate3
   let mirror_hi = (mirror_hi + v($node) + abs(mirror_hi - v($node))) / 2
   let mirror_lo = (mirror_lo + v($node) - abs(mirror_lo - v($node))) / 2
 end
+let mirror_v18 = vecmax(mirror_hi - mirror_lo)
+print mirror_v18
+set mirror_v18 = $&mirror_v18
+let logic_high = v(vddl)[0]
+set logic_high = $&logic_high
+set comp_cm = $&output_cm
+
+* 1.8 V STRESS, CODE EDGES
+* The 5 ps step resolves the Miller kicks of the code buffers and inverters, which a coarser
+* step overstates. The code switches, inverters and buffers have their terminals within
+* one group, VDDL and VSS.
+save v(vddl) v(codec_in0) v(codec_q0) v(codec_q1) v(codec_q2) v(codec_q3) v(xtailc.codeb0)
++ v(xtailc.codeb1) v(xtailc.codeb2) v(xtailc.codeb3) v(xtailc.gate0) v(xtailc.gate1) v(xtailc.gate2)
++ v(xtailc.gate3) v(xtailc.vbn) v(xbufcodec0.a_27_47#) v(xbufcodec1.a_27_47#) v(xbufcodec2.a_27_47#)
++ v(xbufcodec3.a_27_47#)
+tran 5p 14n
 let logic_hi = v(vddl)
 let logic_lo = 0 * v(vddl)
-foreach node xtail.codeb0 xtail.codeb1 xtail.codeb2 xtail.codeb3 code_q0 code_q1 code_q2 code_q3 code_in0 code_in1 code_in2 code_in3 xbufcode0.a_27_47# xbufcode1.a_27_47# xbufcode2.a_27_47# xbufcode3.a_27_47#
+foreach node codec_in0 codec_q0 codec_q1 codec_q2 codec_q3 xtailc.codeb0 xtailc.codeb1 xtailc.codeb2 xtailc.codeb3 xtailc.gate0 xtailc.gate1 xtailc.gate2 xtailc.gate3 xtailc.vbn xbufcodec0.a_27_47# xbufcodec1.a_27_47# xbufcodec2.a_27_47# xbufcodec3.a_27_47#
   let logic_hi = (logic_hi + v($node) + abs(logic_hi - v($node))) / 2
   let logic_lo = (logic_lo + v($node) - abs(logic_lo - v($node))) / 2
 end
-let mirror_v18 = vecmax(mirror_hi - mirror_lo)
 let logic_v18 = vecmax(logic_hi - logic_lo)
-let max_v18 = (mirror_v18 + logic_v18 + abs(mirror_v18 - logic_v18)) / 2
-print mirror_v18 logic_v18 max_v18
+let max_v18 = ($mirror_v18 + logic_v18 + abs($mirror_v18 - logic_v18)) / 2
+print logic_v18 max_v18
+
+* CODES
+* The copy's outputs sit at the core's output common mode. Results are carried across the
+* DC analyses in variables, because each analysis starts a new plot.
+save all
+alter vcomp dc=$comp_cm
+op
+set code15_p = $&i(vcompp)
+set code15_n = $&i(vcompn)
+alter vcodec1 dc=0
+alter vcodec2 dc=0
+alter vcodec3 dc=0
+op
+let tail_ua_code15 = ($code15_p + $code15_n) / 2 * 1e6
+let tail_ua_code1 = (i(vcompp) + i(vcompn)) / 2 * 1e6
+let mismatch_pct_code15 = abs($code15_p - $code15_n) / ($code15_p + $code15_n) * 200
+let mismatch_pct_code1 = abs(i(vcompp) - i(vcompn)) / (i(vcompp) + i(vcompn)) * 200
+print tail_ua_code15 tail_ua_code1 mismatch_pct_code15 mismatch_pct_code1
 
 * COMPLIANCE
-* Swept down from VDD/2 at the code 15 operating point of t = 0.
-let comp_start = v(vdd)[0] / 2
-dc vcomp $&comp_start 0.1 -2m
+* Swept down from the output common mode at code 15.
+alter vcodec1 dc=$logic_high
+alter vcodec2 dc=$logic_high
+alter vcodec3 dc=$logic_high
+dc vcomp $comp_cm 0.1 -2m
 let comp_ua = i(vcompp) * 1e6
 let target = comp_ua[0] * 0.99
 meas dc compliance_v find v(comp) when comp_ua=$&target fall=1

@@ -1,6 +1,9 @@
 .subckt park_switches XP XN YP YN OUTP OUTN VCAS PARKB_H BIASB_H SLEEP_H VDDL VDD VSS
 
 * PARK SWITCHES
+* At park entry OUTP rises about 2 V and drags X up through C4, so X needs the widest switch to
+* hold it near VDD (0.2 V above it, against 0.6 V and a forward-biased p-well at w=0.42).
+* OUTP carries the 30 uA tail while parked in BIAS, with a drop of about 50 mV.
 xparkxp XP PARKB_H VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
 xparkxn XN PARKB_H VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
 xparkyp YP PARKB_H VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
