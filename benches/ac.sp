@@ -33,7 +33,7 @@ cl1n outn1 0 1p
 set num_threads=1
 op
 print v(outp15) v(outp1) v(xdut15.xp) v(xdut15.yp)
-ac dec 50 1k 100meg
+ac dec 50 1k 1g
 
 let g15 = vdb(outp15, outn15)
 let g1 = vdb(outp1, outn1)

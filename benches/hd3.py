@@ -11,7 +11,7 @@ from measure.hd3 import hd3  # noqa: E402
 from measure.raw import read_plot  # noqa: E402
 
 PERIODS = 4
-SETTLE_PERIODS = 2
+SETTLE_PERIODS = 2  # the window is the last PERIODS before the end, so a quarter period more is run
 STEPS_PER_PERIOD = 500
 
 CHANNEL = """
@@ -73,7 +73,7 @@ def main(argv=None):
     period = 1 / tone
     source = f"vinp in_p cm sin(0 50m {tone:.6g})\nvinn in_n cm sin(0 -50m {tone:.6g})"
     deck = TRAN % {"includes": includes, "channel": CHANNEL % {"source": source},
-                   "step": period / STEPS_PER_PERIOD, "stop": (SETTLE_PERIODS + PERIODS) * period}
+                   "step": period / STEPS_PER_PERIOD, "stop": (SETTLE_PERIODS + PERIODS + 0.25) * period}
     spice.run(deck, folder, "tone")
 
     plot = read_plot(folder / "tone.raw", "transient")

@@ -11,8 +11,58 @@ Failures met while building slateladder, each with its cause and fix.
   junction figures and no series resistance. It matches the kit diode at 1.5 pA leakage and 35.8 fF
   at 1.5 V reverse for area=100p pj=40u.
 
+- **f-3dB fell to 4.44 MHz with the finished tail.** The first capacitor sizes were set on an ideal
+  30 uA tail. The mirror gives 29.1 uA at tt, and its compliance fix moved f-3dB down further.
+  Shrinking C1 to C4 by 3.5% in area brought tt back to 4.61 MHz. The slow, hot, high-C crossing had
+  read 3.53 MHz, within 30 kHz of the limit, and now reads 3.60 MHz.
+- **Output common mode below the planned range at ss_cold.** At code 15 the output sits at 1.22 V
+  at tt, 0.86 V at ss_cold and 1.55 V at ff_hot, against the planned 1.45, 0.9 to 1.05 and 1.85 V.
+  The lvt thresholds are higher than the plan's estimate. The tail still has about 0.6 V over its
+  0.26 V compliance at ss_cold, so nothing was changed. output_cm_v is printed at every corner.
+- **The pw2dn diodes confuse a DC sweep.** In a `.dc` sweep of a deck with ladder_core_parasitic, X
+  settles at VDD and OUTP at 3.0 V for any input. The operating points of `.op`, `.ac` and `.tran`
+  were checked and are right. The tail_mirror bench measures its compliance on a second copy of the
+  mirror that sinks into a source, and no bench sweeps the core in DC.
+
+## Power-down and bias
+
+- **X rose 0.6 V above VDD at park entry.** OUTP rose about 2 V through its strong park switch and
+  lifted X through C4, while the 0.42 um X switch could not hold it. The p-well diode clamped X and
+  the transient aborted with "timestep too small". An 8 um X switch brings the overshoot to about
+  0.2 V.
+- **The code inverters kicked CODEB 77 mV above VDDL.** At ff_hot that is 1.97 V, over the 1.95 V
+  limit. A minimum inverter drives an almost unloaded node, and its input-to-drain coupling lifts the
+  output on a fast rising input. MOS capacitors of about 35 fF on CODEB and CODE_Q bring it to 24 mV.
+  Loading the switch gates instead pulled the gate lines below VSS through charge injection.
+- **Tail compliance reached 0.48 V at ff_hot.** The VCAS diode left up to 0.57 V across the mirror
+  units. Widening it to 0.8/4 gives 0.26 to 0.40 V over the three corners.
+- **The level shifter kicked its input inverter 42 mV above VDDL at ff_hot.** The 3.3 V drain swing
+  coupled back into INB. Wider pull-downs (6 um) and a minimum inverter bring it to 20 mV.
+- **VBN dips on a code step.** Steering gate lines onto VBN shares their charge with the reference
+  diode. On a step from code 1 to 15 VBN dips to about 0.2 V and the tail is back within 1% after 118
+  to 186 ns, well inside the 24-cycle settle count.
+
 ## Co-simulation
 
 - **Transient aborted at a clock edge.** The d_cosim wake-up deck stopped with "timestep too small"
   at 2.575 us, at a clock edge after READY rose. Bounding the transient's largest step to 1 ns lets
   every co-simulated deck run through. All decks with the sequencer use `tran 1n STOP 0 1n`.
+- **Trapezoidal ringing reads as overshoot.** At a 0.1 ns step the code logic showed a false 1.948 V
+  at tt, against 1.847 V at a 5 ps step. The tail_mirror bench checks its code edges at 5 ps. The
+  stress run keeps a 1 ns limit on the step over 19.5 us. In the one case compared the coarse step
+  read high, but that was not shown for every device it scans.
+- **A deck run by hand without signoff's .spiceinit is wrong.** Without `ngbehavior=hsa` the kit's
+  models gave 42.7 uA at code 15 instead of 29.6 uA. Decks copied out of a signoff run folder must be
+  run in that folder.
+
+## Measurement
+
+- **spicelib hung on ASCII raw files.** spicelib 1.6.4 loops forever on an ASCII raw file with a
+  second plot (a `.noise` run writes two) or with text after the values. measure/raw.py reads ASCII
+  files itself and leaves binary files to spicelib.
+- **The noise sum counted a device twice.** Generators were grouped by name prefix, so the total of a
+  resistor `r1_a` was taken as a generator of `r1`. A name with generators of its own is now a device.
+- **The terminal save list failed on every bench.** The netlist reader did not expand
+  `.include $PDK_ROOT/...` as ngspice does. Include paths now have environment variables expanded.
+- **ngspice skips a line that it can't read.** A malformed instance line gives only a warning and the
+  run goes on without it. The command benches fail on any such warning.
