@@ -22,8 +22,8 @@ that test or run is in the project now.
      - serious
      - M1 to M3 at gm/ID near 18 in fingers of 8 um (the wide bin), target 4.6 MHz at tt. A
        constant-gm bias on a switched-capacitor resistor is the remedy beyond the specification.
-     - ac bench at tt, ss_cold and ff_hot; ``make crossings``
-     - ac yes; crossings no
+     - ac bench at tt, ss_cold and ff_hot; ``make crossings`` outside CI, recorded in the corner crossings notes
+     - yes
    * - R2
      - CODE reaches the tail before the sequencer: READY stays high for 50 to 150 ns while the output
        common mode moves 0.36 V, and code 0 sent READY back to SETTLE with PARK low.
