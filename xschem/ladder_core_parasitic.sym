@@ -14,22 +14,22 @@ T {INP} -95 -56 0 0 0.2 0.2 {}
 B 5 -122.5 -32.5 -117.5 -27.5 {name=INN dir=in}
 L 4 -120 -30 -100 -30 {}
 T {INN} -95 -36 0 0 0.2 0.2 {}
-B 5 117.5 -52.5 122.5 -47.5 {name=XP dir=out}
+B 5 117.5 -52.5 122.5 -47.5 {name=XP dir=inout}
 L 4 100 -50 120 -50 {}
 T {XP} 95 -56 0 1 0.2 0.2 {}
-B 5 117.5 -32.5 122.5 -27.5 {name=XN dir=out}
+B 5 117.5 -32.5 122.5 -27.5 {name=XN dir=inout}
 L 4 100 -30 120 -30 {}
 T {XN} 95 -36 0 1 0.2 0.2 {}
-B 5 117.5 -12.5 122.5 -7.5 {name=YP dir=out}
+B 5 117.5 -12.5 122.5 -7.5 {name=YP dir=inout}
 L 4 100 -10 120 -10 {}
 T {YP} 95 -16 0 1 0.2 0.2 {}
-B 5 117.5 7.5 122.5 12.5 {name=YN dir=out}
+B 5 117.5 7.5 122.5 12.5 {name=YN dir=inout}
 L 4 100 10 120 10 {}
 T {YN} 95 4 0 1 0.2 0.2 {}
-B 5 117.5 27.5 122.5 32.5 {name=OUTP dir=out}
+B 5 117.5 27.5 122.5 32.5 {name=OUTP dir=inout}
 L 4 100 30 120 30 {}
 T {OUTP} 95 24 0 1 0.2 0.2 {}
-B 5 117.5 47.5 122.5 52.5 {name=OUTN dir=out}
+B 5 117.5 47.5 122.5 52.5 {name=OUTN dir=inout}
 L 4 100 50 120 50 {}
 T {OUTN} 95 44 0 1 0.2 0.2 {}
 B 5 -122.5 -12.5 -117.5 -7.5 {name=VDD dir=inout}

@@ -8,25 +8,25 @@ V {}
 S {}
 E {}
 B 4 -100 -80 100 80 {}
-B 5 117.5 -62.5 122.5 -57.5 {name=XP dir=out}
+B 5 117.5 -62.5 122.5 -57.5 {name=XP dir=inout}
 L 4 100 -60 120 -60 {}
 T {XP} 95 -66 0 1 0.2 0.2 {}
-B 5 117.5 -42.5 122.5 -37.5 {name=XN dir=out}
+B 5 117.5 -42.5 122.5 -37.5 {name=XN dir=inout}
 L 4 100 -40 120 -40 {}
 T {XN} 95 -46 0 1 0.2 0.2 {}
-B 5 117.5 -22.5 122.5 -17.5 {name=YP dir=out}
+B 5 117.5 -22.5 122.5 -17.5 {name=YP dir=inout}
 L 4 100 -20 120 -20 {}
 T {YP} 95 -26 0 1 0.2 0.2 {}
-B 5 117.5 -2.5 122.5 2.5 {name=YN dir=out}
+B 5 117.5 -2.5 122.5 2.5 {name=YN dir=inout}
 L 4 100 0 120 0 {}
 T {YN} 95 -6 0 1 0.2 0.2 {}
-B 5 117.5 17.5 122.5 22.5 {name=OUTP dir=out}
+B 5 117.5 17.5 122.5 22.5 {name=OUTP dir=inout}
 L 4 100 20 120 20 {}
 T {OUTP} 95 14 0 1 0.2 0.2 {}
-B 5 117.5 37.5 122.5 42.5 {name=OUTN dir=out}
+B 5 117.5 37.5 122.5 42.5 {name=OUTN dir=inout}
 L 4 100 40 120 40 {}
 T {OUTN} 95 34 0 1 0.2 0.2 {}
-B 5 -122.5 -62.5 -117.5 -57.5 {name=VCAS dir=in}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=VCAS dir=inout}
 L 4 -120 -60 -100 -60 {}
 T {VCAS} -95 -66 0 0 0.2 0.2 {}
 B 5 -122.5 -42.5 -117.5 -37.5 {name=PARKB_H dir=in}

@@ -8,16 +8,16 @@ V {}
 S {}
 E {}
 B 4 -100 -110 100 110 {}
-B 5 117.5 -92.5 122.5 -87.5 {name=OUTP dir=out}
+B 5 117.5 -92.5 122.5 -87.5 {name=OUTP dir=inout}
 L 4 100 -90 120 -90 {}
 T {OUTP} 95 -96 0 1 0.2 0.2 {}
-B 5 117.5 -72.5 122.5 -67.5 {name=OUTN dir=out}
+B 5 117.5 -72.5 122.5 -67.5 {name=OUTN dir=inout}
 L 4 100 -70 120 -70 {}
 T {OUTN} 95 -76 0 1 0.2 0.2 {}
 B 5 -122.5 -92.5 -117.5 -87.5 {name=IREF dir=in}
 L 4 -120 -90 -100 -90 {}
 T {IREF} -95 -96 0 0 0.2 0.2 {}
-B 5 -122.5 -72.5 -117.5 -67.5 {name=VCAS dir=in}
+B 5 -122.5 -72.5 -117.5 -67.5 {name=VCAS dir=inout}
 L 4 -120 -70 -100 -70 {}
 T {VCAS} -95 -76 0 0 0.2 0.2 {}
 B 5 -122.5 -52.5 -117.5 -47.5 {name=CODE_Q0 dir=in}

@@ -66,3 +66,10 @@ Failures met while building slateladder, each with its cause and fix.
   `.include $PDK_ROOT/...` as ngspice does. Include paths now have environment variables expanded.
 - **ngspice skips a line that it can't read.** A malformed instance line gives only a warning and the
   run goes on without it. The command benches fail on any such warning.
+
+## Top level
+
+- **xschem stopped the build with exit code 10.** Its netlister checks pin directions and reported VCAS
+  as undriven and X, Y and Z as shorted outputs, because every shared analog node had been drawn as
+  an input or an output pin. The shared nodes are now inout pins on every symbol, and the Makefile
+  stops on any xschem error.
