@@ -24,7 +24,34 @@ READY once the output has settled.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the transistor schematic (no layout is extracted yet), from one
+`signoff run signoff/slateladder.toml` by `.ci/run` on a clean clone of commit bc10230
+(2026-12-23). Mismatch rows give the worst of 20 fixed-seed samples.
+The verdict of that run is SIGNOFF OPEN: every binding row that has a bench is met, and the model and
+the sequencer's flow are on the pending list.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| f-3dB at code 15 | 3.5 to 6.5 MHz | 4.61 MHz | 4.57 MHz | 4.73 MHz |
+| f-3dB at code 15 over code 1 | at least 3 | 12.0 | 11.4 | 12.5 |
+| attenuation at 4 times f-3dB | at least 20 dB | 29.7 dB | 29.6 dB | 29.7 dB |
+| differential PSRR, DC to 1 MHz, worst of 20 | at least 35 dB | 89.8 dB | 89.6 dB | 89.2 dB |
+| HD3, 200 mVpp at f-3dB/10 | at most -45 dBc (stretch -50) | -82.3 dBc | -82.7 dBc | -78.3 dBc |
+| wake-up, EN to READY and output within 1% | at most 3 us | 1.54 us | 1.54 us | 1.54 us |
+| largest 1.8 V terminal voltage | at most 1.95 V | 1.83 V | 1.80 V | 1.91 V |
+| power at code 15 | at most 0.7 mW (tt) | 0.223 mW | | |
+| 0.5 MHz over 21 MHz after READY | at least 20 dB | 30.1 dB | 30.1 dB | 30.0 dB |
+| step overshoot, worst of 20 | at most 25% | 9.5% | 9.5% | 9.3% |
+| output error at READY, code 1 | at most 1% | 0.52% | 0.54% | 0.08% |
+| input-referred noise, 1 kHz to f-3dB (stretch, estimated from .noise) | at most 80 uVrms (tt) | 44.8 uV at 27 C, 49.7 uV at 85 C | | |
+| sequencer bench failures | 0 | 0 | | |
+| model f-3dB against the transistors | at most 5% | not built | | |
+| sequencer setup and hold slack, route violations | at least 0 ns, 0 | not built | | |
+
+The output common mode at code 15 (output_cm_v of the wake bench) is 1.22 V at tt, 0.86 V at
+ss_cold and 1.55 V at ff_hot. At the five corner crossings outside CI (`make crossings`, recorded in
+doc/crossings.md) f-3dB at code 15 lies between 3.60 MHz (ss, 85 C, high C) and 6.07 MHz (ff,
+-40 C, low C).
 
 ## Set-up and use
 
