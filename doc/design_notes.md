@@ -73,3 +73,7 @@ Failures met while building slateladder, each with its cause and fix.
   as undriven and X, Y and Z as shorted outputs, because every shared analog node had been drawn as
   an input or an output pin. The shared nodes are now inout pins on every symbol, and the Makefile
   stops on any xschem error.
+- **The bench's own clock buffer reads 1.953 V at ff_hot.** The stress run's stimulus buffers are kit
+  buf_2 cells driven by ideal 1 ns edges, and the clock buffer's first stage overshoots VDDL by about
+  60 mV. These buffers stand for the chip's logic and are not part of the macro. The stress run prints
+  them as driver_max_v, apart from max_v of the sequencer and the macro.
