@@ -60,101 +60,26 @@ class Plot:
         return self.vector(name)
 
 
-# Plots whose first vector is a value, not a scale (as spicelib takes them)
-NO_SCALE = ("operating point", "transfer function", "integrated noise")
-
-
-def number(text, complex_values, where):
-    try:
-        if complex_values:
-            real, imaginary = text.split(",")
-            return complex(float(real), float(imaginary))
-        return float(text)
-    except ValueError:
-        raise MeasureError(f"{where}: {text!r} is not a number") from None
-
-
-def read_ascii(path, lines):
-    """Every plot of an ASCII raw file.
-
-    spicelib 1.6.4 loops forever on an ASCII file with a second plot (ngspice .noise writes two) or
-    with anything after the values, so ASCII files are read here.
-    """
-    plots, index = [], 0
-
-    def next_line():
-        nonlocal index
-        while index < len(lines) and not lines[index].strip():
-            index += 1
-        if index == len(lines):
-            raise MeasureError(f"raw file {path} ends too early, at line {index}")
-        index += 1
-        return lines[index - 1].strip(), f"{path}:{index}"
-
-    while any(line.strip() for line in lines[index:]):
-        header = {}
-        while True:
-            line, where = next_line()
-            key, colon, rest = line.partition(":")
-            if not colon:
-                raise MeasureError(f"{where}: {line[:40]!r} is not a raw file header line")
-            if key.lower() in ("variables", "values", "binary"):
-                break
-            header[key.strip().lower()] = rest.strip()
-        if key.lower() != "variables":
-            raise MeasureError(f"{where}: {key}: before the Variables: list")
-        try:
-            count, points = int(header["no. variables"]), int(header["no. points"])
-        except (KeyError, ValueError):
-            raise MeasureError(f"{where}: the header gives no number of variables and points") from None
-        names = []
-        for _ in range(count):
-            line, where = next_line()
-            fields = line.split()
-            if len(fields) < 3 or fields[0] != str(len(names)):
-                raise MeasureError(f"{where}: {line[:40]!r} is not variable {len(names)}")
-            names.append(fields[1])
-        line, where = next_line()
-        if line != "Values:":
-            raise MeasureError(f"{where}: {line[:40]!r} where Values: should be (only ASCII is read here)")
-
-        complex_values = "complex" in header.get("flags", "").lower()
-        data = np.zeros((count, points), dtype=complex if complex_values else float)
-        for point in range(points):
-            for variable in range(count):
-                line, where = next_line()
-                if variable == 0:
-                    fields = line.split(None, 1)
-                    if len(fields) != 2 or fields[0] != str(point):
-                        raise MeasureError(f"{where}: {line[:40]!r} does not start point {point}")
-                    line = fields[1]
-                data[variable, point] = number(line.replace(" ", "").replace("\t", ""), complex_values, where)
-        name = header.get("plotname", "")
-        plots.append((name, None if name.lower() in NO_SCALE else names[0], dict(zip(names, data))))
-    return plots
-
-
 def is_ascii(path):
+    """True where the header of the first plot ends in Values: rather than Binary:."""
     with open(path, "rb") as file:
-        head = file.read(1 << 16)
-    return head.startswith(b"Title:") and b"\nBinary:" not in head and b"\nValues:" in head
+        for line in file:
+            if line.startswith(b"Binary:"):
+                return False
+            if line.startswith(b"Values:"):
+                return True
+    return False
 
 
 def read_plots(path):
-    """Every plot of an ngspice raw file, binary or ASCII."""
+    """Every plot of a binary ngspice raw file."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"raw file {path} does not exist")
+    # spicelib 1.6.4 loops forever on an ASCII file with a second plot or with text after the
+    # values, so only binary files (ngspice's default) are read.
     if is_ascii(path):
-        plots = []
-        for name, scale, found in read_ascii(path, path.read_text(errors="replace").splitlines()):
-            if not points_in(found):
-                raise MeasureError(f"plot {name!r} in {path} is empty")
-            plots.append(checked(path, name, vector_key(scale) if scale else None,
-                                 {vector_key(key): wave for key, wave in found.items()}))
-        if not plots:
-            raise MeasureError(f"raw file {path} holds no data")
-        return plots
+        raise MeasureError(f"raw file {path} is ASCII: write it binary (ngspice's default filetype)")
     try:
         raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
     except Exception as error:
@@ -173,18 +98,11 @@ def read_plots(path):
             if len(wave) != data.nPoints:
                 raise MeasureError(f"vector {name!r} in {path} has {len(wave)} of {data.nPoints} points")
             vectors[vector_key(name)] = wave
-        plots.append(checked(path, data.get_plot_name(), vector_key(names[0]) if data.has_axis else None, vectors))
+        scale = vector_key(names[0]) if data.has_axis else None
+        if scale is not None and not np.all(np.isfinite(vectors[scale])):
+            raise MeasureError(f"the scale of plot {data.get_plot_name()!r} in {path} is not finite")
+        plots.append(Plot(data.get_plot_name(), scale, vectors))
     return plots
-
-
-def points_in(vectors):
-    return len(next(iter(vectors.values()))) if vectors else 0
-
-
-def checked(path, name, scale, vectors):
-    if scale is not None and not np.all(np.isfinite(vectors[scale])):
-        raise MeasureError(f"the scale of plot {name!r} in {path} is not finite")
-    return Plot(name, scale, vectors)
 
 
 def read_plot(path, kind=None):
@@ -202,7 +120,7 @@ def read_plot(path, kind=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.raw",
                                      description="Check an ngspice raw file and print its size and chosen vectors.")
-    parser.add_argument("raw", help="ngspice raw file, binary or ASCII")
+    parser.add_argument("raw", help="binary ngspice raw file")
     parser.add_argument("--plot", help="part of the plot name, for example Transient or Noise Spectral")
     parser.add_argument("--vector", action="append", default=[], help="vector to print (repeatable)")
     args = parser.parse_args(argv)

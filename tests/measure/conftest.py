@@ -46,30 +46,27 @@ def spice(tmp_path):
     return simulate
 
 
-# HAND-WRITTEN ASCII RAW FILES
+# HAND-WRITTEN RAW FILES
 
-def raw_text(plots):
-    """ASCII raw text in ngspice's layout; plots is a list of (plot name, {vector: values})."""
-    out = []
+def raw_bytes(plots):
+    """Binary raw file in ngspice's layout; plots is a list of (plot name, {vector: values})."""
+    out = b""
     for name, vectors in plots:
         names = list(vectors)
-        columns = [np.asarray(vectors[key], dtype=float) for key in names]
-        out += ["Title: test", "Date: today", "Command: ngspice-45", f"Plotname: {name}", "Flags: real",
-                f"No. Variables: {len(names)}", f"No. Points: {len(columns[0])}", "Variables:"]
+        columns = np.array([np.asarray(vectors[key], dtype=float) for key in names])
         kind = "frequency" if "noise" in name.lower() else "time"
-        out += [f"\t{index}\t{key}\t{kind if index == 0 else 'voltage-density'}" for index, key in enumerate(names)]
-        out.append("Values:")
-        for point in range(len(columns[0])):
-            out.append(f"{point}\t\t{columns[0][point]:.15e}")
-            out += [f"\t{column[point]:.15e}" for column in columns[1:]]
-    return "\n".join(out) + "\n"
+        header = ["Title: test", "Date: today", "Command: ngspice-45", f"Plotname: {name}", "Flags: real",
+                  f"No. Variables: {len(names)}", f"No. Points: {columns.shape[1]}", "Variables:"]
+        header += [f"\t{index}\t{key}\t{kind if index == 0 else 'voltage-density'}" for index, key in enumerate(names)]
+        out += ("\n".join(header) + "\nBinary:\n").encode() + columns.T.astype("<f8").tobytes()
+    return out
 
 
 @pytest.fixture
 def write_raw(tmp_path):
     def write(plots, name="hand.raw"):
         path = tmp_path / name
-        path.write_text(raw_text(plots))
+        path.write_bytes(raw_bytes(plots))
         return path
 
     return write

@@ -217,10 +217,9 @@ def test_real_divider(spice, patterns, share):
     assert result.irn_v == pytest.approx(divider_irn(share), rel=3e-3)
 
 
-@pytest.mark.parametrize("ascii", [False, True])
-def test_real_negative_resistor(spice, cli, ascii):
-    # ngspice writes the square root of a negative density as NaN (-nan in ASCII)
-    raw = spice(DIVIDER.format(extra="rn out 0 -1meg", summary=1), ascii=ascii)
+def test_real_negative_resistor(spice, cli):
+    # ngspice writes the square root of a negative density as NaN 
+    raw = spice(DIVIDER.format(extra="rn out 0 -1meg", summary=1))
     assert np.isnan(read_plot(raw).vector("onoise_rn_thermal")).all()
     assert cli(noisemod.main, raw, "--include", "r1", "--f3db", "1meg")[0] == 0
     status, _, _, err = cli(noisemod.main, raw, "--include", "r*", "--f3db", "1meg")

@@ -20,11 +20,18 @@ r2 out 0 3k
 """
 
 
-# known values, binary and ASCII
+AC = """rc low-pass
+vin in 0 dc 0 ac 1
+r1 in out 1k
+c1 out 0 1n
+.ac lin 3 1 159.154943k
+"""
 
-@pytest.mark.parametrize("ascii", [False, True])
-def test_divider_values(spice, ascii):
-    plot = read_plot(spice(DIVIDER, ascii=ascii), "transient")
+
+# known values
+
+def test_divider_values(spice):
+    plot = read_plot(spice(DIVIDER), "transient")
     assert plot.scale == "time"
     assert plot.axis()[-1] == pytest.approx(1e-6)
     assert plot.vector("V(A)")[-1] == pytest.approx(1.2)
@@ -34,21 +41,8 @@ def test_divider_values(spice, ascii):
     assert np.all(plot.node("0") == 0)
 
 
-def test_ascii_matches_binary(spice):
-    binary = read_plots(spice(NOISE, "binary"))
-    text = read_plots(spice(NOISE, "text", ascii=True))
-    assert [plot.name for plot in text] == [plot.name for plot in binary]
-    for one, other in zip(binary, text):
-        assert one.scale == other.scale
-        assert sorted(one.names()) == sorted(other.names())
-        for name in one.names():
-            assert np.allclose(one.vector(name), other.vector(name), rtol=1e-12, atol=0, equal_nan=True)
-
-
-# ASCII noise file has two plots: spicelib 1.6.4 loops forever on it
-
-def test_ascii_two_plots_cli(spice, module_cli):
-    path = spice(NOISE, ascii=True)
+def test_two_plots_cli(spice, module_cli):
+    path = spice(NOISE)
     done = module_cli("raw", path, "--plot", "integrated", "--vector", "onoise_total_r2")
     assert done.returncode == 0, done.stderr
     assert "plot Integrated Noise" in done.stdout
@@ -56,21 +50,18 @@ def test_ascii_two_plots_cli(spice, module_cli):
 
 
 def test_plot_by_kind(spice):
-    path = spice(NOISE, ascii=True)
+    path = spice(NOISE)
     assert read_plot(path).name == "Noise Spectral Density Curves"
     assert read_plot(path, "integrated").scale is None
     with pytest.raises(MeasureError, match="no 'transient' plot"):
         read_plot(path, "transient")
 
 
-def test_complex_ascii(tmp_path):
-    path = tmp_path / "ac.raw"
-    path.write_text("Title: ac\nDate: x\nPlotname: AC Analysis\nFlags: complex\nNo. Variables: 2\n"
-                    "No. Points: 2\nVariables:\n\t0\tfrequency\tfrequency\tgrid=3\n\t1\tv(out)\tvoltage\n"
-                    "Values:\n 0\t1.0e+03,0.0e+00\n\t3.0e-01,-4.0e-01\n 1\t1.0e+04,0.0e+00\n\t0.0e+00,2.0e+00\n")
-    plot = read_plot(path)
-    assert np.allclose(np.abs(plot.vector("out")), [0.5, 2.0])
-    assert np.allclose(plot.axis().real, [1e3, 1e4])
+def test_complex_values(spice):
+    # at 1/(2 pi RC) the output is (1 - j)/2 of the input
+    plot = read_plot(spice(AC), "ac")
+    assert np.allclose(plot.vector("out")[-1], 0.5 - 0.5j, rtol=1e-6)
+    assert np.allclose(plot.axis().real, [1, 79.5774715e3, 159.154943e3])
 
 
 def test_cli_vectors(spice, cli):
@@ -119,13 +110,6 @@ def garble(path, how):
         return data[:len(data) * 2 // 3]
     if how == "header only":
         return data[:data.index(b"Variables:")]
-    if how == "bad number":
-        head, values = data.split(b"Values:")
-        return head + b"Values:" + values.replace(b"e-", b"x-", 1)
-    if how == "trailing junk":
-        return data + b"junk after the values\n"
-    if how == "wrong point":
-        return data.replace(b"\n1\t", b"\n7\t", 1)
     raise ValueError(how)
 
 
@@ -138,10 +122,7 @@ def test_garbled_binary(spice, module_cli, tmp_path, how):
     assert done.stderr.startswith("error: ")
 
 
-@pytest.mark.parametrize("how", ["truncated", "header only", "bad number", "trailing junk", "wrong point"])
-def test_garbled_ascii(spice, module_cli, tmp_path, how):
-    bad = tmp_path / "bad.raw"
-    bad.write_bytes(garble(spice(DIVIDER, ascii=True), how))
-    done = module_cli("raw", bad)
+def test_ascii_refused(spice, module_cli):
+    done = module_cli("raw", spice(NOISE, ascii=True))
     assert done.returncode == 1, done.stdout
-    assert done.stderr.startswith("error: ")
+    assert "is ASCII" in done.stderr

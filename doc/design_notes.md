@@ -58,8 +58,9 @@ Failures met while building slateladder, each with its cause and fix.
 ## Measurement
 
 - **spicelib hung on ASCII raw files.** spicelib 1.6.4 loops forever on an ASCII raw file with a
-  second plot (a `.noise` run writes two) or with text after the values. measure/raw.py reads ASCII
-  files itself and leaves binary files to spicelib.
+  second plot (a `.noise` run writes two) or with text after the values. Every bench writes binary
+  raw files, ngspice's default, and measure/raw.py refuses an ASCII file with an error rather than
+  hand it to spicelib.
 - **The noise sum counted a device twice.** Generators were grouped by name prefix, so the total of a
   resistor `r1_a` was taken as a generator of `r1`. A name with generators of its own is now a device.
 - **The terminal save list failed on every bench.** The netlist reader did not expand
