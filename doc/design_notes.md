@@ -1,6 +1,8 @@
 # Design notes
 
-Failures met while building slateladder, each with its cause and fix.
+Failures met while building slateladder, each with its cause, its fix and the run that showed it.
+"CI run" is the `.ci/run` on a clean clone of commit bc10230. Runs named as scratch decks were made
+while designing and are not kept.
 
 ## Filter core
 
@@ -9,53 +11,71 @@ Failures met while building slateladder, each with its cause and fix.
   read 3.6 MHz instead of 4.56 MHz. The kit's subcircuit gives the diode a series resistance that
   ngspice reads as 9e-12 ohm. The wrapper now carries its own level-1 pw2dn model with the kit's
   junction figures and no series resistance. It matches the kit diode at 1.5 pA leakage and 35.8 fF
-  at 1.5 V reverse for area=100p pj=40u.
-
+  at 1.5 V reverse for area=100p pj=40u. (Run: scratch AC decks of the core alone on an ideal 30 uA
+  tail at tt.)
 - **f-3dB fell to 4.44 MHz with the finished tail.** The first capacitor sizes were set on an ideal
   30 uA tail. The mirror gives 29.1 uA at tt, and its compliance fix moved f-3dB down further.
   Shrinking C1 to C4 by 3.5% in area brought tt back to 4.61 MHz. The slow, hot, high-C crossing had
-  read 3.53 MHz, within 30 kHz of the limit, and now reads 3.60 MHz.
+  read 3.53 MHz, within 30 kHz of the limit, and now reads 3.60 MHz. (Runs:
+  `signoff sim signoff/slateladder.toml ac --corner tt` and `signoff sim benches/crossings.toml ac
+  --corner ss_hot_high_c`, before and after the change.)
 - **Output common mode below the planned range at ss_cold.** At code 15 the output sits at 1.22 V
   at tt, 0.86 V at ss_cold and 1.55 V at ff_hot, against the planned 1.45, 0.9 to 1.05 and 1.85 V.
-  The lvt thresholds are higher than the plan's estimate. The tail still has about 0.6 V over its
-  0.26 V compliance at ss_cold, so nothing was changed. output_cm_v is printed at every corner.
+  The lvt thresholds are higher than the plan's estimate. The tail keeps about 0.6 V over its 0.26 V
+  compliance at ss_cold, so nothing was changed. (Runs: output_cm_v of the wake bench in the CI run,
+  and compliance_v of the tail_mirror bench at ss_cold.)
 - **The pw2dn diodes confuse a DC sweep.** In a `.dc` sweep of a deck with ladder_core_parasitic, X
   settles at VDD and OUTP at 3.0 V for any input. The operating points of `.op`, `.ac` and `.tran`
-  were checked and are right. The tail_mirror bench measures its compliance on a second copy of the
-  mirror that sinks into a source, and no bench sweeps the core in DC.
+  are right, as the 1.2 V output common mode and the f-3dB of the CI run show. The tail_mirror bench
+  measures its compliance on a second copy of the mirror that sinks into a source, and no bench
+  sweeps the core in DC. The cause was not found. (Run: scratch DC decks at tt.)
 
 ## Power-down and bias
 
+These figures come from the block benches (benches/park_switches.sp, tail_mirror.sp and
+level_shifter.sp) under `signoff sim` at the corner named, before and after each change.
+
 - **X rose 0.6 V above VDD at park entry.** OUTP rose about 2 V through its strong park switch and
   lifted X through C4, while the 0.42 um X switch could not hold it. The p-well diode clamped X and
-  the transient aborted with "timestep too small". An 8 um X switch brings the overshoot to about
-  0.2 V.
+  the transient aborted with "timestep too small" at all three corners. An 8 um X switch brings the
+  overshoot to about 0.2 V.
 - **The code inverters kicked CODEB 77 mV above VDDL.** At ff_hot that is 1.97 V, over the 1.95 V
   limit. A minimum inverter drives an almost unloaded node, and its input-to-drain coupling lifts the
   output on a fast rising input. MOS capacitors of about 35 fF on CODEB and CODE_Q bring it to 24 mV.
-  Loading the switch gates instead pulled the gate lines below VSS through charge injection.
+  Loading the switch gates instead pulled the gate lines below VSS through charge injection. The
+  stress bench had shown the same node at 1.959 V at ff_hot before the change.
 - **Tail compliance reached 0.48 V at ff_hot.** The VCAS diode left up to 0.57 V across the mirror
   units. Widening it to 0.8/4 gives 0.26 to 0.40 V over the three corners.
 - **The level shifter kicked its input inverter 42 mV above VDDL at ff_hot.** The 3.3 V drain swing
   coupled back into INB. Wider pull-downs (6 um) and a minimum inverter bring it to 20 mV.
 - **VBN dips on a code step.** Steering gate lines onto VBN shares their charge with the reference
   diode. On a step from code 1 to 15 VBN dips to about 0.2 V and the tail is back within 1% after 118
-  to 186 ns, well inside the 24-cycle settle count.
+  to 186 ns, well inside the 24-cycle settle count. Nothing was changed.
 
-## Co-simulation
+## Simulation
 
 - **Transient aborted at a clock edge.** The d_cosim wake-up deck stopped with "timestep too small"
   at 2.575 us, at a clock edge after READY rose. Bounding the transient's largest step to 1 ns lets
-  every co-simulated deck run through. All decks with the sequencer use `tran 1n STOP 0 1n`.
+  every co-simulated deck run through. All decks with the sequencer use `tran 1n STOP 0 1n`. (Run:
+  `signoff sim signoff/slateladder.toml cosim --corner tt`.)
 - **Trapezoidal ringing reads as overshoot.** At a 0.1 ns step the code logic showed a false 1.948 V
   at tt, against 1.847 V at a 5 ps step. The tail_mirror bench checks its code edges at 5 ps. The
   stress run keeps a 1 ns limit on the step over 19.5 us. In the one case compared the coarse step
-  read high, but that was not shown for every device it scans.
+  read high, but that was not shown for every device it scans. (Run: scratch decks at tt.)
 - **A deck run by hand without signoff's .spiceinit is wrong.** Without `ngbehavior=hsa` the kit's
   models gave 42.7 uA at code 15 instead of 29.6 uA. Decks copied out of a signoff run folder must be
-  run in that folder.
+  run in that folder. (Run: a tail_mirror run deck at tt, run by hand.)
+- **The hd3 window came out a hair short.** The first whole `signoff run` stopped the hd3 bench with
+  "only 4.00 periods ... 4 needed", because the transient ended a rounding error before the fourth
+  period. The run now lasts a quarter period longer than the window.
+- **A broken core gave the ac bench nothing to measure.** With the planted M3 wiring fault f-3dB moved
+  to 93 MHz, past the end of the 100 MHz sweep, and the bench stopped on a failed measure instead of
+  printing a missed row. The sweep now runs to 1 GHz. (Run: `signoff sim ... ac --corner tt` on a
+  patched copy.)
 
 ## Measurement
+
+These failures were shown by the measurement package's tests.
 
 - **spicelib hung on ASCII raw files.** spicelib 1.6.4 loops forever on an ASCII raw file with a
   second plot (a `.noise` run writes two) or with text after the values. Every bench writes binary
@@ -73,8 +93,9 @@ Failures met while building slateladder, each with its cause and fix.
 - **xschem stopped the build with exit code 10.** Its netlister checks pin directions and reported VCAS
   as undriven and X, Y and Z as shorted outputs, because every shared analog node had been drawn as
   an input or an output pin. The shared nodes are now inout pins on every symbol, and the Makefile
-  stops on any xschem error.
-- **The bench's own clock buffer reads 1.953 V at ff_hot.** The stress run's stimulus buffers are kit
-  buf_2 cells driven by ideal 1 ns edges, and the clock buffer's first stage overshoots VDDL by about
-  60 mV. These buffers stand for the chip's logic and are not part of the macro. The stress run prints
-  them as driver_max_v, apart from max_v of the sequencer and the macro.
+  stops on any xschem error. (Run: the first `.ci/run` on a clean clone.)
+- **A stimulus buffer of the stress bench reads 1.953 V at ff_hot.** The stress run's stimulus
+  buffers are kit buf_2 cells driven by ideal 1 ns edges, and the clock buffer's first stage
+  overshoots VDDL by about 60 mV. These buffers stand for the chip's logic and are not part of the
+  macro. The stress run prints them as driver_max_v, apart from max_v of the sequencer and the macro.
+  Nothing in the macro was changed. (Run: stress bench of the CI run.)
