@@ -1,5 +1,5 @@
 .subckt ladder_core_parasitic INP INN XP XN YP YN OUTP OUTN VDD VSS
-XCORE INP INN XP XN YP YN OUTP OUTN VDD ladder_core
+XCORE INP INN XP XN YP YN OUTP OUTN VDD VSS ladder_core
 
 * P-WELL TO DEEP N-WELL
 * One p-well island per source node, about 10 x 10 um with its tap ring. The junction figures are the
