@@ -29,14 +29,14 @@ module wake_sequencer (
     endfunction
 
     // STATE ENCODING
-    // The bits are the outputs themselves {READY, ~PARK, BIAS_ON}, so every
-    // output comes straight from a flip-flop and the asynchronous clear gives SLEEP.
+    // The bits are the outputs themselves {READY, ~PARK, BIAS_ON}, each gated
+    // only by en_sync, so a cleared state register gives SLEEP.
     localparam logic [2:0] STATE_SLEEP  = 3'b000;
     localparam logic [2:0] STATE_BIAS   = 3'b001;
     localparam logic [2:0] STATE_SETTLE = 3'b011;
     localparam logic [2:0] STATE_READY  = 3'b111;
 
-    logic       awake_n;                 // asynchronous clear of everything EN controls
+    logic       awake_n;                 // asynchronous clear of the EN synchroniser
     logic       en_meta, en_sync;
     logic [3:0] code_meta, code_sync, code_last;
     logic       code_load;
@@ -45,10 +45,12 @@ module wake_sequencer (
     logic [7:0] count, count_next;
 
     // ASYNCHRONOUS SLEEP
-    // EN low or RST_N low clears the EN synchroniser and the state register at
-    // once, so the core parks even with the clock stopped. Release goes through
-    // the synchroniser, and the state register's next state is SLEEP until
-    // en_sync rises, so a clear released near an edge can't upset it.
+    // EN low or RST_N low clears the EN synchroniser at once, and en_sync gates
+    // every output, so the core parks even with the clock stopped. RST_N alone
+    // clears the state register: with EN already low, awake_n makes no edge when
+    // RST_N falls, and a register cleared by it would stay unknown after reset.
+    // Release goes through the synchroniser, and the state register is in SLEEP
+    // by the edge on which en_sync rises, so the gating can't glitch.
     assign awake_n = RST_N & EN;
 
     // EN SYNCHRONISER
@@ -134,8 +136,8 @@ module wake_sequencer (
     end
 
     // STATE REGISTER
-    always_ff @(posedge CLK or negedge awake_n) begin
-        if (!awake_n) begin
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
             state <= STATE_SLEEP;
             count <= 8'd0;
         end else begin
@@ -145,8 +147,8 @@ module wake_sequencer (
     end
 
     // OUTPUTS
-    assign READY   = state[2];
-    assign PARK    = ~state[1];
-    assign BIAS_ON = state[0];
+    assign READY   = state[2] & en_sync;
+    assign PARK    = ~(state[1] & en_sync);
+    assign BIAS_ON = state[0] & en_sync;
 
 endmodule

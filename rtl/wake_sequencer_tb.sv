@@ -14,8 +14,10 @@ module wake_sequencer_tb;
 
     // DUT
     logic       CLK   = 1'b0;
-    logic       RST_N = 1'bx;
-    logic       EN    = 1'bx;
+    // EN starts low and RST_N high with no event at time 0, as at power-up
+    // with the enable held off.
+    logic       RST_N = 1'b1;
+    logic       EN    = 1'b0;
     logic [3:0] CODE  = 4'bxxxx;
     logic       PARK, BIAS_ON, READY;
     logic [3:0] CODE_Q;
@@ -267,6 +269,23 @@ module wake_sequencer_tb;
     endtask
 
     // TESTS
+    // EN low from time 0 and the clock never started: a reset pulse alone must
+    // give the SLEEP outputs.
+    task automatic test_reset_en_low;
+        #10 RST_N = 1'b0;
+        #1;
+        if (outputs_unknown())
+            fail($sformatf("X or Z on an output 1 ns into reset with EN low: %b %b %b %b",
+                           PARK, BIAS_ON, READY, CODE_Q));
+        expect_sleep("1 ns into reset with EN low and no clock edge");
+        #9 RST_N = 1'b1;
+        #1;
+        if (outputs_unknown())
+            fail($sformatf("X or Z on an output after reset with EN low: %b %b %b %b",
+                           PARK, BIAS_ON, READY, CODE_Q));
+        expect_sleep("after reset with EN low and no clock edge");
+    endtask
+
     task automatic test_reset;
         int release_edge;
 
@@ -602,6 +621,7 @@ module wake_sequencer_tb;
 
     // RUN
     initial begin
+        test_reset_en_low();
         test_reset();
         test_wake_every_code();
         test_en_drop();
