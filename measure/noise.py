@@ -21,6 +21,7 @@ class Contribution:
     generators: list  # vector names of its noise generators
     valid: bool  # no negative or NaN density anywhere in the sweep
     output_v2: float  # output noise power in the band, V^2 (NaN where not valid)
+    input_v2: float  # the same referred to the input frequency by frequency, V^2
 
 
 @dataclass
@@ -107,47 +108,62 @@ def integrate(frequency, power, low, high):
     return float(np.sum(np.where((p1 > 0) & (p2 > 0), law, trapezoid)))
 
 
+def gain_curve(plot):
+    """Gain from the noise input to the output at every frequency, as onoise_spectrum over inoise_spectrum."""
+    return plot.vector("onoise_spectrum") / plot.vector("inoise_spectrum")
+
+
 def contributions(plot, low, high):
     frequency = plot.axis()
+    gain = gain_curve(plot)
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    window = np.nonzero(inside)[0]
+    window = np.arange(max(window[0] - 1, 0), min(window[-1] + 2, len(frequency))) if len(window) else window
+    if not (len(window) and np.all(np.isfinite(gain[window])) and np.all(gain[window] > 0)):
+        raise MeasureError(f"no finite gain over {low:.4g} to {high:.4g} Hz (NaN noise total)")
     found = []
     for device, names in sorted(device_generators(plot).items()):
         densities = [plot.vector(name) for name in names]
         valid = all(np.all(np.isfinite(density)) and np.all(density >= 0) for density in densities)
-        output = sum(integrate(frequency, density ** 2, low, high) for density in densities) if valid else math.nan
-        found.append(Contribution(device, instance_path(device), names, valid, output))
+        if valid:
+            output = sum(integrate(frequency[window], density[window] ** 2, low, high) for density in densities)
+            referred = sum(integrate(frequency[window], (density[window] / gain[window]) ** 2, low, high)
+                           for density in densities)
+        else:
+            output = referred = math.nan
+        found.append(Contribution(device, instance_path(device), names, valid, output, referred))
     return found
 
 
 def gain_at(plot, frequency):
-    """Gain from the noise input to the output, as onoise_spectrum over inoise_spectrum."""
-    gain = plot.vector("onoise_spectrum") / plot.vector("inoise_spectrum")
-    return float(power_law(plot.axis(), gain, np.array([frequency]))[0]), gain
+    gain = float(power_law(plot.axis(), gain_curve(plot), np.array([frequency]))[0])
+    if not (math.isfinite(gain) and gain > 0):
+        raise MeasureError(f"no gain at {frequency:.4g} Hz (NaN noise total)")
+    return gain
 
 
 def corner_frequency(plot, low, reference):
-    """First frequency above low where the gain is 3 dB under its value at low."""
+    """First frequency above low where the gain is 3 dB under its value there, reference."""
     frequency = plot.axis()
-    _, gain = gain_at(plot, low)
+    gain = gain_curve(plot)
     above = np.nonzero((frequency > low) & ~(gain >= reference / math.sqrt(2)))[0]
     if len(above) == 0:
         raise MeasureError("the gain never falls 3 dB in the sweep: give --f3db")
     index = above[0]
     if not np.isfinite(gain[index]) or index == 0:
-        raise MeasureError(f"no gain at {frequency[index]:.4g} Hz (NaN noise total): give --f3db and --gain")
+        raise MeasureError(f"no gain at {frequency[index]:.4g} Hz (NaN noise total): give --f3db")
     level = [20 * math.log10(g / reference) for g in gain[index - 1:index + 1]]
     fraction = (-10 * math.log10(2) - level[0]) / (level[1] - level[0])
     return float(frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** fraction)
 
 
-def input_noise(plot, patterns, low=1e3, high=None, gain=None):
+def input_noise(plot, patterns, low=1e3, high=None):
     """Input-referred noise in V rms over [low, high] from the devices whose paths match patterns.
 
-    high defaults to the f-3dB of the noise gain, and gain to its value at low.
+    Each device's output density is divided by the gain at its own frequency before it is integrated,
+    and high defaults to the f-3dB of that gain.
     """
-    if gain is None:
-        gain = gain_at(plot, low)[0]
-        if not (math.isfinite(gain) and gain > 0):
-            raise MeasureError(f"no gain at {low:.4g} Hz (NaN noise total): give --gain")
+    gain = gain_at(plot, low)
     if high is None:
         high = corner_frequency(plot, low, gain)
 
@@ -164,7 +180,8 @@ def input_noise(plot, patterns, low=1e3, high=None, gain=None):
     if bad:
         raise MeasureError(f"negative or NaN noise in summed devices: {', '.join(bad)}")
     onoise = math.sqrt(sum(item.output_v2 for item in summed))
-    return InputNoise(onoise / gain, onoise, gain, low, high, summed, left_out)
+    irn = math.sqrt(sum(item.input_v2 for item in summed))
+    return InputNoise(irn, onoise, gain, low, high, summed, left_out)
 
 
 def main(argv=None):
@@ -175,11 +192,10 @@ def main(argv=None):
                         help="instance-path pattern of devices to sum, such as 'xdut.xcore.*' (repeatable)")
     parser.add_argument("--low", type=value, default=1e3, help="lower band edge in Hz (default 1k)")
     parser.add_argument("--f3db", type=value, help="upper band edge in Hz (default: where the noise gain is 3 dB down)")
-    parser.add_argument("--gain", type=value, help="gain at the lower band edge (default: from the noise run)")
     args = parser.parse_args(argv)
 
     plot = read_plot(args.raw, "noise spectral")
-    result = input_noise(plot, args.include, args.low, args.f3db, args.gain)
+    result = input_noise(plot, args.include, args.low, args.f3db)
     for item in result.left_out:
         amount = f"{math.sqrt(item.output_v2) * 1e6:.4g} uV rms at the output" if item.valid else "negative or NaN noise"
         print(f"left out {item.path} ({amount})")

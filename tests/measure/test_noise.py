@@ -46,12 +46,25 @@ def synthetic(hv_channel=None):
 
 
 def expected_v2(low, high, channel=True, resistor=True):
+    """Output noise power of the synthetic run over [low, high]."""
     v2 = 0.0
     if channel:
         v2 += A ** 2 * (high - low) + B ** 2 * 1e3 * math.log(high / low)
     if resistor:
         v2 += C ** 2 * (high - low)
     return v2
+
+
+def expected_input_v2(low, high, channel=True, resistor=True):
+    """The same divided by gain(f) squared, which is (1 + (f/1 MHz)^2) / 4, frequency by frequency."""
+    flat = (high - low) + (high ** 3 - low ** 3) / 3e12
+    falling = math.log(high / low) + (high ** 2 - low ** 2) / 2e12
+    v2 = 0.0
+    if channel:
+        v2 += A ** 2 * flat + B ** 2 * 1e3 * falling
+    if resistor:
+        v2 += C ** 2 * flat
+    return v2 / 4
 
 
 # names and grouping
@@ -96,10 +109,19 @@ def test_integrate_outside_sweep():
 
 def test_known_sum_given_band(write_raw):
     plot = read_plot(write_raw(synthetic()))
-    result = input_noise(plot, ["xdut.*"], low=1e3, high=1e6, gain=2.0)
-    assert result.irn_v == pytest.approx(math.sqrt(expected_v2(1e3, 1e6)) / 2, rel=1e-9)
+    result = input_noise(plot, ["xdut.*"], low=1e3, high=1e6)
+    assert result.irn_v == pytest.approx(math.sqrt(expected_input_v2(1e3, 1e6)), rel=2e-3)
     assert result.onoise_v == pytest.approx(math.sqrt(expected_v2(1e3, 1e6)), rel=1e-9)
+    assert result.gain == pytest.approx(2.0, rel=1e-5)
     assert [item.path for item in result.left_out] == ["xbias.xm5"]
+
+
+def test_referred_frequency_by_frequency(write_raw):
+    # Dividing the output noise by the gain at 1 kHz alone gives 13% less over this band.
+    plot = read_plot(write_raw(synthetic()))
+    result = input_noise(plot, ["xdut.rs"], low=1e3, high=1e6)
+    assert result.irn_v == pytest.approx(math.sqrt(expected_input_v2(1e3, 1e6, channel=False)), rel=2e-3)
+    assert result.irn_v > 1.1 * result.onoise_v / result.gain
 
 
 @pytest.mark.parametrize("patterns, channel, resistor", [
@@ -110,16 +132,26 @@ def test_known_sum_given_band(write_raw):
 ])
 def test_each_device(write_raw, patterns, channel, resistor):
     plot = read_plot(write_raw(synthetic()))
-    result = input_noise(plot, patterns, low=1e4, high=2e6, gain=4.0)
-    assert result.irn_v == pytest.approx(math.sqrt(expected_v2(1e4, 2e6, channel, resistor)) / 4, rel=1e-9)
+    result = input_noise(plot, patterns, low=1e4, high=2e6)
+    assert result.irn_v == pytest.approx(math.sqrt(expected_input_v2(1e4, 2e6, channel, resistor)), rel=2e-3)
 
 
 def test_gain_and_corner_from_run(write_raw):
     plot = read_plot(write_raw(synthetic()))
     result = input_noise(plot, ["xdut.*"])
-    assert result.gain == pytest.approx(2.0, rel=1e-6)
+    assert result.gain == pytest.approx(2.0, rel=1e-5)
     assert result.high == pytest.approx(1e6, rel=1e-3)
-    assert result.irn_v == pytest.approx(math.sqrt(expected_v2(1e3, 1e6)) / 2, rel=1e-3)
+    assert result.irn_v == pytest.approx(math.sqrt(expected_input_v2(1e3, 1e6)), rel=3e-3)
+
+
+def test_nan_gain_fails(write_raw):
+    plots = synthetic()
+    vectors = plots[0][1]
+    vectors["inoise_spectrum"] = np.where(FREQUENCY > 1e5, np.nan, vectors["inoise_spectrum"])
+    plot = read_plot(write_raw(plots))
+    with pytest.raises(MeasureError, match="no finite gain"):
+        input_noise(plot, ["xdut.*"], high=1e6)
+    assert input_noise(plot, ["xdut.*"], high=5e4).irn_v > 0
 
 
 # NaN or negative generators
@@ -127,31 +159,32 @@ def test_gain_and_corner_from_run(write_raw):
 def test_nan_generator_fails(write_raw):
     plot = read_plot(write_raw(synthetic()))
     with pytest.raises(MeasureError, match="xbias.xm5"):
-        input_noise(plot, ["xbias.*"], high=1e6, gain=2.0)
+        input_noise(plot, ["xbias.*"], high=1e6)
     with pytest.raises(MeasureError, match="xbias.xm5"):
-        input_noise(plot, ["*"], high=1e6, gain=2.0)
+        input_noise(plot, ["*"], high=1e6)
 
 
 def test_negative_generator_fails(write_raw):
     plot = read_plot(write_raw(synthetic(hv_channel=np.where(FREQUENCY > 1e6, -1e-9, 1e-9))))
     with pytest.raises(MeasureError, match="negative or NaN"):
-        input_noise(plot, ["xbias.xm5", "xdut.*"], high=1e6, gain=2.0)
+        input_noise(plot, ["xbias.xm5", "xdut.*"], high=1e6)
 
 
 def test_pattern_matching_nothing(write_raw):
     plot = read_plot(write_raw(synthetic()))
     with pytest.raises(MeasureError, match="matches no noisy device"):
-        input_noise(plot, ["xdut.*", "xcore.*"], high=1e6, gain=2.0)
+        input_noise(plot, ["xdut.*", "xcore.*"], high=1e6)
 
 
 def test_cli_synthetic(write_raw, cli):
     path = write_raw(synthetic())
-    status, figures, out, _ = cli(noisemod.main, path, "--include", "xdut.*", "--f3db", "1meg", "--gain", "2")
+    status, figures, out, _ = cli(noisemod.main, path, "--include", "xdut.*", "--f3db", "1meg")
     assert status == 0
-    assert figures["irn_uv"] == pytest.approx(math.sqrt(expected_v2(1e3, 1e6)) / 2 * 1e6, rel=1e-5)
+    assert figures["irn_uv"] == pytest.approx(math.sqrt(expected_input_v2(1e3, 1e6)) * 1e6, rel=2e-3)
+    assert figures["onoise_uv"] == pytest.approx(math.sqrt(expected_v2(1e3, 1e6)) * 1e6, rel=1e-5)
     assert figures["summed"] == 2
     assert "left out xbias.xm5 (negative or NaN noise)" in out
-    assert cli(noisemod.main, path, "--include", "xbias.*", "--f3db", "1meg", "--gain", "2")[0] == 1
+    assert cli(noisemod.main, path, "--include", "xbias.*", "--f3db", "1meg")[0] == 1
 
 
 # real ngspice runs: r1 and r1_a also check that r1_a is not read as a generator of r1
@@ -168,10 +201,9 @@ RP = 7.5e3
 FP = 1 / (2 * math.pi * RP * 10e-12)
 
 
-def divider_irn(share=1.0):
-    gain_low = 0.75 / math.sqrt(1 + (1e3 / FP) ** 2)
-    v2 = KT4 * RP * FP * (math.pi / 4 - math.atan(1e3 / FP))
-    return math.sqrt(share * v2) / gain_low
+def divider_irn(low, high, share=1.0):
+    # The output density 4kT Rp / (1 + (f/fp)^2) over the gain 0.75 / sqrt(1 + (f/fp)^2) is flat.
+    return math.sqrt(share * KT4 * RP * (high - low)) / 0.75
 
 
 def test_real_names(spice):
@@ -214,7 +246,7 @@ def test_real_divider(spice, patterns, share):
     plot = read_plot(spice(DIVIDER.format(extra="", summary=1)), "noise spectral")
     result = input_noise(plot, patterns)
     assert result.high == pytest.approx(FP, rel=5e-3)
-    assert result.irn_v == pytest.approx(divider_irn(share), rel=3e-3)
+    assert result.irn_v == pytest.approx(divider_irn(1e3, FP, share), rel=3e-3)
 
 
 def test_real_negative_resistor(spice, cli):
