@@ -7,7 +7,7 @@ NETLIST := build/xschem/slateladder.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlist test pytest signoff crossings clean
+.PHONY: all setup netlist test pytest signoff crossings mismatch clean
 
 all: netlist cosim
 
@@ -38,9 +38,12 @@ pytest:
 signoff: all
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-# CROSSINGS OUTSIDE CI
+# CROSSINGS AND MISMATCH OUTSIDE CI
 crossings: all
 	$(PYTHON) benches/crossings.py
+
+mismatch: all
+	$(PYTHON) benches/mismatch.py
 
 clean:
 	rm -rf build
