@@ -9,9 +9,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all setup netlist test pytest signoff crossings mismatch clean
 
-all: netlist cosim
+all: netlist cosim layout
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 # TOP-LEVEL NETLIST
 # xschem wants a user folder, so one is made where HOME has none.

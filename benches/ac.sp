@@ -1,6 +1,9 @@
 slateladder ac response at codes 15 and 1
 
 .include common/macro.spice
+.include ../cells/tail_mirror.spice
+.include ../cells/park_switches.spice
+.include ../cells/level_shifter.spice
 .include common/controls.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

@@ -2,9 +2,10 @@ Design review of the plan
 =========================
 
 The plan was reviewed against the specification before design work started, by reading and hand
-calculation only. A second reading of the state table added R11. Each row gives the failing case, its
-severity, the fix or the reason for none, and the test or run that covers it. "Exists" says whether
-that test or run is in the project now.
+calculation only. A second reading of the state table added R11. R12 to R19 come from a review of the
+first whole circuit, in which its netlists were read and run at the corners named. Each row gives the
+failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+"Exists" says whether that test or run is in the project now.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +98,68 @@ that test or run is in the project now.
      - sequencer bench (15 to 1 on cycle 22, 1 to 15 on cycle 60, a load on the expiry edge); planted
        fault settle_no_restart
      - yes
+   * - R12
+     - With EN low at tt the macro drew 9.3 uA from VDD: 5 uA of IREF, about 4 uA in the cascode-bias
+       branches of the tail mirror, clamped at VCAS, and 0.3 uA in the VDDL sense.
+     - moderate
+     - FIXME
+     - wake bench, sleep_ua (the macro's own current from VDD and VDDL asleep, IREF excluded) at every
+       corner, held to 1 uA at tt
+     - yes
+   * - R13
+     - The slow crossing (ss, 85 C, 3.135 V, high C) gave 3.60 MHz, 2.9% above the limit, with the wire
+       load still an estimate.
+     - moderate
+     - The capacitor unit was re-centred on the extracted core so that the lowest and the highest
+       crossing both keep at least 4% margin (3.64 to 6.24 MHz).
+     - ``make crossings`` on the extracted core, recorded in the corner crossings notes
+     - yes
+   * - R14
+     - C1, C2 and C4 were single plates of 58.9, 52 and 38.3 um, over the 30 um limit of Magic's MIM
+       generator, while netgen compares merged MIM devices by W and L.
+     - moderate
+     - Every capacitor is built from one square unit of 26.2 um, drawn and netlisted alike: C1 and C2
+       as 5 and 4 units per antiparallel half, C3 as 1 per half and C4 as 2 per side. f-3dB was
+       re-trimmed by the unit side.
+     - LVS of ladder_core; ac bench
+     - yes
+   * - R15
+     - EN low from power-up, clock stopped, RST_N pulsed: PARK, BIAS_ON and READY stayed X in Icarus
+       until the first clock edge, because RST_N and EN were ANDed into one clear that made no edge.
+     - serious
+     - RST_N alone clears the state register. EN low clears the EN synchroniser, whose output gates
+       every output, so a stopped clock still parks the core.
+     - sequencer bench, directed case with EN low from time 0 and SLEEP outputs within 1 ns of RST_N
+       falling; it fails on the old sequencer with six failures
+     - yes
+   * - R16
+     - The sequencer's output bridges drove 1.8 V at every corner and while VDDL was still 0, which put
+       1.803 V on an unpowered buffer at ss_cold and 90 mV over the rail once VDDL was up.
+     - moderate
+     - FIXME
+     - stress bench (VDD first, VDDL ramped) at every corner
+     - yes
+   * - R17
+     - irn_uv divided the integrated output noise by the 1 kHz gain, which reads 6.4% low against the
+       input-referred density integrated from 1 kHz to f-3dB.
+     - minor
+     - Each device's output density is divided by the gain at its own frequency before it is
+       integrated, the stricter reading.
+     - noise bench; measure tests with a gain that falls across the band
+     - yes
+   * - R18
+     - With a 1 ns largest step the stress bench's drivers did not converge at ff_hot (1.953, 1.983 and
+       1.958 V at 1, 0.2 and 0.1 ns), while the design held at 1.91 V.
+     - minor
+     - FIXME
+     - stress bench at every corner
+     - yes
+   * - R19
+     - The top-level schematic has PARK, BIAS_ON and CODE_Q as pins, and the macro's pins CLK, RST_N,
+       EN, CODE and READY exist only in a bench subcircuit, so a chip that places the macro gets no
+       sequencer.
+     - moderate
+     - Not fixed yet. The top level gains the sequencer together with its OpenROAD flow. It is listed
+       in the pending list until then.
+     - none yet
+     - no
