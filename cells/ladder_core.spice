@@ -21,31 +21,31 @@ XM3NB YN YP OUTN OUTN sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.6
 * LADDER CAPACITORS
 * Every capacitor is built from one square MIM unit, so the unit counts set the ratios.
 * C1, C2 and C3 are differential, split into antiparallel halves so both sides carry the same bottom plate
-XC1A0 XP XN sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
-XC1A1 XP XN sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
-XC1A2 XP XN sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
-XC1A3 XP XN sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
-XC1A4 XP XN sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
-XC1B0 XN XP sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
-XC1B1 XN XP sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
-XC1B2 XN XP sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
-XC1B3 XN XP sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
-XC1B4 XN XP sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
-XC2A0 YP YN sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
-XC2A1 YP YN sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
-XC2A2 YP YN sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
-XC2A3 YP YN sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
-XC2B0 YN YP sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
-XC2B1 YN YP sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
-XC2B2 YN YP sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
-XC2B3 YN YP sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
-XC3A0 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
-XC3B0 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
+XC1A0 XP XN sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
+XC1A1 XP XN sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
+XC1A2 XP XN sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
+XC1A3 XP XN sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
+XC1A4 XP XN sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
+XC1B0 XN XP sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
+XC1B1 XN XP sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
+XC1B2 XN XP sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
+XC1B3 XN XP sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
+XC1B4 XN XP sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
+XC2A0 YP YN sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
+XC2A1 YP YN sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
+XC2A2 YP YN sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
+XC2A3 YP YN sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
+XC2B0 YN YP sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
+XC2B1 YN YP sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
+XC2B2 YN YP sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
+XC2B3 YN YP sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
+XC3A0 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
+XC3B0 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
 
 * STOPBAND ZERO
-XC4P0 XP OUTP sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
-XC4P1 XP OUTP sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
-XC4N0 XN OUTN sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
-XC4N1 XN OUTN sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
+XC4P0 XP OUTP sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
+XC4P1 XP OUTP sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
+XC4N0 XN OUTN sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
+XC4N1 XN OUTN sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
 
 .ends ladder_core

@@ -1,6 +1,6 @@
 # CAPACITOR UNIT AND COUNTS
 # The unit side must match w and l of the MIM units in cells/ladder_core.spice.
-set unit 25.35
+set unit 25.75
 set units_per_half {C1 5 C2 4 C3 1 C4 2}
 set cap_nets {C1 {XP XN} C2 {YP YN} C3 {OUTP OUTN} C4 {XP OUTP}}  ;# top and bottom plate, upper row
 
@@ -14,7 +14,9 @@ set out_dir build/layout
 # The generators draw wrong geometry under `units microns`, so the cells are made first.
 set nfet4 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w $finger_w l $gate_l nf 4 botc 0]
 set nfet2 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w $finger_w l $gate_l nf 2 botc 0]
-set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $unit l $unit]
+# The top contact covers the west 30% of each plate. Magic counts metal4 over metal3 inside the plate
+# as wiring on top of the MIM itself, about 4% of the unit at full coverage.
+set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $unit l $unit ccov +30]
 
 cellname create ladder_core
 load ladder_core
