@@ -30,13 +30,15 @@ xlsbias bias_on bias_h biasb_h vddl vdd 0 level_shifter
 * DEVICE UNDER TEST
 * vsense carries the supply of the park switches and the VDDL sense alone.
 vsense vdd vdd_park 0
-xsw xp xn yp yn outp outn vcas parkb_h biasb_h sleep_h vddl vdd_park 0 park_switches
+xsw xp xn yp yn outp outn vcas parkb_h biasb_h bias_h sleep_h vddl vdd_park 0 park_switches
 
 * CORE, TAIL AND LOAD
 xcore inp inn xp xn yp yn outp outn vdd 0 ladder_core_parasitic
 vtailp outp tailp 0
 vtailn outn tailn 0
-xtail tailp tailn iref vcas code_q0 code_q1 code_q2 code_q3 sleep_h vddl vdd 0 tail_mirror
+* vtail_supply carries the tail cell's own bias current, IREF apart.
+vtail_supply vdd vdd_tail 0
+xtail tailp tailn iref vcas code_q0 code_q1 code_q2 code_q3 bias_h sleep_h vddl vdd_tail 0 tail_mirror
 vinp inp 0 pwl(0 0 0.5u 0 1.5u {vdd-0.5})
 vinn inn 0 pwl(0 0 0.5u 0 1.5u {vdd-0.5})
 iref vdd iref pwl(0 0 0.5u 0 1.5u 5u)
@@ -45,8 +47,8 @@ cloadn outn 0 1p
 
 .control
 set num_threads=1
-save v(vdd) v(vddl) v(sleep_h) v(parkb_h) v(vcas) v(xp) v(xn) v(yp) v(yn) v(outp) v(outn)
-+ i(vtailp) i(vtailn) i(vsense)
+save v(vdd) v(vddl) v(sleep_h) v(parkb_h) v(bias_h) v(vcas) v(xp) v(xn) v(yp) v(yn) v(outp) v(outn)
++ i(vtailp) i(vtailn) i(vsense) i(vtail_supply)
 tran 2n 28u
 
 let vdd_final = v(vdd)[length(v(vdd)) - 1]
@@ -60,8 +62,12 @@ meas tran tail_sleep max i(vtailp) from=2u to=4u
 let sleep_high_drop_mv = (vdd_final - sleep_high) * 1e3
 let parkb_sleep_mv = parkb_sleep * 1e3
 let vcas_sleep_mv = vcas_sleep * 1e3
+meas tran bias_h_sleep max v(bias_h) from=2u to=4u
+meas tran bias_sleep avg i(vtail_supply) from=2u to=4u
 let tail_sleep_na = tail_sleep * 1e9
-print sleep_high_drop_mv parkb_sleep_mv vcas_sleep_mv tail_sleep_na
+let bias_h_sleep_mv = bias_h_sleep * 1e3
+let bias_sleep_na = bias_sleep * 1e9
+print sleep_high_drop_mv parkb_sleep_mv vcas_sleep_mv tail_sleep_na bias_h_sleep_mv bias_sleep_na
 
 * SENSE TRIP
 meas tran sleep_trip_v find v(vddl) when v(sleep_h)=$&high_half fall=1
@@ -102,8 +108,10 @@ meas tran vcas_loss max v(vcas) from=27.5u to=28u
 meas tran loss_low min core_low from=27.5u to=28u
 let parkb_loss_mv = parkb_loss * 1e3
 let vcas_loss_mv = vcas_loss * 1e3
+meas tran bias_loss avg i(vtail_supply) from=27.5u to=28u
 let loss_drop_mv = (vdd_final - loss_low) * 1e3
-print parkb_loss_mv vcas_loss_mv loss_drop_mv
+let bias_loss_na = bias_loss * 1e9
+print parkb_loss_mv vcas_loss_mv loss_drop_mv bias_loss_na
 .endc
 
 .end

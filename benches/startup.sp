@@ -28,7 +28,7 @@ rsp in_p inp 1k
 rsn in_n inn 1k
 
 * CHANNEL AT CODE 1
-xch inp inn outp outn ready iref clk_l rst_l en_l code3_l code2_l code1_l code0_l vdd vddl 0 channel
+xch inp inn outp outn ready iref clk_l rst_l en_l code3_l code2_l code1_l code0_l vdd vddl vddl 0 channel
 clp outp 0 1p
 cln outn 0 1p
 cready ready 0 5f

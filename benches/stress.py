@@ -47,14 +47,16 @@ rsp in_p inp 1k
 rsn in_n inn 1k
 
 * CHANNEL
-xch inp inn outp outn ready iref clk_l rst_l en_l code3_l code2_l code1_l code0_l vdd vddl 0 channel
+xch inp inn outp outn ready iref clk_l rst_l en_l code3_l code2_l code1_l code0_l vdd vddl vddl 0 channel
 clp outp 0 1p
 cln outn 0 1p
 cready ready 0 5f
 
 .control
 set num_threads=1
-tran 1n 19.5u 0 1n
+* The design's worst terminal voltage holds within a few mV from a 1 ns step down to 0.1 ns, but
+* the drivers' did not converge at 1 ns, so the step is bounded at 0.2 ns.
+tran 0.2n 19.5u 0 0.2n
 write stress.raw
 .endc
 .end

@@ -30,12 +30,12 @@ iref vdd iref 5u
 vbias_supply vdd vdd_tail 0
 vtailp outp tailp 0
 vtailn outn tailn 0
-xtail tailp tailn iref vcas code_q0 code_q1 code_q2 code_q3 sleep_h vddl vdd_tail 0 tail_mirror
+xtail tailp tailn iref vcas code_q0 code_q1 code_q2 code_q3 bias_h sleep_h vddl vdd_tail 0 tail_mirror
 
 * PARK AND CLAMPS
 xlspark park park_h parkb_h vddl vdd 0 level_shifter
 xlsbias bias_on bias_h biasb_h vddl vdd 0 level_shifter
-xsw xp xn yp yn outp outn vcas parkb_h biasb_h sleep_h vddl vdd 0 park_switches
+xsw xp xn yp yn outp outn vcas parkb_h biasb_h bias_h sleep_h vddl vdd 0 park_switches
 
 * CORE AND LOAD
 xcore inp inn xp xn yp yn outp outn vdd 0 ladder_core_parasitic
@@ -46,9 +46,10 @@ cloadn outn 0 1p
 
 * COPY INTO A SOURCE
 * The core's pw2dn diodes give a false DC operating point (X at VDD), so the code currents and
-* the compliance are taken in DC from a second copy that sinks from vcomp. Its VCAS has no clamp,
-* so the transient also shows that the SLEEP_H gate pull-downs alone cut the tail. Its codes
-* toggle at 2 ns and 8 ns for the fine-step edge run, and its DC values are altered per code.
+* the compliance are taken in DC from a second copy that sinks from vcomp. Its VCAS has no clamp
+* and its bias is always on, so the transient also shows that the SLEEP_H gate pull-downs alone
+* cut the tail. Its codes toggle at 2 ns and 8 ns for the fine-step edge run, and its DC values
+* are altered per code.
 irefc vdd irefc 5u
 vcomp comp 0 1
 vcompp comp compp 0
@@ -61,11 +62,11 @@ xbufcodec0 codec_in0 0 0 vddl vddl codec_q0 sky130_fd_sc_hd__buf_2
 xbufcodec1 codec_in1 0 0 vddl vddl codec_q1 sky130_fd_sc_hd__buf_2
 xbufcodec2 codec_in2 0 0 vddl vddl codec_q2 sky130_fd_sc_hd__buf_2
 xbufcodec3 codec_in3 0 0 vddl vddl codec_q3 sky130_fd_sc_hd__buf_2
-xtailc compp compn irefc vcasc codec_q0 codec_q1 codec_q2 codec_q3 sleep_h vddl vdd 0 tail_mirror
+xtailc compp compn irefc vcasc codec_q0 codec_q1 codec_q2 codec_q3 vdd sleep_h vddl vdd 0 tail_mirror
 
 .control
 set num_threads=1
-save v(vdd) v(vddl) v(outp) v(outn) v(vcas) v(sleep_h) i(vtailp) i(vtailn) i(vbias_supply) i(vcompp)
+save v(vdd) v(vddl) v(outp) v(outn) v(vcas) v(sleep_h) v(bias_h) i(vtailp) i(vtailn) i(vbias_supply) i(vcompp)
 + v(xtail.dp) v(xtail.dn) v(xtail.vbn) v(xtail.biasn) v(xtail.gate0) v(xtail.gate1) v(xtail.gate2)
 + v(xtail.gate3)
 tran 0.5n 7u
@@ -109,6 +110,15 @@ end
 meas tran sleep_gate max gate_high from=6.5u to=7u
 let sleep_gate_mv = sleep_gate * 1e3
 print sleep_gate_mv
+
+* BIAS CURRENT ASLEEP
+* IREF is not added here, because the reference keeps it flowing asleep. The first window has
+* BIAS_ON low with VDDL present, the second has VDDL absent.
+meas tran sleep_bias avg i(vbias_supply) from=5u to=5.5u
+meas tran lost_bias avg i(vbias_supply) from=6.5u to=7u
+let sleep_bias_na = sleep_bias * 1e9
+let lost_bias_na = lost_bias * 1e9
+print sleep_bias_na lost_bias_na
 
 * 1.8 V STRESS, POWER-DOWN
 * The mirror units, the reference and the bias sink have their terminals among these nodes and

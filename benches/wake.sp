@@ -6,9 +6,13 @@ slateladder wake-up at code 15 with the sequencer
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLIES AND REFERENCE
+* The macro's VDD and VDDL have sources of their own. The logic's VDDL and the reference current
+* are fed apart, so the macro's own current can be read asleep.
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd_logic}
-iref vdd iref 5u
+vlogic vddl_logic 0 {vdd_logic}
+vref vref 0 {vdd}
+iref vref iref 5u
 
 * CODE, CLOCK, RESET AND ENABLE
 vcode3 code3_l 0 {vdd_logic}
@@ -28,14 +32,15 @@ rsp in_p inp 1k
 rsn in_n inn 1k
 
 * CHANNEL AT CODE 15
-xch inp inn outp outn ready iref clk_l rst_l en_l code3_l code2_l code1_l code0_l vdd vddl 0 channel
+xch inp inn outp outn ready iref clk_l rst_l en_l code3_l code2_l code1_l code0_l vdd vddl vddl_logic 0 channel
 clp outp 0 1p
 cln outn 0 1p
 cready ready 0 5f
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(ready) v(xch.en) v(vdd) v(vddl) vdd#branch vddl#branch
+save v(outp) v(outn) v(ready) v(xch.en) v(vdd) v(vddl) v(vddl_logic) v(vref) vdd#branch vddl#branch
++ vlogic#branch vref#branch
 tran 1n 5u 0 1n
 
 let diff = v(outp) - v(outn)
@@ -48,8 +53,14 @@ meas tran en_time when v(xch.en)=0.9 rise=1
 meas tran ready_time when v(ready)=0.9 rise=1
 meas tran diff_time when diff_out=0 cross=last
 meas tran cm_time when cm_out=0 cross=last
-let supply_power = -(v(vdd) * vdd#branch + v(vddl) * vddl#branch)
+let macro_power = -(v(vdd) * vdd#branch + v(vddl) * vddl#branch)
+let supply_power = macro_power - v(vref) * vref#branch - v(vddl_logic) * vlogic#branch
 meas tran power avg supply_power from=4u to=5u
+
+* SLEEP CURRENT
+* CODE_Q takes code 15 at 0.35 us, so the window holds the parked macro at code 15 until EN rises.
+let macro_current = -(vdd#branch + vddl#branch)
+meas tran sleep_current avg macro_current from=0.6u to=1u
 
 let ready_us = (ready_time - en_time) * 1e6
 let diff_settle_us = (diff_time - en_time) * 1e6
@@ -58,7 +69,8 @@ let wake_us = max(ready_us, max(diff_settle_us, cm_settle_us))
 let power_mw = power * 1e3
 let output_cm_v = cm_final
 let output_diff_mv = diff_final * 1e3
-print wake_us ready_us diff_settle_us cm_settle_us power_mw output_cm_v output_diff_mv
+let sleep_ua = sleep_current * 1e6
+print wake_us ready_us diff_settle_us cm_settle_us power_mw output_cm_v output_diff_mv sleep_ua
 .endc
 
 .end

@@ -1,4 +1,4 @@
-.subckt park_switches XP XN YP YN OUTP OUTN VCAS PARKB_H BIASB_H SLEEP_H VDDL VDD VSS
+.subckt park_switches XP XN YP YN OUTP OUTN VCAS PARKB_H BIASB_H BIAS_H SLEEP_H VDDL VDD VSS
 
 * PARK SWITCHES
 * At park entry OUTP rises about 2 V and drags X up through C4, so X needs the widest switch to
@@ -16,7 +16,9 @@ xclampb VCAS BIASB_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 a
 xclamps VCAS SLEEP_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * FORCED PARK
+* Both shifter latches are flipped to SLEEP, which also turns the cascode bias off.
 xforce PARKB_H SLEEP_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xforceb BIAS_H SLEEP_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * VDDL SENSE
 * The long pull-up sets the trip point near 1 V and draws well under 1 uA while VDDL is present.

@@ -1,4 +1,4 @@
-.subckt tail_mirror OUTP OUTN IREF VCAS CODE_Q0 CODE_Q1 CODE_Q2 CODE_Q3 SLEEP_H VDDL VDD VSS
+.subckt tail_mirror OUTP OUTN IREF VCAS CODE_Q0 CODE_Q1 CODE_Q2 CODE_Q3 BIAS_H SLEEP_H VDDL VDD VSS
 
 * REFERENCE
 * The thick diode above VBN gives the bias sink a cascode gate that holds its drain near VBN.
@@ -6,9 +6,13 @@ xref VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=5 ad=1.45 as=1.45 pd=10.
 xrefcas IREF IREF VBN VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 
 * CASCODE BIAS
+* BIAS_H low opens the sink branch and pulls BIASP to VDD, so both branches are off asleep and
+* the VCAS clamp carries no current. park_switches forces BIAS_H low while VDDL is absent.
 xbiassink BIASN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbiascas BIASP IREF BIASN VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
+xbiasen BIASE BIAS_H BIASN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xbiascas BIASP IREF BIASE VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 xbiasdiode BIASP BIASP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+xbiasoff BIASP BIAS_H VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xbiassource VCAS BIASP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 * Sized for 0.28 to 0.43 V across the mirror units at code 15 over the corners, which keeps the
 * compliance at 0.26 to 0.40 V. At w=0.42 the units got up to 0.57 V and the compliance 0.48 V.

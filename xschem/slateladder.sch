@@ -38,10 +38,11 @@ C {lab_pin.sym} -120 350 0 0 {name=l_x_tail_CODE_Q0 sig_type=std_logic lab=CODE_
 C {lab_pin.sym} -120 370 0 0 {name=l_x_tail_CODE_Q1 sig_type=std_logic lab=CODE_Q1}
 C {lab_pin.sym} -120 390 0 0 {name=l_x_tail_CODE_Q2 sig_type=std_logic lab=CODE_Q2}
 C {lab_pin.sym} -120 410 0 0 {name=l_x_tail_CODE_Q3 sig_type=std_logic lab=CODE_Q3}
-C {lab_pin.sym} -120 430 0 0 {name=l_x_tail_SLEEP_H sig_type=std_logic lab=SLEEP_H}
-C {lab_pin.sym} -120 450 0 0 {name=l_x_tail_VDDL sig_type=std_logic lab=VDDL}
-C {lab_pin.sym} -120 470 0 0 {name=l_x_tail_VDD sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -120 490 0 0 {name=l_x_tail_VSS sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -120 430 0 0 {name=l_x_tail_BIAS_H sig_type=std_logic lab=BIAS_H}
+C {lab_pin.sym} -120 450 0 0 {name=l_x_tail_SLEEP_H sig_type=std_logic lab=SLEEP_H}
+C {lab_pin.sym} -120 470 0 0 {name=l_x_tail_VDDL sig_type=std_logic lab=VDDL}
+C {lab_pin.sym} -120 490 0 0 {name=l_x_tail_VDD sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -120 510 0 0 {name=l_x_tail_VSS sig_type=std_logic lab=VSS}
 C {park_switches.sym} 500 0 0 0 {name=x_park}
 C {lab_pin.sym} 620 -60 0 1 {name=l_x_park_XP sig_type=std_logic lab=XP}
 C {lab_pin.sym} 620 -40 0 1 {name=l_x_park_XN sig_type=std_logic lab=XN}
@@ -53,9 +54,10 @@ C {lab_pin.sym} 380 -60 0 0 {name=l_x_park_VCAS sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 380 -40 0 0 {name=l_x_park_PARKB_H sig_type=std_logic lab=PARKB_H}
 C {lab_pin.sym} 380 -20 0 0 {name=l_x_park_BIASB_H sig_type=std_logic lab=BIASB_H}
 C {lab_pin.sym} 620 60 0 1 {name=l_x_park_SLEEP_H sig_type=std_logic lab=SLEEP_H}
-C {lab_pin.sym} 380 0 0 0 {name=l_x_park_VDDL sig_type=std_logic lab=VDDL}
-C {lab_pin.sym} 380 20 0 0 {name=l_x_park_VDD sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 380 40 0 0 {name=l_x_park_VSS sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 0 0 0 {name=l_x_park_BIAS_H sig_type=std_logic lab=BIAS_H}
+C {lab_pin.sym} 380 20 0 0 {name=l_x_park_VDDL sig_type=std_logic lab=VDDL}
+C {lab_pin.sym} 380 40 0 0 {name=l_x_park_VDD sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 60 0 0 {name=l_x_park_VSS sig_type=std_logic lab=VSS}
 C {level_shifter.sym} 500 400 0 0 {name=x_shift_park}
 C {lab_pin.sym} 380 370 0 0 {name=l_x_shift_park_IN sig_type=std_logic lab=PARK}
 C {lab_pin.sym} 620 370 0 1 {name=l_x_shift_park_OUT sig_type=std_logic lab=PARK_H}

@@ -14,9 +14,20 @@ adut [clk_d rst_n_d en_d code3_d code2_d code1_d code0_d]
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer_cosim.vvp"]
 
 * OUTPUT BRIDGES
+* dac_bridge levels are fixed numbers, so the bridges give 0 or 1 and the scalers below take the
+* high level from VDDL. The buffers' inputs then never rise above their rail, also while VDDL is 0.
 aout [park_d bias_on_d ready_d code_q3_d code_q2_d code_q1_d code_q0_d]
-+ [park_a bias_on_a ready_a code_q3_a code_q2_a code_q1_a code_q0_a] sequencer_out
-.model sequencer_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9
++ [park_u bias_on_u ready_u code_q3_u code_q2_u code_q1_u code_q0_u] sequencer_out
+.model sequencer_out dac_bridge out_low=0 out_high=1 out_undef=0.5
+
+* OUTPUT LEVELS ON VDDL
+bpark    park_a    VSS v = v(park_u) * max(v(VDDL, VSS), 0)
+bbias_on bias_on_a VSS v = v(bias_on_u) * max(v(VDDL, VSS), 0)
+bready   ready_a   VSS v = v(ready_u) * max(v(VDDL, VSS), 0)
+bcode_q3 code_q3_a VSS v = v(code_q3_u) * max(v(VDDL, VSS), 0)
+bcode_q2 code_q2_a VSS v = v(code_q2_u) * max(v(VDDL, VSS), 0)
+bcode_q1 code_q1_a VSS v = v(code_q1_u) * max(v(VDDL, VSS), 0)
+bcode_q0 code_q0_a VSS v = v(code_q0_u) * max(v(VDDL, VSS), 0)
 
 * OUTPUT BUFFERS
 xpark    park_a    VSS VSS VDDL VDDL PARK    sky130_fd_sc_hd__buf_2
