@@ -12,9 +12,10 @@ SUMMARY = re.compile(r"^(\w+) (\w+)(?: mismatch)?: (.*)$")
 HEADER = """# Corner crossings
 
 This file is written by `make crossings` (benches/crossings.py), which runs each block's shortest
-bench once with `signoff sim benches/crossings.toml BENCH --corner CORNER` on the schematic. The
-crossings are not CI corners, so the figures are recorded here and judged by hand against the
-specification. A bench that failed to run is listed with its message.
+bench once with `signoff sim benches/crossings.toml BENCH --corner CORNER`, with the filter core
+extracted from its layout and the other cells as schematics. The crossings are not CI corners, so
+the figures are recorded here and judged by hand against the specification. A bench that failed to
+run is listed with its message.
 
 | Corner | Process | VDD | VDDL | Temperature | R and C |
 |---|---|---|---|---|---|

@@ -21,8 +21,9 @@ failing case, its severity, the fix or the reason for none, and the test or run 
      - f-3dB leaves 3.5 to 6.5 MHz at the crossings (ff, -40 C, low C reaches 6.4 to 6.9 MHz; ss, 85 C,
        high C about 3.6 MHz), and outright in the narrow-finger bins of nfet_01v8_lvt.
      - serious
-     - M1 to M3 at gm/ID near 18 in fingers of 8 um (the wide bin), target 4.6 MHz at tt. A
-       constant-gm bias on a switched-capacitor resistor is the remedy beyond the specification.
+     - M1 to M3 at gm/ID near 18 in fingers of 8 um (the wide bin), target 4.6 MHz at tt, later 4.7 MHz
+       on the extracted core (R13). A constant-gm bias on a switched-capacitor resistor is the
+       remedy beyond the specification.
      - ac bench at tt, ss_cold and ff_hot; ``make crossings`` outside CI, recorded in the corner crossings notes
      - yes
    * - R2
@@ -67,14 +68,17 @@ failing case, its severity, the fix or the reason for none, and the test or run 
      - moderate
      - M1P and M1N are mirrored devices in their own p-wells, and every ABBA device of M2 and M3 gets
        its own p-well island.
-     - DRC and LVS of ladder_core
-     - no (not drawn yet)
+     - DRC and LVS of ladder_core in signoff/ladder_core.toml; planted layout fault shared_pwell,
+       which joins the islands and is caught by LVS
+     - yes
    * - R8
      - pw2dn diodes drawn in the core's schematic have no extracted match and fail LVS.
      - moderate
-     - The diodes and the wire-load estimate sit in ladder_core_parasitic, around the leaf cell.
-     - LVS of ladder_core; extracted X, Y and Z capacitance against the wrapper
-     - no (not drawn yet)
+     - The diodes sit in ladder_core_parasitic, around the leaf cell, with the drawn island areas.
+       The wrapper's wire-load estimate was dropped once the core was drawn.
+     - LVS of ladder_core; extracted X, Y and Z capacitance against the old estimate in the design
+       notes
+     - yes
    * - R9
      - A fully-on nfet_g5v0d10v5 has negative thermal noise in the kit, so .noise reads low or NaN.
      - moderate
@@ -102,7 +106,9 @@ failing case, its severity, the fix or the reason for none, and the test or run 
      - With EN low at tt the macro drew 9.3 uA from VDD: 5 uA of IREF, about 4 uA in the cascode-bias
        branches of the tail mirror, clamped at VCAS, and 0.3 uA in the VDDL sense.
      - moderate
-     - FIXME
+     - In SLEEP, BIAS_H opens a series switch in the cascode-bias sink branch and pulls BIASP to
+       VDD, and SLEEP_H forces BIAS_H low while VDDL is absent. The reference diode keeps IREF
+       flowing, so VBN is settled at wake-up, and VCAS settles in the 4-cycle BIAS state.
      - wake bench, sleep_ua (the macro's own current from VDD and VDDL asleep, IREF excluded) at every
        corner, held to 1 uA at tt
      - yes
@@ -136,7 +142,8 @@ failing case, its severity, the fix or the reason for none, and the test or run 
      - The sequencer's output bridges drove 1.8 V at every corner and while VDDL was still 0, which put
        1.803 V on an unpowered buffer at ss_cold and 90 mV over the rail once VDDL was up.
      - moderate
-     - FIXME
+     - The bridges give 0 or 1, and a behavioural source scales each output by v(VDDL) ahead of the
+       kit buffers, so the logic level is VDDL at its corner value and zero while VDDL is absent.
      - stress bench (VDD first, VDDL ramped) at every corner
      - yes
    * - R17
@@ -151,7 +158,8 @@ failing case, its severity, the fix or the reason for none, and the test or run 
      - With a 1 ns largest step the stress bench's drivers did not converge at ff_hot (1.953, 1.983 and
        1.958 V at 1, 0.2 and 0.1 ns), while the design held at 1.91 V.
      - minor
-     - FIXME
+     - The stress bench runs at a largest step of 0.2 ns. The bench's drivers stand for the chip's
+       logic and are printed apart as driver_max_v.
      - stress bench at every corner
      - yes
    * - R19

@@ -48,9 +48,50 @@ level_shifter.sp) under `signoff sim` at the corner named, before and after each
   units. Widening it to 0.8/4 gives 0.26 to 0.40 V over the three corners.
 - **The level shifter kicked its input inverter 42 mV above VDDL at ff_hot.** The 3.3 V drain swing
   coupled back into INB. Wider pull-downs (6 um) and a minimum inverter bring it to 20 mV.
+- **The macro drew 9.3 uA from VDD asleep.** The cascode-bias branches of tail_mirror ran in
+  SLEEP: the sink branch drew 2 uA and its PMOS copy pushed another 2 uA into the VCAS clamp. BIAS_H
+  now opens a series switch in the sink branch and pulls BIASP to VDD, and SLEEP_H forces BIAS_H low
+  while VDDL is absent. The wake bench reads 0.30 uA at tt (sleep_ua, IREF excluded), nearly all of
+  it in the VDDL sense, against 4.33 uA with the old cells on the same deck. VCAS still settles
+  inside the 4-cycle BIAS state, reaching 0.9 V 57 ns after BIAS_ON rises.
 - **VBN dips on a code step.** Steering gate lines onto VBN shares their charge with the reference
   diode. On a step from code 1 to 15 VBN dips to about 0.2 V and the tail is back within 1% after 118
   to 186 ns, well inside the 24-cycle settle count. Nothing was changed.
+
+## Layout
+
+The core is drawn by layout/ladder_core.tcl (`make layout`). The runs named here are
+`signoff run signoff/ladder_core.toml`, `signoff extract signoff/ladder_core.toml ladder_core` and
+`signoff sim` of the ac bench on the extracted core, before and after each change.
+
+- **The MIM plates were too large for the generator.** C1, C2 and C4 were single plates of 58.9, 52
+  and 38.3 um, while Magic's generator draws at most 30 um a side and netgen compares merged MIM
+  devices by W and L. Every capacitor is now a count of one square unit (C1 and C2 five and four
+  units per antiparallel half, C3 one, C4 two per side). The counts change the ratios of C1, C2 and
+  C4 to C3 by +2%, +4.6% and -3.8% against the old plates, and f-3dB at tt, on the schematic with the old wire-load
+  estimate, was trimmed back to 4.60 MHz with a 26.2 um unit.
+- **The generators drew broken cells under `units microns`.** The transistor and MIM cells came out
+  tiny, with "Mcon width must be at least 0.17um". The script now makes the cells before it switches
+  units.
+- **The ac deck failed in the core's own configuration.** signoff/ladder_core.toml lists only
+  ladder_core, so tail_mirror was an unknown subcircuit. The deck now includes the other leaf cells
+  itself, and signoff/slateladder.toml drops those copies, with unchanged figures.
+- **Magic counts metal4 over each MIM plate as wiring.** With the top contact over the whole plate
+  the extraction added about 58 fF per unit between the plates (585 fF across C1), 4.2% of the
+  unit, on top of the MIM device, and f-3dB at tt fell from 4.60 to 4.39 MHz. The capacitor plate
+  shields metal4 from metal3 there, so this is mostly counted twice. The top contact now covers
+  the west 30% of each plate, which brings C1's extra to 201 fF.
+- **The extracted load is lighter than the estimate.** On the final layout the extraction gives
+  77, 65 and 47 fF to VSS on X, Y and OUT against the 146, 118 and 99 fF of the old estimate, plus
+  13 to 14 fF to VDD on each node (mostly the p-well islands' linear junction capacitance) and 27 fF
+  from X to Y of the same side. The wrapper keeps its pw2dn diodes, with the drawn island areas,
+  for the forward bias at park entry, so about 6 to 8 fF a node is counted twice.
+- **The crossings were re-centred on the extracted core.** With the 26.2 um unit the extracted
+  core gave 4.39 MHz at tt, 3.45 MHz at the slow crossing (ss, 85 C, high C) and 5.79 MHz at the fast
+  one (ff, -40 C, low C), below the limit at the slow end. A 25.75 um unit with the reduced top
+  contact gives 4.69, 3.66 and 6.19 MHz, inside the 3.64 to 6.24 MHz that keeps 4% margin at both
+  ends. (Runs: `signoff sim benches/crossings.toml ac --corner ss_hot_high_c,ff_cold_low_c` and
+  `signoff sim signoff/slateladder.toml ac --corner tt`.)
 
 ## Simulation
 
@@ -59,9 +100,16 @@ level_shifter.sp) under `signoff sim` at the corner named, before and after each
   every co-simulated deck run through. All decks with the sequencer use `tran 1n STOP 0 1n`. (Run:
   `signoff sim signoff/slateladder.toml cosim --corner tt`.)
 - **Trapezoidal ringing reads as overshoot.** At a 0.1 ns step the code logic showed a false 1.948 V
-  at tt, against 1.847 V at a 5 ps step. The tail_mirror bench checks its code edges at 5 ps. The
-  stress run keeps a 1 ns limit on the step over 19.5 us. In the one case compared the coarse step
-  read high, but that was not shown for every device it scans. (Run: scratch decks at tt.)
+  at tt, against 1.847 V at a 5 ps step. The tail_mirror bench checks its code edges at 5 ps. (Run:
+  scratch decks at tt.)
+- **The stress bench's drivers did not converge at a 1 ns step.** At ff_hot they read 1.953, 1.983
+  and 1.958 V at a largest step of 1, 0.2 and 0.1 ns, while the design held at 1.909 to 1.912 V. The
+  stress bench now runs at 0.2 ns, which takes about 140 s a corner against 48 s. The drivers still
+  move with the step and stay printed apart. (Runs: the stress bench at the three corners.)
+- **A copied run deck lost its sequencer.** A run deck copied out of a signoff run folder without
+  its cosim link to the .vvp gave only the warning "mismatched XSPICE/co-simulator input counts:
+  7/0", and the outputs never moved. Such a deck must be copied with the link, and that warning read
+  as a failure. (Run: a wake deck run by hand at tt.)
 - **A deck run by hand without signoff's .spiceinit is wrong.** Without `ngbehavior=hsa` the kit's
   models gave 42.7 uA at code 15 instead of 29.6 uA. Decks copied out of a signoff run folder must be
   run in that folder. (Run: a tail_mirror run deck at tt, run by hand.)
@@ -94,8 +142,13 @@ These failures were shown by the measurement package's tests.
   as undriven and X, Y and Z as shorted outputs, because every shared analog node had been drawn as
   an input or an output pin. The shared nodes are now inout pins on every symbol, and the Makefile
   stops on any xschem error. (Run: the first `.ci/run` on a clean clone.)
-- **A stimulus buffer of the stress bench reads 1.953 V at ff_hot.** The stress run's stimulus
+- **A stimulus buffer of the stress bench reads 1.98 V at ff_hot.** The stress run's stimulus
   buffers are kit buf_2 cells driven by ideal 1 ns edges, and the clock buffer's first stage
-  overshoots VDDL by about 60 mV. These buffers stand for the chip's logic and are not part of the
+  overshoots VDDL by 60 to 90 mV, depending on the time step (1.953 V at 1 ns, 1.983 V at 0.2 ns). These buffers stand for the chip's logic and are not part of the
   macro. The stress run prints them as driver_max_v, apart from max_v of the sequencer and the macro.
   Nothing in the macro was changed. (Run: stress bench of the CI run.)
+- **The sequencer's bridges drove 1.8 V onto an absent VDDL.** dac_bridge levels are fixed numbers,
+  so before VDDL ramped the output buffers saw 1.8 V on their inputs with their rail at 0 (1.803 V
+  at ss_cold), and at ss_cold they sat 90 mV above the 1.71 V rail. The bridges now give 0 or 1, and
+  a behavioural source scales each by v(VDDL) ahead of the kit buffers. Before the ramp the
+  sequencer's devices now see at most 0.31 V at ss_cold. (Run: the stress bench at ss_cold.)
