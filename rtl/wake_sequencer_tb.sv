@@ -70,6 +70,13 @@ module wake_sequencer_tb;
         expect_outputs(1'b1, 1'b0, 1'b0, what);
     endtask
 
+    task automatic expect_known_sleep(input string what);
+        if (outputs_unknown())
+            fail($sformatf("%s: X or Z on an output: PARK %b BIAS_ON %b READY %b CODE_Q %b",
+                           what, PARK, BIAS_ON, READY, CODE_Q));
+        expect_sleep(what);
+    endtask
+
     task automatic expect_settle(input string what);
         expect_outputs(1'b0, 1'b1, 1'b0, what);
     endtask
@@ -273,17 +280,9 @@ module wake_sequencer_tb;
     // give the SLEEP outputs.
     task automatic test_reset_en_low;
         #10 RST_N = 1'b0;
-        #1;
-        if (outputs_unknown())
-            fail($sformatf("X or Z on an output 1 ns into reset with EN low: %b %b %b %b",
-                           PARK, BIAS_ON, READY, CODE_Q));
-        expect_sleep("1 ns into reset with EN low and no clock edge");
+        #1 expect_known_sleep("1 ns into reset with EN low and no clock edge");
         #9 RST_N = 1'b1;
-        #1;
-        if (outputs_unknown())
-            fail($sformatf("X or Z on an output after reset with EN low: %b %b %b %b",
-                           PARK, BIAS_ON, READY, CODE_Q));
-        expect_sleep("after reset with EN low and no clock edge");
+        #1 expect_known_sleep("after reset with EN low and no clock edge");
     endtask
 
     task automatic test_reset;
