@@ -14,8 +14,10 @@ HEADER = """# Mismatch
 
 This file is written by `make mismatch` (benches/mismatch.py), which runs the psrr and step benches
 at tt with {samples} fixed-seed mismatch samples by
-`signoff sim {config} {benches} --corner tt --samples {samples}`. The verdict lines are those that
-`signoff sim` printed, and every sample's figure is listed below them, failing ones too.
+`signoff sim {config} {benches} --corner tt --samples {samples}`. The filter core is extracted from
+its layout, and the closing line of `signoff sim` below names the cells that are schematics. The
+verdict lines are those that it printed, and every sample's figure is listed below them, failing
+ones too.
 CI runs the same rows with 20 samples at each of its corners.
 """
 
@@ -50,8 +52,8 @@ def main():
     table = {}
     for row in rows:
         table.setdefault(row["where"], {})[row["row"]] = f"{float(row['value']):.4g}"
-    netlists = sorted({row["netlist"] for row in rows})
-    sections.append(f"\nNetlist of the filter core: {', '.join(netlists)}.\n")
+    closing = [line for line in done.stdout.splitlines() if line.startswith("Not a sign-off.")]
+    sections.append(f"\nsignoff sim closed with: {closing[-1] if closing else 'no closing line'}\n")
     sections.append("## Samples\n")
     sections.append("| Sample | " + " | ".join(f"{name} ({units[name]})" for name in names) + " |")
     sections.append("|---" * (len(names) + 1) + "|")
