@@ -24,38 +24,67 @@ READY once the output has settled.
 
 ## Results
 
-All figures below come from the transistor schematic (no layout is extracted yet), from one
-`signoff run signoff/slateladder.toml` by `.ci/run` on a clean clone of commit bc10230
-(2026-12-23). Mismatch rows give the worst of 20 fixed-seed samples.
-The verdict of that run is SIGNOFF OPEN: every binding row that has a bench is met, and the model and
-the sequencer's flow are on the pending list.
+All figures below come from one `signoff run signoff/slateladder.toml` on a clean clone of commit
+1a789a8 (2026-12-23). In every row the filter core ladder_core is simulated from its drawn layout,
+extracted by Magic with capacitance only, with the p-well junctions of ladder_core_parasitic around it.
+tail_mirror, park_switches, level_shifter and the kit buffers are schematics, because they are not
+drawn yet, so signoff marks each row "met on the schematic". The sequencer bench simulates the logic
+alone. Mismatch rows give the worst of 20 fixed-seed samples. The verdict of that run is SIGNOFF
+OPEN: every binding row that has a bench is met, and the model and the sequencer's flow are on the
+pending list.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| f-3dB at code 15 | 3.5 to 6.5 MHz | 4.61 MHz | 4.57 MHz | 4.73 MHz |
-| f-3dB at code 15 over code 1 | at least 3 | 12.0 | 11.4 | 12.5 |
-| attenuation at 4 times f-3dB | at least 20 dB | 29.7 dB | 29.6 dB | 29.7 dB |
-| differential PSRR, DC to 1 MHz, worst of 20 | at least 35 dB | 89.8 dB | 89.6 dB | 89.2 dB |
-| HD3, 200 mVpp at f-3dB/10 | at most -45 dBc (stretch -50) | -82.3 dBc | -82.7 dBc | -78.3 dBc |
-| wake-up, EN to READY and output within 1% | at most 3 us | 1.54 us | 1.54 us | 1.54 us |
-| largest 1.8 V terminal voltage | at most 1.95 V | 1.83 V | 1.80 V | 1.91 V |
-| power at code 15 | at most 0.7 mW (tt) | 0.223 mW | | |
-| 0.5 MHz over 21 MHz after READY | at least 20 dB | 30.1 dB | 30.1 dB | 30.0 dB |
-| step overshoot, worst of 20 | at most 25% | 9.5% | 9.5% | 9.3% |
-| output error at READY, code 1 | at most 1% | 0.52% | 0.54% | 0.08% |
-| input-referred noise, 1 kHz to f-3dB (stretch, estimated from .noise) | at most 80 uVrms (tt) | 44.8 uV at 27 C, 49.7 uV at 85 C | | |
-| sequencer bench failures | 0 | 0 | | |
-| model f-3dB against the transistors | at most 5% | not built | | |
-| sequencer setup and hold slack, route violations | at least 0 ns, 0 | not built | | |
+| Row | Limit | Core | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| f-3dB at code 15 | 3.5 to 6.5 MHz | extracted | 4.69 MHz | 4.65 MHz | 4.83 MHz |
+| f-3dB at code 15 over code 1 | at least 3 | extracted | 12.0 | 11.4 | 12.5 |
+| attenuation at 4 times f-3dB | at least 20 dB | extracted | 30.1 dB | 30.1 dB | 30.2 dB |
+| differential PSRR, DC to 1 MHz, worst of 20 | at least 35 dB | extracted | 91.2 dB | 91.1 dB | 90.7 dB |
+| HD3, 200 mVpp at f-3dB/10 | at most -45 dBc (stretch -50) | extracted | -82.2 dBc | -82.6 dBc | -78.2 dBc |
+| wake-up, EN to READY and output within 1% | at most 3 us | extracted | 1.54 us | 1.54 us | 1.54 us |
+| largest 1.8 V terminal voltage | at most 1.95 V | extracted | 1.83 V | 1.78 V | 1.91 V |
+| power at code 15 | at most 0.7 mW (tt) | extracted | 0.223 mW | | |
+| current asleep, IREF excluded | at most 1 uA | extracted | 0.295 uA | 0.147 uA | 0.531 uA |
+| 0.5 MHz over 21 MHz after READY | at least 20 dB | extracted | 30.4 dB | 30.5 dB | 30.4 dB |
+| step overshoot, worst of 20 | at most 25% | extracted | 9.9% | 10.0% | 9.8% |
+| output error at READY, code 1 | at most 1% | extracted | 0.36% | 0.68% | 0.01% |
+| input-referred noise, 1 kHz to f-3dB (stretch, estimated from .noise) | at most 80 uVrms (tt) | extracted | 47.8 uV at 27 C, 53.1 uV at 85 C | | |
+| sequencer bench failures | 0 | none | 0 | | |
+| model f-3dB against the transistors | at most 5% | | not built | | |
+| sequencer setup and hold slack, route violations | at least 0 ns, 0 | | not built | | |
+
+Power is taken from every supply of the wake bench over the last microsecond, the reference current
+and the logic's buffers included. Asleep, IREF keeps flowing into the reference diode, so VBN is
+already settled at wake-up, and the current asleep is the macro's own from VDD and VDDL besides it.
+Nearly all of it is the VDDL sense. The noise figure integrates the input-referred density: each
+device's output noise density is divided by the gain at its own frequency before it is integrated.
 
 The output common mode at code 15 (output_cm_v of the wake bench) is 1.22 V at tt, 0.86 V at
 ss_cold and 1.55 V at ff_hot. At the five corner crossings outside CI (`make crossings`, recorded in
-doc/crossings.md) f-3dB at code 15 lies between 3.60 MHz (ss, 85 C, high C) and 6.07 MHz (ff,
--40 C, low C).
+doc/crossings.md) f-3dB at code 15 on the extracted core lies between 3.66 MHz (ss, 85 C, high C)
+and 6.19 MHz (ff, -40 C, low C), inside the 3.64 to 6.24 MHz that keeps 4% margin at both ends.
+`make mismatch` runs psrr and step at tt with 200 samples and records them in doc/mismatch.md.
+
+## Layout
+
+ladder_core is drawn by layout/ladder_core.tcl, a Magic script run by `make layout`, which writes
+build/layout/ladder_core.gds. `signoff run signoff/ladder_core.toml` on the same clone ended in
+SIGNOFF PASS, with the planted layout fault caught by LVS, with no DRC error in KLayout's deck or Magic's full rules, an LVS match and f-3dB of
+4.69, 4.65 and 4.83 MHz at tt, ss_cold and ff_hot. The core takes 27,066 um².
+
+![ladder_core layout](doc/ladder_core_layout.png)
+
+The transistors sit on the left in one deep n-well tied to VDD, with a VSS substrate tap ring
+around it. M1P and M1N are mirrored about the axis. M2 and M3 are common-centroid ABBA columns, and
+every device has a p-well island of its own, tapped to its source, with n-well between islands.
+The capacitors are 24 square MIM units of 25.75 um in two rows, the lower row a 180 degree copy of
+the upper one with P and N exchanged, so both sides carry the same plates. Their top contact covers
+30% of each plate, because Magic counts metal4 over the plate as wiring besides the MIM device.
+The PNG is rendered by `make layout-png` (layout/ladder_core_png.py, KLayout).
 
 ## Set-up and use
 
-The project needs the chip tools of this machine (ngspice 45 with d_cosim, Icarus Verilog, xschem)
+The project needs the chip tools of this machine (ngspice 45 with d_cosim, Icarus Verilog, xschem,
+Magic, netgen and KLayout)
 and the SKY130 PDK under `PDK_ROOT`. It also needs `signoff`, the sign-off command, installed on the
 machine. `signoff run` judges every figure against the specification, and its last line is the
 verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
@@ -65,25 +94,27 @@ On a fresh machine, two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make setup signoff` | installs the Python packages, netlists the top level, compiles the sequencer and runs `signoff run` on each configuration in signoff/ (the main job) |
+| `make setup signoff` | installs the Python packages, netlists the top level, compiles the sequencer, draws the core and runs `signoff run` on each configuration in signoff/ (the main job) |
 | `make setup test` | installs the Python packages and runs the tests: the measurement package's tests and the sequencer's self-checking bench |
 
 While designing, one bench is run at one corner with
 `signoff sim signoff/slateladder.toml BENCH --corner tt`. `make crossings` runs the shortest benches at
-the corner crossings outside CI and records them in doc/crossings.md.
+the corner crossings outside CI and records them in doc/crossings.md, and `make mismatch` records
+200 mismatch samples of psrr and step in doc/mismatch.md.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
-| cells/ | leaf cells as SPICE subcircuits: ladder_core, tail_mirror, park_switches, level_shifter, and the ladder_core_parasitic wrapper that adds the p-well junctions and wire loads |
+| cells/ | leaf cells as SPICE subcircuits: ladder_core, tail_mirror, park_switches, level_shifter, and the ladder_core_parasitic wrapper that adds the p-well junctions |
+| layout/ | the Magic script that draws ladder_core, and the PNG renderer |
 | xschem/ | top-level schematic slateladder.sch and the leaf cells' symbols |
 | rtl/ | wake_sequencer in SystemVerilog, its self-checking testbench and its d_cosim wrapper |
 | benches/ | ngspice decks and command benches, one for each row of the specification |
 | measure/ | Python measurements: HD3 by FFT, tone amplitudes, the terminal-voltage scan and the noise summation |
 | tests/ | tests of the measurement code, and planted faults in tests/faults/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, design notes and corner crossings |
+| signoff/ | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
+| doc/ | design review table, design notes, corner crossings, mismatch samples and the layout PNG |
 
 ## Ports
 
@@ -91,11 +122,16 @@ the corner crossings outside CI and records them in doc/crossings.md.
 |---|---|---|---|
 | INP, INN | in | 3.3 V analog | common mode VDD - 0.5 V at all times, including power-down |
 | OUTP, OUTN | out | 3.3 V analog | load 1 pF per side; held at VDD in power-down |
-| IREF | in | 3.3 V analog | 5 uA sunk from a source on VDD |
+| IREF | in | 3.3 V analog | 5 uA sunk from a source on VDD, also asleep |
 | CODE[3:0] | in | 1.8 V | static; 15 is the top code |
 | CLK | in | 1.8 V | 20 MHz |
 | RST_N, EN | in | 1.8 V | asynchronous |
 | READY | out | 1.8 V | output settled to 1% |
 | VDD, VDDL, VSS | supply | | 3.3 V, 1.8 V, ground |
+
+These are the ports of the macro with its sequencer. The top-level schematic xschem/slateladder.sch
+does not hold the sequencer yet. It takes PARK, BIAS_ON and CODE_Q[3:0] as pins, and the benches
+place the sequencer beside it (benches/common/channel.spice). This stays on the pending list until
+the top level gains the sequencer together with its OpenROAD flow.
 
 The Python packages come from PyPI and are pinned in requirements.txt.

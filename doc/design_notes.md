@@ -51,7 +51,7 @@ level_shifter.sp) under `signoff sim` at the corner named, before and after each
 - **The macro drew 9.3 uA from VDD asleep.** The cascode-bias branches of tail_mirror ran in
   SLEEP: the sink branch drew 2 uA and its PMOS copy pushed another 2 uA into the VCAS clamp. BIAS_H
   now opens a series switch in the sink branch and pulls BIASP to VDD, and SLEEP_H forces BIAS_H low
-  while VDDL is absent. The wake bench reads 0.30 uA at tt (sleep_ua, IREF excluded), nearly all of
+  while VDDL is absent. The wake bench reads 0.295 uA at tt (sleep_ua, IREF excluded), nearly all of
   it in the VDDL sense, against 4.33 uA with the old cells on the same deck. VCAS still settles
   inside the 4-cycle BIAS state, reaching 0.9 V 57 ns after BIAS_ON rises.
 - **VBN dips on a code step.** Steering gate lines onto VBN shares their charge with the reference
