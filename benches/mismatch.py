@@ -6,7 +6,7 @@ from pathlib import Path
 
 CONFIG = "signoff/slateladder.toml"
 BENCHES = ["psrr", "step"]
-SAMPLES = int(os.environ.get("MISMATCH_SAMPLES", "200"))
+SAMPLES = 200
 OUT = Path("build/mismatch")
 OUTPUT = Path("doc/mismatch.md")
 

@@ -143,7 +143,7 @@ def gain_at(plot, frequency):
 
 
 def corner_frequency(plot, low, reference):
-    """First frequency above low where the gain is 3 dB under its value there, reference."""
+    """First frequency above low where the gain falls 3 dB under reference, its value at low."""
     frequency = plot.axis()
     gain = gain_curve(plot)
     above = np.nonzero((frequency > low) & ~(gain >= reference / math.sqrt(2)))[0]

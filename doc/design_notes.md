@@ -53,7 +53,9 @@ level_shifter.sp) under `signoff sim` at the corner named, before and after each
   now opens a series switch in the sink branch and pulls BIASP to VDD, and SLEEP_H forces BIAS_H low
   while VDDL is absent. The wake bench reads 0.295 uA at tt (sleep_ua, IREF excluded), nearly all of
   it in the VDDL sense, against 4.33 uA with the old cells on the same deck. VCAS still settles
-  inside the 4-cycle BIAS state, reaching 0.9 V 57 ns after BIAS_ON rises.
+  inside the 4-cycle BIAS state, reaching 0.9 V 57 ns after BIAS_ON rises. (Runs: the wake bench
+  at tt with the old and the new cells, and the tail_mirror and park_switches benches at the three
+  corners.)
 - **VBN dips on a code step.** Steering gate lines onto VBN shares their charge with the reference
   diode. On a step from code 1 to 15 VBN dips to about 0.2 V and the tail is back within 1% after 118
   to 186 ns, well inside the 24-cycle settle count. Nothing was changed.
@@ -86,6 +88,12 @@ The core is drawn by layout/ladder_core.tcl (`make layout`). The runs named here
   13 to 14 fF to VDD on each node (mostly the p-well islands' linear junction capacitance) and 27 fF
   from X to Y of the same side. The wrapper keeps its pw2dn diodes, with the drawn island areas,
   for the forward bias at park entry, so about 6 to 8 fF a node is counted twice.
+- **The planted M3 fault patched only the schematic.** Once the rows simulate the extracted core,
+  a schematic edit alone no longer reaches the simulation and only breaks the match. The fault now
+  wires M3P's gates to YP in the schematic and in the layout script alike. On a patched copy LVS
+  matched and f-3dB read 93 MHz at tt. (Runs: `signoff extract signoff/ladder_core.toml` and
+  `signoff sim signoff/slateladder.toml ac --corner tt` on the copy. The schematic-only case was
+  reasoned from how signoff picks the netlist, not run.)
 - **The crossings were re-centred on the extracted core.** With the 26.2 um unit the extracted
   core gave 4.39 MHz at tt, 3.45 MHz at the slow crossing (ss, 85 C, high C) and 5.79 MHz at the fast
   one (ff, -40 C, low C), below the limit at the slow end. A 25.75 um unit with the reduced top
@@ -146,7 +154,8 @@ These failures were shown by the measurement package's tests.
   buffers are kit buf_2 cells driven by ideal 1 ns edges, and the clock buffer's first stage
   overshoots VDDL by 60 to 90 mV, depending on the time step (1.953 V at 1 ns, 1.983 V at 0.2 ns). These buffers stand for the chip's logic and are not part of the
   macro. The stress run prints them as driver_max_v, apart from max_v of the sequencer and the macro.
-  Nothing in the macro was changed. (Run: stress bench of the CI run.)
+  Nothing in the macro was changed. (Runs: the stress bench of the CI run at 1 ns, and at ff_hot at
+  0.2 ns.)
 - **The sequencer's bridges drove 1.8 V onto an absent VDDL.** dac_bridge levels are fixed numbers,
   so before VDDL ramped the output buffers saw 1.8 V on their inputs with their rail at 0 (1.803 V
   at ss_cold), and at ss_cold they sat 90 mV above the 1.71 V rail. The bridges now give 0 or 1, and
