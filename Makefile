@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 XSCHEM  ?= xschem
 HOME    ?= $(CURDIR)/build/home
 
-NETLIST := build/xschem/slateladder.spice
+NETLIST := build/xschem/slateladder_analog.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -18,11 +18,11 @@ include layout/layout.mk
 # xschem wants a user folder, so one is made where HOME has none.
 netlist: $(NETLIST)
 
-$(NETLIST): xschem/slateladder.sch $(wildcard xschem/*.sym) xschem/xschemrc
+$(NETLIST): xschem/slateladder_analog.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	cd xschem && $(XSCHEM) -n -s -q -x --rcfile xschemrc \
-		--tcl 'set top_is_subckt 1; set undo_type memory' -o ../$(dir $@) slateladder.sch
-	@grep -q '^\.subckt slateladder ' $@ || { echo "netlist: no .subckt slateladder in $@" >&2; exit 1; }
+		--tcl 'set top_is_subckt 1; set undo_type memory' -o ../$(dir $@) slateladder_analog.sch
+	@grep -q '^\.subckt slateladder_analog ' $@ || { echo "netlist: no .subckt slateladder_analog in $@" >&2; exit 1; }
 
 # SET-UP
 setup:

@@ -22,13 +22,13 @@ rsn in_n inn 1k
 
 * CODE 15
 xctl15 park15 bias15 c15_3 c15_2 c15_1 c15_0 vddl 0 static_controls code=15
-xdut15 inp inn outp15 outn15 iref15 park15 bias15 c15_0 c15_1 c15_2 c15_3 vdd vddl 0 slateladder
+xdut15 inp inn outp15 outn15 iref15 park15 bias15 c15_0 c15_1 c15_2 c15_3 vdd vddl 0 slateladder_analog
 cl15p outp15 0 1p
 cl15n outn15 0 1p
 
 * CODE 1
 xctl1 park1 bias1 c1_3 c1_2 c1_1 c1_0 vddl 0 static_controls code=1
-xdut1 inp inn outp1 outn1 iref1 park1 bias1 c1_0 c1_1 c1_2 c1_3 vdd vddl 0 slateladder
+xdut1 inp inn outp1 outn1 iref1 park1 bias1 c1_0 c1_1 c1_2 c1_3 vdd vddl 0 slateladder_analog
 cl1p outp1 0 1p
 cl1n outn1 0 1p
 

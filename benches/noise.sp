@@ -20,7 +20,7 @@ rsn in_n inn 1k
 
 * MACRO AT CODE 15
 xctl park bias_on c3 c2 c1 c0 vddl 0 static_controls code=15
-xdut inp inn outp outn iref park bias_on c0 c1 c2 c3 vdd vddl 0 slateladder
+xdut inp inn outp outn iref park bias_on c0 c1 c2 c3 vdd vddl 0 slateladder_analog
 clp outp 0 1p
 cln outn 0 1p
 

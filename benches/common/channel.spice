@@ -13,6 +13,6 @@ xcode0 CODE_L0 VSS VSS VDDL_LOGIC VDDL_LOGIC code0 sky130_fd_sc_hd__buf_2
 
 * SEQUENCER AND MACRO
 xseq clk rst_n en code3 code2 code1 code0 park bias_on READY code_q3 code_q2 code_q1 code_q0 VDDL_LOGIC VSS sequencer
-xdut INP INN OUTP OUTN IREF park bias_on code_q0 code_q1 code_q2 code_q3 VDD VDDL VSS slateladder
+xdut INP INN OUTP OUTN IREF park bias_on code_q0 code_q1 code_q2 code_q3 VDD VDDL VSS slateladder_analog
 
 .ends channel
