@@ -1,6 +1,6 @@
 sequencer wake-up at code 15, RTL co-simulated with Icarus through d_cosim
 
-.include common/sequencer.spice
+.include ../cells/wake_sequencer.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLY

@@ -1,3 +1,4 @@
+import argparse
 import re
 import subprocess
 import sys
@@ -8,6 +9,7 @@ CORNERS = ["ss_hot_high_c", "ff_cold_low_c", "ff_hot_low_vdd", "tt_high_c", "tt_
 BENCHES = ["ac", "level_shifter", "park_switches", "tail_mirror"]
 OUTPUT = Path("doc/crossings.md")
 SUMMARY = re.compile(r"^(\w+) (\w+)(?: mismatch)?: (.*)$")
+SECTION = re.compile(r"^## (\w+)$", re.MULTILINE)
 
 HEADER = """# Corner crossings
 
@@ -15,7 +17,8 @@ This file is written by `make crossings` (benches/crossings.py), which runs each
 bench once with `signoff sim benches/crossings.toml BENCH --corner CORNER`, with the filter core
 extracted from its layout and the other cells as schematics. The crossings are not CI corners, so
 the figures are recorded here and judged by hand against the specification. A bench that failed to
-run is listed with its message.
+run is listed with its message. `python3 benches/crossings.py --bench NAME` reruns one bench and
+keeps the other sections as they were recorded.
 
 | Corner | Process | VDD | VDDL | Temperature | R and C |
 |---|---|---|---|---|---|
@@ -37,10 +40,27 @@ def run(bench, corner):
     return f"no figures (exit {done.returncode}): {done.stdout.strip().splitlines()[-1:] or done.stderr[-200:]}"
 
 
-def main():
+def recorded_sections(text):
+    """The bench sections of an earlier record, by bench name, each with its table."""
+    starts = list(SECTION.finditer(text))
+    ends = [match.start() for match in starts[1:]] + [len(text)]
+    return {match.group(1): "\n" + text[match.start():end].strip() for match, end in zip(starts, ends)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run each block's shortest bench at the corner crossings.")
+    parser.add_argument("--bench", action="append", choices=BENCHES,
+                        help="run only this bench (repeatable); the record keeps the other benches' sections")
+    args = parser.parse_args(argv)
+    recorded = recorded_sections(OUTPUT.read_text()) if args.bench and OUTPUT.is_file() else {}
+
     sections = [HEADER]
     failed = 0
     for bench in BENCHES:
+        if args.bench and bench not in args.bench:
+            if bench in recorded:
+                sections.append(recorded[bench])
+            continue
         sections.append(f"\n## {bench}\n\n| Corner | Figures |\n|---|---|")
         for corner in CORNERS:
             figures = run(bench, corner)

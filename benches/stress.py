@@ -9,10 +9,10 @@ from measure import spice, terminals  # noqa: E402
 from measure.cli import figure, run  # noqa: E402
 from measure.raw import read_plot  # noqa: E402
 
-SEQUENCER = spice.ROOT / "benches/common/sequencer.spice"
+SEQUENCER = spice.ROOT / "cells/wake_sequencer.spice"
 CHANNEL = spice.ROOT / "benches/common/channel.spice"
 COSIM = spice.ROOT / "build/rtl/wake_sequencer_cosim.vvp"
-DESIGN = ("xch.xseq.", "xch.xdut.")  # the sequencer with its buffers, and the macro
+DESIGN = ("xch.xdut.",)  # the macro, its sequencer and output buffers included
 
 # Times in us. VDD comes up with VDDL still at 0, then VDDL ramps, reset is released, the
 # macro sleeps, wakes at code 15, steps 15 to 1 to 0 to 15 and sleeps again.

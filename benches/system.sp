@@ -1,7 +1,7 @@
 slateladder function: two tones through the whole channel after ready
 
 .include common/macro.spice
-.include common/sequencer.spice
+.include ../cells/wake_sequencer.spice
 .include common/channel.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

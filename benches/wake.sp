@@ -1,7 +1,7 @@
 slateladder wake-up at code 15 with the sequencer
 
 .include common/macro.spice
-.include common/sequencer.spice
+.include ../cells/wake_sequencer.spice
 .include common/channel.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

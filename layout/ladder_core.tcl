@@ -210,7 +210,7 @@ foreach {net y} $track {
 }
 
 # CAPACITOR ROWS
-# The upper row holds one half of every capacitor. The lower row holds the other half, rotated by
+# The upper row holds one half of C1, C2 and C3. The lower row holds the other half, rotated by
 # 180 degrees with P and N exchanged, so both sides see the same plates and stubs. Each unit drops
 # two metal4 stubs into the channel, one from its top plate and one from its bottom-plate contact.
 set row_y [expr {6.6 + 1.5 + $half_y}]
@@ -218,9 +218,18 @@ set top_stub_x [expr {-0.73 - $unit / 4.0}]
 set bottom_stub_x [expr {$half_x - 0.26}]
 set upper {}
 foreach {group count} $units_per_half {
+    if {$group eq "C4"} continue
     for {set i 0} {$i < $count} {incr i} {lappend upper [dict get $cap_nets $group]}
 }
 set lower [lreverse [string map {P N N P} $upper]]
+
+# C4 QUAD
+# The four C4 units close the rows as a common-centroid quad, C4P over C4N in one column and C4N
+# over C4P in the next. C4P and C4N set the zeros of the two sides, so they must share a centroid.
+set c4p [dict get $cap_nets C4]
+set c4n [string map {P N} $c4p]
+lappend upper $c4p $c4n
+lappend lower $c4n $c4p
 
 proc cap_stub {x y_from net width} {
     global track

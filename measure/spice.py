@@ -17,7 +17,7 @@ def macro_includes():
     cells = os.environ.get("SIGNOFF_NETLIST")
     if not header or not cells:
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run under signoff)")
-    files = [header, cells, ROOT / "build/xschem/slateladder_analog.spice", ROOT / "cells/ladder_core_parasitic.spice",
+    files = [header, cells, ROOT / "build/xschem/slateladder.spice", ROOT / "cells/ladder_core_parasitic.spice",
              ROOT / "benches/common/controls.spice", STANDARD_CELLS]
     for path in files:
         if not Path(path).is_file():

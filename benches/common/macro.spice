@@ -1,2 +1,2 @@
-.include ../../build/xschem/slateladder_analog.spice
+.include ../../build/xschem/slateladder.spice
 .include ../../cells/ladder_core_parasitic.spice

@@ -4,7 +4,8 @@ This file is written by `make crossings` (benches/crossings.py), which runs each
 bench once with `signoff sim benches/crossings.toml BENCH --corner CORNER`, with the filter core
 extracted from its layout and the other cells as schematics. The crossings are not CI corners, so
 the figures are recorded here and judged by hand against the specification. A bench that failed to
-run is listed with its message.
+run is listed with its message. `python3 benches/crossings.py --bench NAME` reruns one bench and
+keeps the other sections as they were recorded.
 
 | Corner | Process | VDD | VDDL | Temperature | R and C |
 |---|---|---|---|---|---|
@@ -19,11 +20,11 @@ run is listed with its message.
 
 | Corner | Figures |
 |---|---|
-| ss_hot_high_c | f15=3.6599e+06, f1=2.9449e+05, top15=-0.58416, g4=-30.664, f3db_mhz=3.6599, f3db_code1_mhz=0.29449, f3db_ratio=12.428, atten_4x_db=30.043, peaking_db=0.036165, dc_gain_db=-0.62032 |
-| ff_cold_low_c | f15=6.1925e+06, f1=5.395e+05, top15=-0.59156, g4=-30.869, f3db_mhz=6.1925, f3db_code1_mhz=0.5395, f3db_ratio=11.478, atten_4x_db=30.255, peaking_db=0.021961, dc_gain_db=-0.61352 |
-| ff_hot_low_vdd | f15=4.8239e+06, f1=3.8573e+05, top15=-0.64374, g4=-30.85, f3db_mhz=4.8239, f3db_code1_mhz=0.38573, f3db_ratio=12.506, atten_4x_db=30.188, peaking_db=0.018394, dc_gain_db=-0.66214 |
-| tt_high_c | f15=4.1847e+06, f1=3.4754e+05, top15=-0.57319, g4=-30.653, f3db_mhz=4.1847, f3db_code1_mhz=0.34754, f3db_ratio=12.041, atten_4x_db=30.043, peaking_db=0.03753, dc_gain_db=-0.61072 |
-| tt_low_c | f15=5.3039e+06, f1=4.4036e+05, top15=-0.58999, g4=-30.87, f3db_mhz=5.3039, f3db_code1_mhz=0.44036, f3db_ratio=12.044, atten_4x_db=30.259, peaking_db=0.020731, dc_gain_db=-0.61072 |
+| ss_hot_high_c | f15=3.66e+06, f1=2.945e+05, top15=-0.585, g4=-30.678, f3db_mhz=3.66, f3db_code1_mhz=0.2945, f3db_ratio=12.428, atten_4x_db=30.057, peaking_db=0.035315, dc_gain_db=-0.62032 |
+| ff_cold_low_c | f15=6.1928e+06, f1=5.3953e+05, top15=-0.59252, g4=-30.887, f3db_mhz=6.1928, f3db_code1_mhz=0.53953, f3db_ratio=11.478, atten_4x_db=30.273, peaking_db=0.020999, dc_gain_db=-0.61352 |
+| ff_hot_low_vdd | f15=4.8241e+06, f1=3.8575e+05, top15=-0.6446, g4=-30.867, f3db_mhz=4.8241, f3db_code1_mhz=0.38575, f3db_ratio=12.506, atten_4x_db=30.205, peaking_db=0.017531, dc_gain_db=-0.66214 |
+| tt_high_c | f15=4.1848e+06, f1=3.4755e+05, top15=-0.57405, g4=-30.668, f3db_mhz=4.1848, f3db_code1_mhz=0.34755, f3db_ratio=12.041, atten_4x_db=30.057, peaking_db=0.036673, dc_gain_db=-0.61072 |
+| tt_low_c | f15=5.3042e+06, f1=4.4038e+05, top15=-0.59092, g4=-30.888, f3db_mhz=5.3042, f3db_code1_mhz=0.44038, f3db_ratio=12.044, atten_4x_db=30.277, peaking_db=0.019797, dc_gain_db=-0.61072 |
 
 ## level_shifter
 
