@@ -40,3 +40,26 @@ $(RTL_COSIM_VVP): $(RTL_COSIM) $(RTL_SOURCES) | cosim-tools $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -s wake_sequencer_cosim -o $@ $(RTL_COSIM) $(RTL_SOURCES)
 
 cosim: $(RTL_COSIM_VVP)
+
+# GATE-LEVEL RUN
+# The same bench on the routed netlist, with the kit's models in unit delay.
+# Only the flops carry the unit delay, so outputs settle within a few ns.
+SKY130_VERILOG ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+GATE_NETLIST   ?= build/flow/results/sky130hd/wake_sequencer/base/6_final.v
+GATE_LATENCY   ?= 3
+GATE_DEFINES   := -DFUNCTIONAL -DUNIT_DELAY=\#1
+GATE_BENCH_VVP := $(RTL_BUILD)/wake_sequencer_gate.vvp
+GATE_BENCH_LOG := $(RTL_BUILD)/wake_sequencer_gate.log
+
+.PHONY: gate-bench
+
+# Compiled on every run, so that a new GATE_NETLIST or GATE_LATENCY always counts.
+gate-bench: $(RTL_BENCH) $(GATE_NETLIST) | rtl-tools $(RTL_BUILD)
+	$(IVERILOG) -g2012 $(GATE_DEFINES) -P wake_sequencer_tb.OUTPUT_LATENCY=$(GATE_LATENCY) \
+		-s wake_sequencer_tb -o $(GATE_BENCH_VVP) $(RTL_BENCH) $(GATE_NETLIST) \
+		$(SKY130_VERILOG)/primitives.v $(SKY130_VERILOG)/sky130_fd_sc_hd.v
+	@$(VVP) -n $(GATE_BENCH_VVP) >$(GATE_BENCH_LOG) 2>&1; status=$$?; \
+	cat $(GATE_BENCH_LOG); \
+	if [ $$status -ne 0 ]; then echo "gate-bench: vvp exited with $$status" >&2; exit 1; fi; \
+	if [ "$$(grep -cE '^failures = [0-9]+$$' $(GATE_BENCH_LOG))" -ne 1 ]; then \
+		echo "gate-bench: no single 'failures = N' line in $(GATE_BENCH_LOG)" >&2; exit 1; fi

@@ -9,6 +9,11 @@ module wake_sequencer_tb;
     localparam int BIAS_CYCLES  = 4;
     localparam int RUN_LIMIT    = 200;  // edges allowed for any wait
 
+    // Outputs are judged this long after an input event or a clock edge. The
+    // RTL takes one small step; the routed netlist with unit delays needs a
+    // few ns. It must stay under the 5 ns at which tests move inputs.
+    parameter real OUTPUT_LATENCY = 0.01;
+
     // SETTLE LENGTH BY CODE
     int settle_cycles [16] = '{140, 140, 100, 80, 64, 56, 48, 44, 40, 36, 32, 30, 28, 26, 25, 24};
 
@@ -85,6 +90,11 @@ module wake_sequencer_tb;
         expect_outputs(1'b0, 1'b1, 1'b1, what);
     endtask
 
+    // Waits for an asynchronous check that allows `allowance` ns on the RTL.
+    task automatic wait_outputs(input real allowance);
+        #(allowance > OUTPUT_LATENCY ? allowance : OUTPUT_LATENCY);
+    endtask
+
     task automatic expect_edge(input int found, input int expected, input string what);
         if (found != expected)
             fail($sformatf("%s on edge %0d, expected edge %0d", what, found, expected));
@@ -103,8 +113,8 @@ module wake_sequencer_tb;
     end
 
     // CONTINUOUS RULES
-    // Checked 1 ns after every edge once the reset test has passed. Each rule
-    // is written from the specification, not from the RTL.
+    // Checked OUTPUT_LATENCY after every edge once the reset test has passed.
+    // Each rule is written from the specification, not from the RTL.
     logic       checking = 1'b0;
     logic       reset_since_sample = 1'b0;
     logic       late_reported = 1'b0;
@@ -182,7 +192,7 @@ module wake_sequencer_tb;
     endtask
 
     always @(posedge CLK) begin
-        #1;
+        #(OUTPUT_LATENCY);
         if (checking)
             check_edge();
     end
@@ -194,7 +204,7 @@ module wake_sequencer_tb;
     // outputs are then taken as the last sample, so the next edge's rules see
     // a wake from SLEEP even when EN comes back before that edge.
     always @(negedge EN or negedge RST_N) begin
-        #0.01;
+        #(OUTPUT_LATENCY);
         if (checking) begin
             expect_sleep("outputs not asleep just after EN or RST_N fell");
             prev_park = PARK;
@@ -203,10 +213,17 @@ module wake_sequencer_tb;
         end
     end
 
-    // READY is never high while EN is low.
-    always @(EN or READY) begin
+    // READY is never high once EN has been low for OUTPUT_LATENCY. en_settled
+    // follows EN by that time, and starts low with EN so that time 0 makes no
+    // event before the reset test.
+    logic en_settled = 1'b0;
+
+    always @(EN)
+        en_settled <= #(OUTPUT_LATENCY) EN;
+
+    always @(en_settled or READY) begin
         #0.001;
-        if (EN === 1'b0 && READY !== 1'b0)
+        if (en_settled === 1'b0 && EN === 1'b0 && READY !== 1'b0)
             fail($sformatf("READY is %b while EN is low", READY));
     end
 
@@ -280,9 +297,11 @@ module wake_sequencer_tb;
     // give the SLEEP outputs.
     task automatic test_reset_en_low;
         #10 RST_N = 1'b0;
-        #1 expect_known_sleep("1 ns into reset with EN low and no clock edge");
+        wait_outputs(1.0);
+        expect_known_sleep("1 ns into reset with EN low and no clock edge");
         #9 RST_N = 1'b1;
-        #1 expect_known_sleep("after reset with EN low and no clock edge");
+        wait_outputs(1.0);
+        expect_known_sleep("after reset with EN low and no clock edge");
     endtask
 
     task automatic test_reset;
@@ -340,7 +359,8 @@ module wake_sequencer_tb;
                 3: expect_ready("in READY");
             endcase
             #7 EN = 1'b0;
-            #0.5 expect_sleep({"EN dropped in ", state_name[n]});
+            wait_outputs(0.5);
+            expect_sleep({"EN dropped in ", state_name[n]});
             hold_sleep(10, {"EN low after dropping in ", state_name[n]});
             raise_en(rise);
             expect_full_wake(rise, {"wake after EN dropped in ", state_name[n]});
@@ -377,7 +397,8 @@ module wake_sequencer_tb;
         raise_en(rise);
         wait_for_ready("wake before an EN low pulse");
         #10 EN = 1'b0;
-        #1  expect_sleep("EN low pulse in READY");
+        wait_outputs(1.0);
+        expect_sleep("EN low pulse in READY");
         #4  EN = 1'b1;
         rise = edge_index;
         expect_full_wake(rise, "wake after an EN low pulse in READY");
@@ -395,7 +416,8 @@ module wake_sequencer_tb;
 
         // RST_N low pulse while READY clears CODE_Q too
         #10 RST_N = 1'b0;
-        #1  expect_sleep("RST_N low pulse in READY");
+        wait_outputs(1.0);
+        expect_sleep("RST_N low pulse in READY");
         check(CODE_Q === 4'd0, "CODE_Q not 0 after an RST_N pulse");
         #4  RST_N = 1'b1;
         rise = edge_index;
@@ -582,7 +604,8 @@ module wake_sequencer_tb;
         @(negedge CLK) #5 clock_running = 1'b0;
         #200 expect_ready("clock stopped low in READY");
         EN = 1'b0;
-        #1   expect_sleep("EN fell with the clock stopped low");
+        wait_outputs(1.0);
+        expect_sleep("EN fell with the clock stopped low");
         #500 expect_sleep("clock stopped low, EN low");
         EN = 1'b1;
         #500 expect_sleep("EN high again with the clock stopped");
@@ -597,7 +620,8 @@ module wake_sequencer_tb;
         @(posedge CLK) #5 clock_running = 1'b0;
         #200 expect_settle("clock stopped high in SETTLE");
         EN = 1'b0;
-        #1   expect_sleep("EN fell with the clock stopped high");
+        wait_outputs(1.0);
+        expect_sleep("EN fell with the clock stopped high");
         #500 expect_sleep("clock stopped high, EN low");
         clock_running = 1'b1;
         hold_sleep(10, "clock restarted with EN low");
@@ -607,7 +631,8 @@ module wake_sequencer_tb;
         wait_for_ready("wake before a reset with the clock stopped");
         @(negedge CLK) #5 clock_running = 1'b0;
         #100 RST_N = 1'b0;
-        #1   expect_sleep("RST_N fell with the clock stopped");
+        wait_outputs(1.0);
+        expect_sleep("RST_N fell with the clock stopped");
         check(CODE_Q === 4'd0, "CODE_Q not 0 after RST_N with the clock stopped");
         #200 RST_N = 1'b1;
         #200 expect_sleep("RST_N released with the clock stopped");
@@ -620,6 +645,8 @@ module wake_sequencer_tb;
 
     // RUN
     initial begin
+        if (OUTPUT_LATENCY >= 5.0)
+            fail($sformatf("OUTPUT_LATENCY of %0.2f ns reaches the 5 ns input step", OUTPUT_LATENCY));
         test_reset_en_low();
         test_reset();
         test_wake_every_code();
