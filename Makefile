@@ -3,26 +3,30 @@ SIGNOFF ?= signoff
 XSCHEM  ?= xschem
 HOME    ?= $(CURDIR)/build/home
 
-NETLIST := build/xschem/slateladder_analog.spice
+NETLIST := build/xschem/slateladder.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlist test pytest signoff crossings mismatch clean
+.PHONY: all setup netlist test pytest signoff crossings mismatch datasheet-plots clean
 
-all: netlist cosim layout
+all: netlist cosim layout model
 
 include rtl/rtl.mk
 include layout/layout.mk
+include model/model.mk
+include flow/flow.mk
 
 # TOP-LEVEL NETLIST
-# xschem wants a user folder, so one is made where HOME has none.
+# xschem wants a user folder, so one is made where HOME has none. The top level descends into
+# the analog level, so one netlist holds both subcircuits.
 netlist: $(NETLIST)
 
-$(NETLIST): xschem/slateladder_analog.sch $(wildcard xschem/*.sym) xschem/xschemrc
+$(NETLIST): xschem/slateladder.sch xschem/slateladder_analog.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	cd xschem && $(XSCHEM) -n -s -q -x --rcfile xschemrc \
-		--tcl 'set top_is_subckt 1; set undo_type memory' -o ../$(dir $@) slateladder_analog.sch
-	@grep -q '^\.subckt slateladder_analog ' $@ || { echo "netlist: no .subckt slateladder_analog in $@" >&2; exit 1; }
+		--tcl 'set top_is_subckt 1; set undo_type memory' -o ../$(dir $@) slateladder.sch
+	@for top in slateladder slateladder_analog; do \
+		grep -q "^\.subckt $$top " $@ || { echo "netlist: no .subckt $$top in $@" >&2; exit 1; }; done
 
 # SET-UP
 setup:
@@ -45,6 +49,11 @@ crossings: all
 
 mismatch: all
 	$(PYTHON) benches/mismatch.py
+
+# DATASHEET CURVES OUTSIDE CI
+# The distortion curve reads the table that make spectra writes.
+datasheet-plots: all
+	$(PYTHON) benches/datasheet_plots.py
 
 clean:
 	rm -rf build

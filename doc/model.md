@@ -1,0 +1,195 @@
+# Verilog-A model
+
+The model is the half-circuit ladder of the filter core written as node equations, one module (`slateladder_va` in model/slateladder.va) compiled by OpenVAF and loaded by ngspice through the [spice] osdi key. It has no events, so it runs in op, ac, noise and transient alike. It carries the code sweep, the long spectra and the wake-up check of the settle table, which are too long for CI on transistors.
+
+Each side has the nodes X, Y and Z (Z is the output). The follower M1 runs from VDD to X with its gate on the input, M2 from X to Y with its gate on the other side's X, and M3 from Y to Z with its gate on the other side's Y. The tail sinks the code's current from Z. Every device carries
+
+    i = It (1 + tanh((gm (vgs - VGS(It)) + gds (vds - VDS)) / It))
+
+so the small-signal gm and gds are those of the fit, and the deviation from the tail current It is limited smoothly to plus or minus It. After park release the stack slews from VDD at the tail current, as the transistors do. gm and VGS follow the EKV relations of each device at the code's current, and gds follows a power law in current. At DC each VDS of M2 and M3 equals the VGS of its cross-coupled partner, which is used as their reference.
+
+The capacitors are those of the extracted core, summed per node pair. C1, C2 and C3 are the P-to-N capacitances of X, Y and Z (c_xx, c_yy, c_zz), C4 is the same-side X-to-Z capacitance (c_xz), and every other coupling, device capacitance and p-well junction goes into the same-side, cross-side or ground parameter of its node pair. The bench's 1 pF loads stay outside the model.
+
+PARK, BIAS_ON and CODE_Q3..0 are read as voltages against VSS through tanh thresholds at vdd_logic/2, 50 mV wide. BIAS_ON and the code bits set the tail current, and PARK ties X, Y and Z of both sides to VDD through 1 kOhm. Distortion is an input-referred cubic, vd + a3·vd³, on the differential input. Noise is a white and a 1/f current gm1·vn into each X node, which is exactly the followers' gate-referred noise. Both act in .noise only.
+
+## Ports and instantiation
+
+| Port | Use |
+|---|---|
+| INP, INN | inputs, through the 1 kOhm source resistors of the bench |
+| OUTP, OUTN | outputs (Z), loaded by the bench |
+| PARK, BIAS_ON | controls at VDDL levels |
+| CODE_Q3 .. CODE_Q0 | code bits at VDDL levels |
+| VDD, VSS | supply and ground |
+
+The typical card is model/slateladder_tt.card with the .model name `slateladder_tt`. It is written by `make model-card`, and its first line says so. A deck loads it as
+
+    .include model/slateladder_tt.card
+    nmodel inp inn outp outn park bias_on code_q3 code_q2 code_q1 code_q0 vdd 0 slateladder_tt
+
+with build/model/slateladder.osdi loaded (`osdi` in .spiceinit, or `pre_osdi` in a control block).
+
+## Parameters and fit
+
+measure/model_fit.py takes every parameter from block simulations at the corner of the run, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. No parameter is fitted to the whole circuit's response.
+
+| Parameters | Block simulation |
+|---|---|
+| i_bit0 .. i_bit3, i_ref | tail_mirror operating point with its outputs at 1.0 V, one copy per code bit and one at code 15, which must agree within 2% |
+| n, is, vt of M1, M2, M3 | operating point of the extracted core on ideal tails at the currents of code 15 and code 1; EKV slope and specific current through the two gm values, and the threshold from both VGS |
+| gds, gds_exp, vds1 | the same operating points |
+| c_* | the extracted core's MIM devices at the corner, its wiring capacitors, and the intrinsic, overlap and junction capacitances of its transistors and p-well diodes at code 15 |
+| noise_white, noise_flicker | .noise of the core at code 15 with its source resistors, whose own 4kTR is taken out, fitted from 1 kHz to the core's f-3dB |
+| a3 | transient of the core at its f-3dB/10 at 200 and 400 mVpp differential; the phase of the third harmonic gives the sign |
+
+Note that the extraction may list a drain as source. The fit takes the terminal tied to the body as source, and gives it the larger intrinsic gate capacitance.
+
+## Model bench
+
+The model bench (`signoff sim signoff/slateladder.toml model --corner CORNER`) printed these figures in
+the same make run. The transistor figures are the whole analog level with the extracted core.
+card_drift_pct is the largest relative difference of the committed typical card from the fresh fit at
+that corner, with capacitances taken against at least 10 fF. At tt it shows whether the card is
+current. At ss_cold and ff_hot it shows how far the typical card is from that corner, and the bench
+log names the parameter (usually the EKV specific current of M1, which trades with its threshold).
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| f3db_model_mhz | 4.724 | 4.682 | 4.857 |
+| f3db_transistor_mhz | 4.695 | 4.648 | 4.831 |
+| f3db_error_pct | 0.6137 | 0.7457 | 0.5229 |
+| notch_model_mhz | 11.89 | 11.8 | 12.2 |
+| notch_transistor_mhz | 11.84 | 11.73 | 12.16 |
+| notch_error_pct | 0.4173 | 0.5799 | 0.3021 |
+| atten_4x_model_db | 30.02 | 29.97 | 30.05 |
+| atten_4x_transistor_db | 30.15 | 30.09 | 30.19 |
+| f3db_code1_model_mhz | 0.3895 | 0.4074 | 0.3856 |
+| f3db_ratio_model | 12.13 | 11.49 | 12.59 |
+| output_cm_model_v | 1.213 | 0.8576 | 1.544 |
+| output_cm_transistor_v | 1.216 | 0.8589 | 1.548 |
+| hd3_model_dbc | -80.65 | -80.54 | -77.51 |
+| core_hd3_200mvpp_dbc | -82.2 | -82.53 | -78.16 |
+| irn_model_uv | 37.96 | 30.36 | 44.97 |
+| card_drift_pct | 2.977e-06 | 73.5 | 35.6 |
+
+## Code sweep
+
+The model was fitted at each corner by the model bench and run at every code. The
+transistors' ac at every code is the whole analog level at tt with the extracted core. Made by
+`make code-sweep` (python3 benches/code_sweep.py).
+
+### tt
+
+| code | f-3dB (MHz) | notch (MHz) | atten. 4x (dB) | HD3 200 mVpp (dBc) | noise (uVrms) | transistors f-3dB (MHz) | f-3dB error (%) | transistors notch (MHz) | transistors atten. 4x (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0.390 | 0.98 | 29.8 | -78.5 | 35.5 | 0.390 | 0.09 | 0.98 | 29.9 |
+| 2 | 0.754 | 1.89 | 29.9 | -78.9 | 35.8 | 0.751 | 0.41 | 1.89 | 30.0 |
+| 3 | 1.106 | 2.78 | 29.9 | -79.1 | 36.1 | 1.098 | 0.68 | 2.77 | 30.0 |
+| 4 | 1.440 | 3.62 | 29.9 | -79.3 | 36.3 | 1.436 | 0.33 | 3.62 | 30.1 |
+| 5 | 1.772 | 4.46 | 30.0 | -79.5 | 36.4 | 1.764 | 0.42 | 4.45 | 30.1 |
+| 6 | 2.093 | 5.27 | 30.0 | -79.7 | 36.6 | 2.085 | 0.38 | 5.26 | 30.1 |
+| 7 | 2.410 | 6.06 | 30.0 | -79.8 | 36.8 | 2.399 | 0.44 | 6.06 | 30.1 |
+| 8 | 2.706 | 6.81 | 30.0 | -79.9 | 37.0 | 2.706 | 0.01 | 6.83 | 30.1 |
+| 9 | 3.010 | 7.57 | 30.0 | -80.1 | 37.1 | 3.007 | 0.10 | 7.59 | 30.1 |
+| 10 | 3.307 | 8.32 | 30.0 | -80.2 | 37.3 | 3.302 | 0.16 | 8.33 | 30.1 |
+| 11 | 3.601 | 9.06 | 30.0 | -80.3 | 37.4 | 3.591 | 0.28 | 9.06 | 30.1 |
+| 12 | 3.884 | 9.77 | 30.0 | -80.4 | 37.6 | 3.874 | 0.26 | 9.77 | 30.1 |
+| 13 | 4.169 | 10.49 | 30.0 | -80.5 | 37.7 | 4.153 | 0.39 | 10.47 | 30.1 |
+| 14 | 4.448 | 11.19 | 30.0 | -80.6 | 37.8 | 4.426 | 0.48 | 11.16 | 30.1 |
+| 15 | 4.724 | 11.89 | 30.0 | -80.6 | 38.0 | 4.695 | 0.61 | 11.84 | 30.1 |
+
+### ss_cold
+
+| code | f-3dB (MHz) | notch (MHz) | atten. 4x (dB) | HD3 200 mVpp (dBc) | noise (uVrms) |
+|---|---|---|---|---|---|
+| 1 | 0.407 | 1.02 | 29.8 | -76.4 | 28.0 |
+| 2 | 0.782 | 1.97 | 29.8 | -77.0 | 28.3 |
+| 3 | 1.139 | 2.87 | 29.9 | -77.5 | 28.5 |
+| 4 | 1.477 | 3.72 | 29.9 | -77.9 | 28.7 |
+| 5 | 1.808 | 4.55 | 29.9 | -78.3 | 28.9 |
+| 6 | 2.128 | 5.36 | 29.9 | -78.6 | 29.1 |
+| 7 | 2.441 | 6.15 | 29.9 | -78.9 | 29.2 |
+| 8 | 2.731 | 6.88 | 29.9 | -79.1 | 29.4 |
+| 9 | 3.029 | 7.63 | 29.9 | -79.3 | 29.6 |
+| 10 | 3.318 | 8.36 | 29.9 | -79.6 | 29.7 |
+| 11 | 3.603 | 9.08 | 30.0 | -79.8 | 29.8 |
+| 12 | 3.877 | 9.77 | 30.0 | -80.0 | 30.0 |
+| 13 | 4.151 | 10.46 | 30.0 | -80.2 | 30.1 |
+| 14 | 4.418 | 11.14 | 30.0 | -80.4 | 30.2 |
+| 15 | 4.682 | 11.80 | 30.0 | -80.5 | 30.4 |
+
+### ff_hot
+
+| code | f-3dB (MHz) | notch (MHz) | atten. 4x (dB) | HD3 200 mVpp (dBc) | noise (uVrms) |
+|---|---|---|---|---|---|
+| 1 | 0.386 | 0.97 | 29.8 | -76.9 | 42.4 |
+| 2 | 0.751 | 1.88 | 29.9 | -77.0 | 42.7 |
+| 3 | 1.106 | 2.78 | 29.9 | -77.1 | 43.0 |
+| 4 | 1.446 | 3.63 | 30.0 | -77.2 | 43.2 |
+| 5 | 1.785 | 4.48 | 30.0 | -77.2 | 43.4 |
+| 6 | 2.114 | 5.31 | 30.0 | -77.2 | 43.6 |
+| 7 | 2.440 | 6.13 | 30.0 | -77.3 | 43.7 |
+| 8 | 2.746 | 6.90 | 30.0 | -77.3 | 43.9 |
+| 9 | 3.062 | 7.69 | 30.0 | -77.4 | 44.1 |
+| 10 | 3.371 | 8.47 | 30.0 | -77.4 | 44.2 |
+| 11 | 3.677 | 9.23 | 30.0 | -77.4 | 44.4 |
+| 12 | 3.974 | 9.98 | 30.0 | -77.4 | 44.5 |
+| 13 | 4.272 | 10.73 | 30.0 | -77.5 | 44.7 |
+| 14 | 4.565 | 11.47 | 30.1 | -77.5 | 44.8 |
+| 15 | 4.857 | 12.20 | 30.1 | -77.5 | 45.0 |
+
+## Wake-up settling
+
+We compare the differential settling to 1% after the park switches open. The transistors'
+figure is the wake bench (code 15) or the startup bench (code 1), whose diff_settle_us counts from EN,
+less the park release that the same deck measures from EN. The model is released from park at
+0.2 us with BIAS_ON already high, as the sequencer's BIAS state leaves it, and
++100 mV differential at its input. Made by `make code-sweep`.
+
+| corner | code | transistor bench | diff_settle_us from EN | park release after EN (us) | transistors from release (us) | model from release (us) | error (%) | within 10% |
+|---|---|---|---|---|---|---|---|---|
+| tt | 15 | wake | 0.817 | 0.340 | 0.477 | 0.465 | 2.3 | met |
+| tt | 1 | startup | 6.135 | 0.340 | 5.795 | 5.679 | 2.0 | met |
+| ss_cold | 15 | wake | 0.866 | 0.341 | 0.525 | 0.513 | 2.3 | met |
+| ss_cold | 1 | startup | 6.713 | 0.341 | 6.372 | 6.273 | 1.5 | met |
+| ff_hot | 15 | wake | 0.775 | 0.340 | 0.435 | 0.423 | 2.6 | met |
+| ff_hot | 1 | startup | 5.632 | 0.340 | 5.292 | 5.157 | 2.5 | met |
+
+Every case is within 10%.
+
+## Long spectra
+
+The model is fitted at tt and driven at code 15 with one tone at f-3dB/10 (472.4 kHz,
+131 cycles in 65536 points at 236.32 MHz, coherent, no window). Each run holds
+a clean copy for the harmonics and a copy with seeded trrandom sources (seed 1) at its inputs for
+SNDR. Their white density, 17.5 nV/sqrt(Hz) differential, gives the
+38.0 uVrms that the model's .noise integrates from 1 kHz to f-3dB, so the flicker shape is
+left out. SNDR counts every bin from 3.61 kHz to f-3dB (4.724 MHz). Made by
+`make spectra` (python3 benches/spectra.py).
+
+| input (mVpp diff.) | output (mVpp diff.) | HD3 (dBc) | HD5 (dBc) | SNDR (dB) |
+|---|---|---|---|---|
+| 50 | 46.6 | -104.7 | -147.7 | 54.0 |
+| 100 | 93.3 | -92.7 | -151.9 | 60.0 |
+| 200 | 186.5 | -80.7 | -139.5 | 65.9 |
+| 400 | 372.8 | -68.6 | -115.1 | 67.0 |
+| 800 | 743.9 | -56.3 | -90.2 | 56.2 |
+| 1600 | 1474.6 | -43.0 | -62.8 | 42.9 |
+
+- HD5 readings under about -140 dBc no longer fall with amplitude and are the numerical floor of the
+  transient (reltol 1e-6).
+- Above 400 mVpp the harmonics extrapolate the cubic fitted at 200 and 400 mVpp, together with the
+  model's own branch limiting. They have no transistor counterpart.
+- Two tones of 100 mVpp each at 0.9448 and 1.0385 MHz give
+  IM3 of -66.1 dBc, the larger product against the smaller tone. At twice the frequency of the
+  single tone the capacitor currents, and so the followers' VGS swing, are twice as large, and the
+  branch limiting adds to the fitted cubic. This figure is not compared with transistors.
+- Check point: the hd3 bench reads -82.2 dBc on the transistors at 200 mVpp, and the
+  model reads -80.7 dBc (+1.5 dB).
+
+## What the model leaves out
+
+- The tail mirror's noise and output capacitance, and the off park switches' drain capacitance. These are a few tens of femtofarads on nodes of several picofarads.
+- The level shifters' delay. The model sees PARK and BIAS_ON directly.
+- The mechanism of HD3. The transistors' HD3 comes mostly from the VDS swing of M2 and M3 against their output conductance, and the model puts the fitted amount on its input.
+- The thermal noise density scales as 1/gm1 away from code 15, and the flicker density stays as fitted.
