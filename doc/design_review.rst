@@ -3,7 +3,9 @@ Design review of the plan
 
 The plan was reviewed against the specification before design work started, by reading and hand
 calculation only. A second reading of the state table added R11. R12 to R19 come from a review of the
-first whole circuit, in which its netlists were read and run at the corners named. Each row gives the
+first whole circuit, in which its netlists were read and run at the corners named. R20 to R22 come
+from a review of the drawn core, and R23 to R28 from a review of the plan for the model, the
+sequencer's flow and the top level, which synthesised the sequencer and ran its bench on the result. Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 "Exists" says whether that test or run is in the project now.
 
@@ -167,7 +169,87 @@ failing case, its severity, the fix or the reason for none, and the test or run 
        EN, CODE and READY exist only in a bench subcircuit, so a chip that places the macro gets no
        sequencer.
      - moderate
-     - Not fixed yet. The top level gains the sequencer together with its OpenROAD flow. It is listed
-       in the pending list until then.
-     - none yet
-     - no
+     - xschem/slateladder.sch holds the analog level and the sequencer symbol, whose simulation
+       netlist is the d_cosim subcircuit with its bridges and kit output buffers on the macro's VDDL.
+       PARK, BIAS_ON and CODE_Q are inner nets, and the bench's channel keeps only the chip-side buffers.
+     - wake, startup, stress and system benches at every corner on the top level
+     - yes
+   * - R20
+     - rtl/wake_sequencer.sv.orig, the sequencer before R15, was committed by ``patch`` and reads as a
+       second sequencer.
+     - minor
+     - Deleted. .gitignore keeps ``*.orig``, ``*.rej`` and editor backups out.
+     - none needed
+     - yes
+   * - R21
+     - C4P sat at the east end of the upper capacitor row and C4N at the west end of the lower one,
+       300 um apart, so a gradient along the strip went wholly into C4P minus C4N.
+     - minor
+     - The four C4 units form a common-centroid quad in the two east columns (P over N, then N over
+       P). C1 to C3 keep their antiparallel halves. The lower units keep the 180 degree rotation,
+       which leaves 0.8 fF of wiring difference between the two sides' X to Z.
+     - DRC and LVS of the core; ac bench; ``make crossings`` on ac (3.66 to 6.19 MHz); psrr with 20
+       samples at ff_hot (89.3 dB, against 90.7 dB before)
+     - yes
+   * - R22
+     - The M2 and M3 columns have no end dummies, which the plan placed there.
+     - minor
+     - No dummies. Every device sits in a p-well island of its own and of the same size, so the edge
+       that a dummy would guard is the island's, and every device has the same one.
+     - ``make mismatch`` (200 samples of psrr and step at tt, recorded in the mismatch notes)
+     - yes
+   * - R23
+     - The co-simulation path from EN_L to PARK and READY (two kit buffers, two bridges and d_cosim)
+       takes 3 to 3.5 ns, so a 1 ns check in the ngspice bench fails every EN drop of a correct
+       design.
+     - serious
+     - The bench around the model allows a stated latency of 10 ns after EN falls, and a READY
+       stretch is judged up to the EN fall. The Icarus bench keeps its 1 ns checks on the RTL.
+     - sequencer bench around the model (21 READY stretches, 17 EN drops); a patched copy whose READY
+       falls 20 ns late gave 16 failures, run by hand once
+     - yes
+   * - R24
+     - The synthesised sequencer under the unchanged self-checking bench with unit delays gave 212
+       failures, the first one in the reset case, because the flip-flop models update exactly in the
+       check's own time step.
+     - serious
+     - The bench takes one output latency, OUTPUT_LATENCY, for the sample after each edge and every
+       check after an event: 0.01 ns on the RTL and 3 ns on the routed netlist with unit delays, where
+       2 ns was the least that passed.
+     - flow bench (gate_failures of the routed netlist); sequencer bench on the RTL
+     - yes
+   * - R25
+     - With PARK, BIAS_ON and CODE_Q driven by the sequencer inside the macro, .op has no clock edge,
+       so the small-signal benches would lose their operating point.
+     - serious
+     - Two schematic levels. slateladder_analog keeps the control pins and serves the ac, psrr, noise,
+       step, hd3 and model benches with static controls. slateladder adds the sequencer and serves
+       the wake, startup, stress and system benches.
+     - every bench at every corner
+     - yes
+   * - R26
+     - A swapped tail bus that gives GATE0 the eight units moves only code 1, and a fault rerun runs
+       only its named row, so no figure of the model would move.
+     - moderate
+     - The model bench prints its own f-3dB ratio of code 15 over code 1, the row model_ratio holds
+       it to at least 3, and the planted fault tail_bits_swapped names that row.
+     - model bench at every corner; fault tail_bits_swapped (the ratio fell to 1.74 at tt in a
+       patched copy)
+     - yes
+   * - R27
+     - A linear model settles a code-2 wake-up in 1.9 us where the transistors need 3.0 us, so a
+       settle-table entry short by the slew time would pass the bench around the model.
+     - moderate
+     - Every branch current of the model is limited smoothly to the tail current of its code, with
+       the extracted capacitance on the parked nodes, so a wake-up slews from VDD.
+     - ``make code-sweep``: settling after park release at codes 1 and 15 at the three corners,
+       within 1.5 to 2.6% of the wake and startup benches' transistors
+     - yes
+   * - R28
+     - d_cosim draws no supply current, so sleep_ua leaves the sequencer's cells out.
+     - minor
+     - The datasheet adds the routed sequencer's leakage from its Liberty at each corner as a stated
+       estimate. At ff_hot the Liberty gives 1.2 uA (ff, 100 C, 1.95 V), five times the review's
+       estimate, which puts the estimated total asleep over the plan's 1 uA there.
+     - flow bench (leakage figures); wake bench (sleep_ua)
+     - yes

@@ -24,38 +24,43 @@ READY once the output has settled.
 
 ## Results
 
-All figures below come from one `signoff run signoff/slateladder.toml` on a clean clone of commit
-1a789a8 (2026-12-23). In every row the filter core ladder_core is simulated from its drawn layout,
-extracted by Magic with capacitance only, with the p-well junctions of ladder_core_parasitic around it.
-tail_mirror, park_switches, level_shifter and the kit buffers are schematics, because they are not
-drawn yet, so signoff marks each row "met on the schematic". The sequencer bench simulates the logic
-alone. Mismatch rows give the worst of 20 fixed-seed samples. The verdict of that run is SIGNOFF
-OPEN: every binding row that has a bench is met, and the model and the sequencer's flow are on the
-pending list.
+The datasheet, doc/datasheet.md, gives the macro's pins, operating conditions, characteristics,
+curves and timing. The figures below come from one `signoff run signoff/slateladder.toml` on a clean
+clone of commit 73ec764 (2026-12-23), whose verdict was SIGNOFF PASS. In
+every row the filter core ladder_core is simulated from its drawn layout, extracted by Magic with
+capacitance only, with the p-well junctions of ladder_core_parasitic around it. tail_mirror,
+park_switches, level_shifter and the kit buffers are schematics, because they are not drawn, so
+signoff marks each row "met on the schematic". The sequencer is co-simulated in d_cosim from its RTL.
+Mismatch rows give the worst of 20 fixed-seed samples.
 
-| Row | Limit | Core | tt | ss_cold | ff_hot |
+| Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | f-3dB at code 15 | 3.5 to 6.5 MHz | extracted | 4.69 MHz | 4.65 MHz | 4.83 MHz |
 | f-3dB at code 15 over code 1 | at least 3 | extracted | 12.0 | 11.4 | 12.5 |
-| attenuation at 4 times f-3dB | at least 20 dB | extracted | 30.1 dB | 30.1 dB | 30.2 dB |
-| differential PSRR, DC to 1 MHz, worst of 20 | at least 35 dB | extracted | 91.2 dB | 91.1 dB | 90.7 dB |
+| attenuation at 4 times f-3dB | at least 20 dB | extracted | 30.2 dB | 30.1 dB | 30.2 dB |
+| differential PSRR, DC to 1 MHz, worst of 20 | at least 35 dB | extracted | 89.8 dB | 89.8 dB | 89.3 dB |
 | HD3, 200 mVpp at f-3dB/10 | at most -45 dBc (stretch -50) | extracted | -82.2 dBc | -82.6 dBc | -78.2 dBc |
-| wake-up, EN to READY and output within 1% | at most 3 us | extracted | 1.54 us | 1.54 us | 1.54 us |
-| largest 1.8 V terminal voltage | at most 1.95 V | extracted | 1.83 V | 1.78 V | 1.91 V |
+| wake-up, EN to READY and output within 1% | at most 3 us | extracted, sequencer | 1.54 us | 1.54 us | 1.54 us |
+| largest 1.8 V terminal voltage | at most 1.95 V | extracted, sequencer | 1.83 V | 1.78 V | 1.91 V |
 | power at code 15 | at most 0.7 mW (tt) | extracted | 0.223 mW | | |
-| current asleep, IREF excluded | at most 1 uA | extracted | 0.295 uA | 0.147 uA | 0.531 uA |
-| 0.5 MHz over 21 MHz after READY | at least 20 dB | extracted | 30.4 dB | 30.5 dB | 30.4 dB |
+| current asleep, IREF excluded | at most 1 uA | extracted | 0.295 uA | 0.147 uA | 0.532 uA |
+| 0.5 MHz over 21 MHz after READY | at least 20 dB | extracted, sequencer | 30.4 dB | 30.5 dB | 30.4 dB |
 | step overshoot, worst of 20 | at most 25% | extracted | 9.9% | 10.0% | 9.8% |
-| output error at READY, code 1 | at most 1% | extracted | 0.36% | 0.68% | 0.01% |
+| output error at READY, code 1 | at most 1% | extracted, sequencer | 0.36% | 0.68% | 0.01% |
 | input-referred noise, 1 kHz to f-3dB (stretch, estimated from .noise) | at most 80 uVrms (tt) | extracted | 47.8 uV at 27 C, 53.1 uV at 85 C | | |
-| sequencer bench failures | 0 | none | 0 | | |
-| model f-3dB against the transistors | at most 5% | | not built | | |
-| sequencer setup and hold slack, route violations | at least 0 ns, 0 | | not built | | |
+| model f-3dB against the transistors, code 15 | at most 5% | model, extracted | 0.61% | 0.75% | 0.52% |
+| model f-3dB at code 15 over code 1 | at least 3 | model | 12.1 | 11.5 | 12.6 |
+| sequencer bench failures (Icarus and around the model) | 0 | RTL, model | 0 | | |
+| routed sequencer bench failures, unit delays | 0 | gate level | 0 | | |
+| sequencer setup and hold slack, slow and fast, 5% derate | at least 0 ns | routed | 37.6 ns, 0.16 ns | | |
+| routing, DRC and antenna violations of the sequencer | 0 | routed | 0 | | |
 
 Power is taken from every supply of the wake bench over the last microsecond, the reference current
 and the logic's buffers included. Asleep, IREF keeps flowing into the reference diode, so VBN is
 already settled at wake-up, and the current asleep is the macro's own from VDD and VDDL besides it.
-Nearly all of it is the VDDL sense. The noise figure integrates the input-referred density: each
+Nearly all of it is the VDDL sense. The co-simulated sequencer draws no current, so its leakage is
+left out of that figure. Its Liberty gives 0.48 nA at tt and 1.2 uA at ff, 100 C, 1.95 V, and the
+datasheet adds it as an estimate. The noise figure integrates the input-referred density: each
 device's output noise density is divided by the gain at its own frequency before it is integrated.
 
 The output common mode at code 15 (output_cm_v of the wake bench) is 1.22 V at tt, 0.86 V at
@@ -64,28 +69,46 @@ doc/crossings.md) f-3dB at code 15 on the extracted core lies between 3.66 MHz (
 and 6.19 MHz (ff, -40 C, low C), inside the 3.64 to 6.24 MHz that keeps 4% margin at both ends.
 `make mismatch` runs psrr and step at tt with 200 samples and records them in doc/mismatch.md.
 
+## Model
+
+model/slateladder.va is an event-free Verilog-A model of the filter, compiled by OpenVAF. It is the
+half-circuit ladder written as node equations, with every branch current limited to the tail current
+of its code, so that a wake-up slews as the transistors do. The model bench fits its parameters from
+block simulations at its own corner (tail currents, operating points and capacitances of the
+extracted core, .noise and a short transient for the cubic term) and compares its f-3dB at code 15
+with the whole circuit on transistors. `make code-sweep` and `make spectra` run the model at every
+code and over amplitude, and record the results in doc/model.md. `make model-card` rewrites the
+typical card model/slateladder_tt.card that the sequencer bench uses.
+
 ## Layout
 
 ladder_core is drawn by layout/ladder_core.tcl, a Magic script run by `make layout`, which writes
 build/layout/ladder_core.gds. `signoff run signoff/ladder_core.toml` on the same clone ended in
-SIGNOFF PASS, with the planted layout fault caught by LVS, with no DRC error in KLayout's deck or Magic's full rules, an LVS match and f-3dB of
-4.69, 4.65 and 4.83 MHz at tt, ss_cold and ff_hot. The core takes 27,066 um².
+SIGNOFF PASS, with no DRC error in KLayout's deck or Magic's full rules, an LVS match, f-3dB of
+4.69, 4.65 and 4.83 MHz at tt, ss_cold and ff_hot, and the planted layout fault caught by LVS. The
+core takes 27,066 um².
 
 ![ladder_core layout](doc/ladder_core_layout.png)
 
 The transistors sit on the left in one deep n-well tied to VDD, with a VSS substrate tap ring
 around it. M1P and M1N are mirrored about the axis. M2 and M3 are common-centroid ABBA columns, and
 every device has a p-well island of its own, tapped to its source, with n-well between islands.
-The capacitors are 24 square MIM units of 25.75 um in two rows, the lower row a 180 degree copy of
-the upper one with P and N exchanged, so both sides carry the same plates. Their top contact covers
-30% of each plate, because Magic counts metal4 over the plate as wiring besides the MIM device.
-The PNG is rendered by `make layout-png` (layout/ladder_core_png.py, KLayout).
+The capacitors are 24 square MIM units of 25.75 um in two rows. C1 to C3 take ten columns, with the
+lower row a 180 degree copy of the upper one and P and N exchanged, so both sides carry the same
+plates. The four C4 units form a common-centroid quad in the two east columns. The top contact of
+each unit covers 30% of its plate, because Magic counts metal4 over the plate as wiring besides the
+MIM device. The PNG is rendered by `make layout-png` (layout/ladder_core_png.py, KLayout).
+
+The sequencer is routed by the stock OpenROAD flow of ORFS on sky130_fd_sc_hd (`make flow`, run by
+the flow bench through flow/run_flow.py, in build/flow). It has 188 cells on 4,324 um² of core, and
+its routed netlist passes the self-checking bench in Icarus with the kit's cell models and unit
+delays.
 
 ## Set-up and use
 
 The project needs the chip tools of this machine (ngspice 45 with d_cosim, Icarus Verilog, xschem,
-Magic, netgen and KLayout)
-and the SKY130 PDK under `PDK_ROOT`. It also needs `signoff`, the sign-off command, installed on the
+Magic, netgen, KLayout, OpenVAF, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under
+`FLOW_HOME`) and the SKY130 PDK under `PDK_ROOT`. It also needs `signoff`, the sign-off command, installed on the
 machine. `signoff run` judges every figure against the specification, and its last line is the
 verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list, signoff/pending.
@@ -94,27 +117,38 @@ On a fresh machine, two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make setup signoff` | installs the Python packages, netlists the top level, compiles the sequencer, draws the core and runs `signoff run` on each configuration in signoff/ (the main job) |
+| `make setup signoff` | installs the Python packages, netlists the top level, compiles the sequencer and the model, draws the core and runs `signoff run` on each configuration in signoff/ (the main job), which also routes the sequencer |
 | `make setup test` | installs the Python packages and runs the tests: the measurement package's tests and the sequencer's self-checking bench |
 
 While designing, one bench is run at one corner with
-`signoff sim signoff/slateladder.toml BENCH --corner tt`. `make crossings` runs the shortest benches at
-the corner crossings outside CI and records them in doc/crossings.md, and `make mismatch` records
-200 mismatch samples of psrr and step in doc/mismatch.md.
+`signoff sim signoff/slateladder.toml BENCH --corner tt`. These targets run outside CI and record
+their results:
+
+| Target | Records |
+|---|---|
+| `make crossings` | the shortest benches at the corner crossings, in doc/crossings.md |
+| `make mismatch` | 200 mismatch samples of psrr and step, in doc/mismatch.md |
+| `make code-sweep` | the model at every code and corner, and its wake-up settling, in doc/model.md |
+| `make spectra` | the model's long spectra at code 15, in doc/model.md |
+| `make model-card` | the typical model card, model/slateladder_tt.card |
+| `make datasheet-plots` | the datasheet's curves, in doc/datasheet/ (after `make spectra`) |
+| `make flow` | the routed sequencer, in build/flow |
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
-| cells/ | leaf cells as SPICE subcircuits: ladder_core, tail_mirror, park_switches, level_shifter, and the ladder_core_parasitic wrapper that adds the p-well junctions |
+| cells/ | leaf cells as SPICE subcircuits: ladder_core, tail_mirror, park_switches, level_shifter, and the ladder_core_parasitic wrapper that adds the p-well junctions; wake_sequencer.spice is the sequencer's co-simulation netlist (d_cosim, bridges and kit output buffers), not a sign-off leaf cell |
 | layout/ | the Magic script that draws ladder_core, and the PNG renderer |
-| xschem/ | top-level schematic slateladder.sch and the leaf cells' symbols |
+| xschem/ | the top level slateladder.sch (analog level and sequencer), the analog level slateladder_analog.sch and the symbols |
 | rtl/ | wake_sequencer in SystemVerilog, its self-checking testbench and its d_cosim wrapper |
-| benches/ | ngspice decks and command benches, one for each row of the specification |
-| measure/ | Python measurements: HD3 by FFT, tone amplitudes, the terminal-voltage scan and the noise summation |
+| model/ | the Verilog-A model, its typical card and its make targets |
+| flow/ | the sequencer's ORFS configuration, SDC and flow script |
+| benches/ | ngspice decks and command benches, one for each row of the specification, and the runs outside CI |
+| measure/ | Python measurements: HD3 by FFT, tone amplitudes, the terminal-voltage scan, the noise summation, the sequencing checks and the model fit |
 | tests/ | tests of the measurement code, and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
-| doc/ | design review table, design notes, corner crossings, mismatch samples and the layout PNG |
+| doc/ | datasheet and its curves, model notes, design review table, design notes, corner crossings, mismatch samples and the layout PNG |
 
 ## Ports
 
@@ -129,9 +163,10 @@ the corner crossings outside CI and records them in doc/crossings.md, and `make 
 | READY | out | 1.8 V | output settled to 1% |
 | VDD, VDDL, VSS | supply | | 3.3 V, 1.8 V, ground |
 
-These are the ports of the macro with its sequencer. The top-level schematic xschem/slateladder.sch
-does not hold the sequencer yet. It takes PARK, BIAS_ON and CODE_Q[3:0] as pins, and the benches
-place the sequencer beside it (benches/common/channel.spice). This stays on the pending list until
-the top level gains the sequencer together with its OpenROAD flow.
+These are the ports of the top level, xschem/slateladder.sch, which holds the analog level
+slateladder_analog and the sequencer. PARK, BIAS_ON and CODE_Q[3:0] are inner nets, and the
+sequencer with its output buffers runs on the macro's VDDL. The small-signal and model benches use
+slateladder_analog, whose control pins they hold at their awake levels. The wake, startup, stress and
+system benches use slateladder.
 
 The Python packages come from PyPI and are pinned in requirements.txt.

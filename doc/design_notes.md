@@ -100,6 +100,14 @@ The core is drawn by layout/ladder_core.tcl (`make layout`). The runs named here
   contact gives 4.69, 3.66 and 6.19 MHz, inside the 3.64 to 6.24 MHz that keeps 4% margin at both
   ends. (Runs: `signoff sim benches/crossings.toml ac --corner ss_hot_high_c,ff_cold_low_c` and
   `signoff sim signoff/slateladder.toml ac --corner tt`.)
+- **The C4 quad leaves a small wiring difference between the sides.** The lower units of the quad keep
+  the 180 degree rotation, because a unit flipped top to bottom would put its metal4 stub in line with
+  the upper unit's and short XP to XN. The extracted XP to OUTP wiring is 59.84 fF against 60.63 fF for
+  XN to OUTN (60.67 and 60.70 fF before), and the worst PSRR of 20 samples at ff_hot fell from 90.7 to
+  89.3 dB while f-3dB did not move. (Runs: `signoff run signoff/ladder_core.toml`, and
+  `signoff sim signoff/slateladder.toml psrr --corner ff_hot --samples 20` on the new and the old GDS.)
+- **The M3 fault patch had drifted.** Its layout hunk applied with a 2-line offset, and it was
+  regenerated against the current script. (Run: `patch --dry-run -p1`.)
 
 ## Simulation
 
@@ -161,3 +169,43 @@ These failures were shown by the measurement package's tests.
   at ss_cold), and at ss_cold they sat 90 mV above the 1.71 V rail. The bridges now give 0 or 1, and
   a behavioural source scales each by v(VDDL) ahead of the kit buffers. Before the ramp the
   sequencer's devices now see at most 0.31 V at ss_cold. (Run: the stress bench at ss_cold.)
+## Model
+
+- **OpenVAF rejected `root` and `branch` as names.** They are Verilog-AMS keywords. OpenVAF gave parse
+  errors and then panicked. The functions and variables were renamed (square_root, limited_current).
+- **The extraction lists about half the core's fingers with drain and source exchanged** (for example
+  `X1 OUTP YN YP OUTP`), and the fit stopped with "source yp fits no ladder device". It now takes the
+  terminal tied to the body as the source, computes VGS and VDS from node voltages, and gives that
+  source the larger intrinsic gate capacitance.
+- **The notch search took the end of the sweep at code 1.** Past the zero the stopband rises again
+  through the feedforward and cross capacitances, so the deepest point was at 100 MHz. The first local
+  minimum above f-3dB is taken now.
+- **A settling-time helper could never fail.** It took the last point of the record as the final
+  value, so an output still moving at the end passed. It now fails when the output is outside the band
+  in the last tenth of the record.
+- **The model bench's first READY check failed every EN drop.** PARK rose 3.05 ns after EN fell and
+  READY fell 3.22 ns after it, and in those 0.17 ns the 1 kOhm park switches of the model moved the
+  output by 5 mV. A READY stretch is now judged up to the EN fall, and from there the outputs are
+  judged by the latency check. (Run: the sequencer bench around the model at tt, 16 failures before.)
+- **The datasheet's response deck first drove 15 copies through one pair of source resistors.** The
+  inputs loaded each other and f-3dB at code 15 read 4.78 MHz against 4.69 MHz. Every copy now has its
+  own 1 kOhm per side. (Run: `make datasheet-plots`.)
+
+## Sequencer flow
+
+- **The gate-level bench gave 212 failures with the RTL's timing.** The kit's models put UNIT_DELAY on
+  the flip-flops, so outputs change 1 ns after an edge, in the checks' own time step. The bench takes
+  OUTPUT_LATENCY, 0.01 ns on the RTL and 3 ns at gate level, where 2 ns was the least that passed.
+- **The READY check after EN falls failed on the RTL at 0.011 ns.** A delayed copy of EN made an X to 0
+  event at time 0 while READY was still X before reset. The copy starts low and follows EN's own
+  events only.
+- **ORFS reads the SDC's period in ns as ABC_CLOCK_PERIOD_IN_PS**, which would give abc a 50 ps target.
+  config.mk sets it to 50000.
+- **`sta::cmd_corner` does not exist in this OpenROAD.** The leakage figures use
+  `sta::design_power [sta::cmd_scene]`.
+- **ss_n40C_1v60 is slower than ss_100C_1v60** (dfrtp_1 clock to Q 0.594 against 0.572 ns), so the cold
+  library is the slow corner.
+- **The sequencer leaks 1.2 uA at ff, 100 C, 1.95 V in its Liberty**, against 0.48 nA at tt and
+  0.14 nA at ss, -40 C. That is five times the earlier estimate and puts the macro's estimated
+  current asleep at ff_hot over the plan's 1 uA. The ngspice benches can't see it, because d_cosim draws
+  no current. (Run: the flow bench.)

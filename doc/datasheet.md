@@ -1,0 +1,209 @@
+# slateladder datasheet
+
+slateladder is a third-order Chebyshev-II low-pass filter for the anti-alias stage of a SKY130
+sensor-readout channel. Each side is one branch of transistors: a source follower drives a floating
+active inductor made of two cross-coupled pairs, and one tail current flows through all three. A
+4-bit tail code tunes every pole and the stopband zero together, up to about 4.7 MHz at code 15. A
+clocked sequencer parks the core at VDD in power-down and brings it back in a fixed number of clock
+cycles, and READY tells the chip when the output has settled.
+
+## Features
+
+- Third-order inverse Chebyshev response with 30 dB stopband and a notch near 2.5 times f-3dB
+- f-3dB of 4.69 MHz at code 15 (tt), tuned over 0.39 to 4.69 MHz by a 4-bit binary tail code
+- 0.22 mW at code 15 from 3.3 V and 1.8 V, with the reference current
+- Differential PSRR above 89 dB from DC to 1 MHz, worst of 20 mismatch samples
+- HD3 of -78 dBc or better at 200 mVpp differential and f-3dB/10
+- Power-down with every core node parked at VDD, and wake-up to READY in 1.54 us at code 15
+- Parks itself while the 1.8 V supply is absent
+- Core of 27,066 um², with every capacitor built from one MIM unit
+
+## Block diagram
+
+```
+            VDD (3.3 V)                           VDDL (1.8 V)
+             |                                      |
+ INP/INN --[M1 followers]-- X              CLK, RST_N, EN, CODE[3:0]
+             |   C1 across X, C4 X to Z             |
+          [M2 cross pair]-- Y, C2 across Y      wake_sequencer --> READY
+             |                                      | PARK, BIAS_ON, CODE_Q[3:0]
+          [M3 cross pair]-- Z = OUTP/OUTN, C3   level shifters (3.3 V)
+             |                                      |
+          tail_mirror <-- IREF, CODE_Q[3:0]     park switches, VDDL sense
+             |
+            VSS
+```
+
+## Pins
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| INP, INN | in | 3.3 V analog | differential input, common mode VDD - 0.5 V at all times |
+| OUTP, OUTN | out | 3.3 V analog | differential output, held at VDD in power-down |
+| IREF | in | 3.3 V analog | reference current of 5 uA, sunk into the macro from a source on VDD |
+| CLK | in | 1.8 V | 20 MHz clock of the sequencer |
+| RST_N | in | 1.8 V | asynchronous reset, active low |
+| EN | in | 1.8 V | enable, asynchronous |
+| CODE[3:0] | in | 1.8 V | tail code, 15 is the top code and 0 is power-down |
+| READY | out | 1.8 V | high while the output is settled to 1% |
+| VDD | supply | | 3.3 V filter supply |
+| VDDL | supply | | 1.8 V logic supply |
+| VSS | supply | | ground |
+
+## Absolute maximum ratings
+
+The macro was simulated up to the limits below and no further. Beyond them the 1.8 V devices of the
+core and the sequencer are not shown to stay under their 1.95 V terminal limit.
+
+| Parameter | Maximum |
+|---|---|
+| VDD | 3.465 V |
+| VDDL | 1.89 V |
+| Voltage between two terminals of a 1.8 V device, VDD applied before VDDL | 1.95 V (1.91 V reached at ff, 85 C) |
+
+## Recommended operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 3.135 | 3.3 | 3.465 | V |
+| VDDL | 1.71 | 1.8 | 1.89 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Input common mode | | VDD - 0.5 | | V |
+| IREF | | 5 | | uA |
+| CLK frequency | | 20 | | MHz |
+| Source impedance, each side | | 1 | | kOhm |
+| Output load, each side | | 1 | | pF |
+
+## Electrical characteristics
+
+Unless noted, code 15, the conditions above, and the three sign-off corners tt (3.3 V, 1.8 V,
+27 C), ss_cold (ss, 3.135 V, 1.71 V, -40 C, high R and C) and ff_hot (ff, 3.465 V, 1.89 V, 85 C,
+low R and C). Typ is tt, and min and max are taken over the three corners. "Extracted" means the
+filter core simulated from its drawn layout with capacitance extracted by Magic, with the other
+analog cells as schematics. Every figure comes from `signoff run signoff/slateladder.toml` on
+a clean clone of commit 73ec764 unless its source names another run.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| f-3dB | code 15 | 4.65 | 4.69 | 4.83 | MHz | extracted |
+| f-3dB at the corner crossings | code 15, five crossings outside CI | 3.66 | | 6.19 | MHz | extracted, `make crossings` |
+| f-3dB | code 1 | 0.386 | 0.390 | 0.407 | MHz | extracted |
+| f-3dB ratio, code 15 over code 1 | | 11.4 | 12.0 | 12.5 | | extracted |
+| Notch frequency | code 15 | 11.7 | 11.8 | 12.2 | MHz | extracted, model bench |
+| Attenuation at 4 times f-3dB | code 15 | 30.1 | 30.2 | 30.2 | dB | extracted |
+| Step overshoot | 20 mV step, worst of 20 mismatch samples | 9.8 | 9.9 | 10.0 | % | extracted |
+| DC gain | differential | -0.66 | -0.61 | -0.59 | dB | extracted |
+| Output common mode | 100 mV differential input | 0.86 | 1.22 | 1.55 | V | extracted (wake bench) |
+| Differential PSRR | DC to 1 MHz, worst of 20 mismatch samples | 89.3 | 89.8 | | dB | extracted |
+| HD3 | 200 mVpp differential at f-3dB/10 | -82.6 | -82.2 | -78.2 | dBc | extracted |
+| HD3 | 800 mVpp differential at f-3dB/10 | | -56.3 | | dBc | model (long spectra, tt) |
+| Input-referred noise | 1 kHz to f-3dB, tt, 27 C | | 47.8 | | uVrms | extracted, estimated from .noise |
+| Input-referred noise | 1 kHz to f-3dB, tt, 85 C | | 53.1 | | uVrms | extracted, estimated from .noise |
+| Power | code 15, all supplies and IREF | | 0.223 | | mW | extracted (wake bench) |
+| Wake-up time | EN to READY and output within 1%, code 15 | 1.54 | 1.54 | 1.54 | us | extracted with the sequencer |
+| Output error when READY rises | code 1 | 0.01 | 0.36 | 0.68 | % | extracted with the sequencer |
+| Time to READY | EN to READY, code 1 | 7.34 | 7.34 | 7.34 | us | extracted with the sequencer |
+| Current asleep, analog | from VDD and VDDL, IREF excluded | 0.15 | 0.30 | 0.53 | uA | extracted (wake bench) |
+| Sequencer leakage asleep | Liberty of the routed netlist | 0.0001 | 0.0005 | 1.2 | uA | estimate, flow bench |
+| Model f-3dB against the extracted core | code 15 | 0.52 | 0.61 | 0.75 | % | model bench |
+
+The current asleep comes from the transistor benches, in which the co-simulated sequencer draws
+no current. Its own leakage is therefore added from the Liberty of the routed netlist, at
+tt_025C_1v80 for tt, ss_n40C_1v60 for ss_cold and ff_100C_1v95 for ff_hot. The last is hotter and at
+a higher supply than ff_hot, so the total of about 1.7 uA there is a pessimistic estimate.
+
+## Curves
+
+All curves are at tt and come from `make datasheet-plots` (benches/datasheet_plots.py), which runs
+the curves bench of benches/datasheet.toml and the noise bench, and reads the table of `make spectra`.
+
+![Response at codes 1, 4, 8 and 15](datasheet/response.png)
+
+![f-3dB against code](datasheet/f3db_code.png)
+
+![HD3 and HD5 against amplitude, model](datasheet/distortion.png)
+
+![Input-referred noise density](datasheet/noise.png)
+
+![PSRR against frequency](datasheet/psrr.png)
+
+![Wake-up at code 15](datasheet/wake.png)
+
+The PSRR curve is for nominal devices. The specification's figure is the worst of 20 mismatch
+samples, which is about 89 dB and given in the table above.
+
+## Power-down and wake-up
+
+The sequencer runs from CLK on VDDL. EN passes two flip-flops, and a new CODE is accepted after two
+equal synchronised samples. EN low, RST_N low or CODE 0 force the SLEEP outputs at once, whatever
+the clock does.
+
+| State | PARK | BIAS_ON | READY | Leaves when |
+|---|---|---|---|---|
+| SLEEP | 1 | 0 | 0 | EN high and CODE_Q not 0 |
+| BIAS | 1 | 1 | 0 | after 4 cycles, while the cascode bias settles with the core parked |
+| SETTLE | 0 | 1 | 0 | after the settle count of CODE_Q |
+| READY | 0 | 1 | 1 | a new CODE: READY falls on the edge that loads it, then SETTLE again |
+
+| CODE_Q | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| SETTLE cycles | 140 | 100 | 80 | 64 | 56 | 48 | 44 | 40 | 36 | 32 | 30 | 28 | 26 | 25 | 24 |
+
+At code 15 READY rises 1.54 us after EN, with the output already within 1% of its final value
+0.82 us after EN (wake bench at tt). At code 1 READY rises 7.34 us after EN, when the output is
+within 0.36% of its final value (startup bench at tt). In power-down, X, Y and Z of both sides sit at VDD, so every core
+device sees at most 0.5 V plus the signal. While VDDL is absent the VDDL sense parks the core and
+clamps the bias, whatever the level shifters hold.
+
+A change of CODE while READY is high restarts SETTLE for the new code. The output then slews to the
+new operating point at the new tail current, and READY rises again when the count has run out. The
+sequencer bench checks these cases around the model at every code (section on verification).
+
+## Layout
+
+The filter core is drawn in Magic and takes 395 x 68.5 um (27,066 um²). DRC is clean in KLayout's
+deck and in Magic's full rules, and LVS matches (`signoff run signoff/ladder_core.toml`).
+
+![ladder_core layout](ladder_core_layout.png)
+
+The transistors sit in one deep n-well tied to VDD, each in a p-well island of its own tapped to its
+source. M2 and M3 are common-centroid ABBA columns. The capacitors are 24 square MIM units of 25.75 um.
+C1 to C3 are split in antiparallel halves, and the four C4 units form a common-centroid quad.
+
+The sequencer is routed by the stock OpenROAD flow on sky130_fd_sc_hd (`make flow`, flow/run_flow.py).
+It has 188 cells on 4,324 um² of core. At 20 MHz with a 5% derate it has 37.6 ns of setup slack and
+0.16 ns of hold slack, the worst of the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
+corners, each timed alone on the extracted parasitics of the routed layout, with no routing, DRC or
+antenna violation.
+
+## Application notes
+
+- **IREF.** The reference diode keeps IREF flowing in power-down, so the bias is settled when EN
+  rises. The IREF pin sits 1.48 V below VDD at tt (operating point of the ac bench), which is the
+  headroom that the current source on VDD has. f-3dB follows IREF in proportion, so its accuracy and
+  temperature coefficient go straight into the cut-off.
+- **Input.** Hold the input common mode at VDD - 0.5 V, also in power-down, because the followers'
+  gates see it when the core is parked. The response is specified with 1 kOhm source impedance per
+  side, which is part of the first pole.
+- **Output.** The output common mode moves with corner from 0.86 to 1.55 V, so the next stage must
+  accept that range. The load of 1 pF per side is part of C3, and a larger load lowers f-3dB and the
+  notch.
+- **Clock and codes.** The settle table is counted in cycles of a 20 MHz clock. A slower clock only
+  lengthens the wake-up. A faster one shortens SETTLE below the settling of the output. A new CODE is
+  taken after two equal samples, so a change caught between its bits never reaches the tail. Treat
+  READY as valid only while EN is high.
+- **Supplies.** VDD may rise before VDDL. The macro stays parked until VDDL is present and RST_N has
+  been released.
+
+## Verification
+
+| Check | Run | Result |
+|---|---|---|
+| Every row of the specification, three corners | `signoff run signoff/slateladder.toml` | SIGNOFF PASS |
+| DRC, LVS and f-3dB of the drawn core | `signoff run signoff/ladder_core.toml` | SIGNOFF PASS |
+| Self-checking bench and reset test of the RTL in Icarus | sequencer bench | 0 failures |
+| The same bench around the Verilog-A model in ngspice, wake-up at every code, code changes and EN drops | sequencer bench | 0 failures in 21 READY stretches |
+| The same bench on the routed netlist with unit delays | flow bench | 0 failures |
+| Model against the extracted core at every code, tt | `make code-sweep` | f-3dB within 0.7% |
+| Model wake-up settling against the transistors, codes 1 and 15 | `make code-sweep` | within 1.5 to 2.6% |
+| Planted faults (two in circuits, one in the layout, one in the logic) | both `signoff run`s | four of four caught |
