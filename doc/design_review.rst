@@ -196,7 +196,8 @@ failing case, its severity, the fix or the reason for none, and the test or run 
      - minor
      - No dummies. Every device sits in a p-well island of its own and of the same size, so the edge
        that a dummy would guard is the island's, and every device has the same one.
-     - ``make mismatch`` (200 samples of psrr and step at tt, recorded in the mismatch notes)
+     - ``make mismatch`` (200 samples at tt on the core with the C4 quad: PSRR 88.3 dB at worst,
+       overshoot 9.88 to 9.89%, recorded in the mismatch notes)
      - yes
    * - R23
      - The co-simulation path from EN_L to PARK and READY (two kit buffers, two bridges and d_cosim)
