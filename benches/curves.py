@@ -60,9 +60,7 @@ def wake_deck(folder):
     cells = os.environ.get("SIGNOFF_NETLIST")
     if not header or not cells:
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run under signoff)")
-    # The co-simulation image is named by its full path in the run's copy of the sequencer.
-    sequencer = folder / "sequencer.spice"
-    sequencer.write_text((ROOT / "cells/wake_sequencer.spice").read_text().replace("$ROOT", str(ROOT)))
+    sequencer = spice.sequencer_copy(folder)
 
     title, _, text = (ROOT / "benches/wake.sp").read_text().partition("\n")
     text = text.replace(".include ../cells/wake_sequencer.spice", f".include {sequencer}")

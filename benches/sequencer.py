@@ -20,7 +20,6 @@ LATENCY = 10e-9                   # EN_L to PARK, BIAS_ON and READY through two 
 JUDGE_FROM = 0.25e-6              # RST_N is released at 0.2 us
 SETTLE = [140, 140, 100, 80, 64, 56, 48, 44, 40, 36, 32, 30, 28, 26, 25, 24]
 MODEL_CARD = ROOT / "model/slateladder_tt.card"
-SEQUENCER = ROOT / "cells/wake_sequencer.spice"
 RTL_FAILURES = re.compile(r"^failures = (\d+)$", re.MULTILINE)
 
 DECK = """slateladder sequencer around the Verilog-A model
@@ -175,17 +174,14 @@ def model_failures(folder):
     cells = os.environ.get("SIGNOFF_NETLIST")
     if not header or not cells:
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run under signoff)")
-    for path in (SEQUENCER, MODEL_CARD, ROOT / "build/rtl/wake_sequencer_cosim.vvp"):
+    for path in (MODEL_CARD, ROOT / "build/rtl/wake_sequencer_cosim.vvp"):
         if not path.is_file():
             raise MeasureError(f"{path} does not exist")
     logic = float(os.environ.get("SIGNOFF_VDD_LOGIC", "nan"))
     if not logic > 0:
         raise MeasureError("SIGNOFF_VDD_LOGIC is not set")
 
-    # The co-simulation image is named by its full path in the run's copy of the sequencer.
-    folder.mkdir(parents=True, exist_ok=True)
-    sequencer = folder / "sequencer.spice"
-    sequencer.write_text(SEQUENCER.read_text().replace("$ROOT", str(ROOT)))
+    sequencer = spice.sequencer_copy(folder)
 
     plan = scenario(logic)
     deck = DECK % {"header": header, "cells": cells, "sequencer": sequencer, "card": MODEL_CARD,

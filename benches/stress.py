@@ -9,7 +9,6 @@ from measure import spice, terminals  # noqa: E402
 from measure.cli import figure, run  # noqa: E402
 from measure.raw import read_plot  # noqa: E402
 
-SEQUENCER = spice.ROOT / "cells/wake_sequencer.spice"
 CHANNEL = spice.ROOT / "benches/common/channel.spice"
 COSIM = spice.ROOT / "build/rtl/wake_sequencer_cosim.vvp"
 DESIGN = ("xch.xdut.",)  # the macro, its sequencer and output buffers included
@@ -69,8 +68,7 @@ def main(argv=None):
     if not COSIM.is_file():
         raise MeasureError(f"{COSIM} does not exist: run make first")
 
-    # The sequencer's co-simulation image is named by its full path here.
-    (folder / "sequencer.spice").write_text(SEQUENCER.read_text().replace("$ROOT", str(spice.ROOT)))
+    spice.sequencer_copy(folder)
     (folder / "saves.spice").write_text("")
     deck = folder / "stress.sp"
     deck.write_text(DECK % {"includes": spice.macro_includes() + f"\n.include {CHANNEL}"})

@@ -25,6 +25,18 @@ def macro_includes():
     return "\n".join(f".include {path}" for path in files)
 
 
+def sequencer_copy(folder):
+    """A copy of the sequencer's co-simulation netlist in folder, with its image named by full path."""
+    source = ROOT / "cells/wake_sequencer.spice"
+    if not source.is_file():
+        raise MeasureError(f"{source} does not exist")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / "sequencer.spice"
+    copy.write_text(source.read_text().replace("$ROOT", str(ROOT)))
+    return copy
+
+
 def run(deck, folder, name):
     """Run a deck in batch mode in folder and return its printed values by name."""
     folder = Path(folder)

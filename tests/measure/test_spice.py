@@ -62,3 +62,10 @@ def test_includes_missing_file(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
     with pytest.raises(MeasureError):
         spice.macro_includes()
+
+
+def test_sequencer_copy_names_the_image_by_full_path(tmp_path):
+    copy = spice.sequencer_copy(tmp_path / "run")
+    text = copy.read_text()
+    assert "$ROOT" not in text
+    assert f'"{spice.ROOT}/build/rtl/wake_sequencer_cosim.vvp"' in text
