@@ -21,49 +21,7 @@ set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $unit l $u
 cellname create ladder_core
 load ladder_core
 units microns
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc via {type x y {half 0.16}} {
-    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc place {cell name x y {orient 0}} {
-    box values 0 0 0 0
-    getcell $cell $orient
-    identify $name
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [expr {$x - ($x2 - $x1) / 2.0}] [expr {$y - ($y2 - $y1) / 2.0}]
-    select clear
-}
-
-proc ring {x1 y1 x2 y2 diff contact} {
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.5}] $x1 [expr {$y2 - 0.5}] $x2 $y2 \
-                           $x1 $y1 [expr {$x1 + 0.5}] $y2 [expr {$x2 - 0.5}] $y1 $x2 $y2] {
-        rect $diff $a $b $c $d
-        rect li $a $b $c $d
-        rect m1 $a $b $c $d
-        set cx [expr {($a + $c) / 2.0}]
-        set cy [expr {($b + $d) / 2.0}]
-        if {$c - $a > $d - $b} {
-            rect $contact [expr {$a + 0.3}] [expr {$cy - 0.085}] [expr {$c - 0.3}] [expr {$cy + 0.085}]
-            rect mcon [expr {$a + 0.3}] [expr {$cy - 0.085}] [expr {$c - 0.3}] [expr {$cy + 0.085}]
-        } else {
-            rect $contact [expr {$cx - 0.085}] [expr {$b + 0.3}] [expr {$cx + 0.085}] [expr {$d - 0.3}]
-            rect mcon [expr {$cx - 0.085}] [expr {$b + 0.3}] [expr {$cx + 0.085}] [expr {$d - 0.3}]
-        }
-    }
-}
-
-proc port_label {name layer x y} {
-    box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    label $name c $layer
-    port make
-}
+source layout/common.tcl
 
 # DEVICE WIRING
 # Gate and drain leave on metal2 to the left, the source (tied to the tap ring) to the right.
@@ -262,8 +220,4 @@ foreach net {INP INN XP XN YP YN OUTP OUTN VDD VSS} {
 }
 
 # OUTPUT
-select top cell
-file mkdir $out_dir
-gds write $out_dir/ladder_core.gds
-puts "ladder_core: [box values] um"
-quit -noprompt
+write_cell ladder_core $out_dir

@@ -22,5 +22,9 @@ for layer in view.each_layer():
     source = layer.source.split("@")[0]
     layer.visible = source in shown
 
+# The image keeps the cell's aspect ratio within 1600 pixels on its long side.
+box = view.cellview(0).layout().top_cell().dbbox()
+width, height = (1600, max(200, round(1600 * box.height() / box.width()))) if box.width() >= box.height() \
+    else (max(200, round(1600 * box.width() / box.height())), 1600)
 view.zoom_fit()
-view.save_image(png, 1600, 300)
+view.save_image(png, width, height)

@@ -97,7 +97,7 @@ The capacitors are 24 square MIM units of 25.75 um in two rows. C1 to C3 take te
 lower row a 180 degree copy of the upper one and P and N exchanged, so both sides carry the same
 plates. The four C4 units form a common-centroid quad in the two east columns. The top contact of
 each unit covers 30% of its plate, because Magic counts metal4 over the plate as wiring besides the
-MIM device. The PNG is rendered by `make layout-png` (layout/ladder_core_png.py, KLayout).
+MIM device. The PNG is rendered by `make layout-png` (layout/layout_png.py, KLayout).
 
 The sequencer is routed by the stock OpenROAD flow of ORFS on sky130_fd_sc_hd (`make flow`, run by
 the flow bench through flow/run_flow.py, in build/flow). It has 188 cells on 4,324 um² of core, and
