@@ -1,7 +1,11 @@
 level shifter delays and 1.8 V terminal stress, PARK and BIAS_ON shifters driving the park switches
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../cells/ladder_core.spice
 .include ../cells/ladder_core_parasitic.spice
+.include ../cells/tail_mirror.spice
+.include ../cells/park_switches.spice
+.include ../cells/level_shifter.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -32,7 +36,7 @@ cloadn outn 0 1p
 .control
 set num_threads=1
 save v(vdd) v(vddl) v(park) v(bias_on) v(parkb_h) v(biasb_h) v(park_h) v(bias_h)
-+ v(xlspark.inb) v(xlsbias.inb) v(xbufpark.a_27_47#) v(xbufbias.a_27_47#) v(park_in) v(bias_in)
++ v(xlspark.inb) v(xlsbias.inb) v(park_in) v(bias_in)
 * The 5 ps step resolves the Miller kicks on the 1.8 V nodes, which a 0.1 ns step overstates.
 tran 5p 160n
 
@@ -57,11 +61,13 @@ let parkb_high_drop_mv = (v(vdd)[0] - parkb_high) * 1e3
 print parkb_low_mv parkb_high_drop_mv
 
 * 1.8 V STRESS
-* Every 1.8 V device of the buffers and shifter inverters has its terminals among these
-* nodes, VDDL and VSS, so the widest spread between them at each instant bounds every pair.
+* Every 1.8 V terminal of the shifter inverters and every pin of the buffers is among these nodes,
+* VDDL and VSS, so the widest spread between them at each instant bounds those pairs. The buffers'
+* inner node is left to the stress bench, because it is named a_27_47# in the kit's netlist and
+* a_27_47 where signoff extracts the kit cell, and a missing vector fails the run.
 let hi = v(vddl)
 let lo = 0 * v(vddl)
-foreach node park bias_on xlspark.inb xlsbias.inb xbufpark.a_27_47# xbufbias.a_27_47# park_in bias_in
+foreach node park bias_on xlspark.inb xlsbias.inb park_in bias_in
   let hi = (hi + v($node) + abs(hi - v($node))) / 2
   let lo = (lo + v($node) - abs(lo - v($node))) / 2
 end

@@ -1,7 +1,11 @@
 park switches and VDDL sense: VDD up with VDDL absent, VDDL ramp, parked with the tail running, wake and park entry
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../cells/ladder_core.spice
 .include ../cells/ladder_core_parasitic.spice
+.include ../cells/tail_mirror.spice
+.include ../cells/park_switches.spice
+.include ../cells/level_shifter.spice
 
 * SUPPLIES
 * VDD rises at 0.5 us and VDDL ramps from 4 us to 14 us, slowly enough that the sense trips

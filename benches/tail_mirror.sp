@@ -2,6 +2,9 @@ tail mirror currents at codes 15 and 1, compliance, bias current, sleep and 1.8 
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/ladder_core_parasitic.spice
+.include ../cells/ladder_core.spice
+.include ../cells/park_switches.spice
+.include ../cells/level_shifter.spice
 
 * SUPPLIES
 * VDDL is removed from 5.5 us to 6 us with VDD still up, so SLEEP_H alone holds the macro parked.
@@ -139,15 +142,15 @@ set comp_cm = $&output_cm
 * 1.8 V STRESS, CODE EDGES
 * The 5 ps step resolves the Miller kicks of the code buffers and inverters, which a coarser
 * step overstates. The code switches, inverters and buffers have their terminals within
-* one group, VDDL and VSS.
+* one group, VDDL and VSS. The buffers' inner nodes are not probed, because an extracted
+* configuration names them without the kit netlist's '#'. The stress bench covers them.
 save v(vddl) v(codec_in0) v(codec_q0) v(codec_q1) v(codec_q2) v(codec_q3) v(xtailc.codeb0)
 + v(xtailc.codeb1) v(xtailc.codeb2) v(xtailc.codeb3) v(xtailc.gate0) v(xtailc.gate1) v(xtailc.gate2)
-+ v(xtailc.gate3) v(xtailc.vbn) v(xbufcodec0.a_27_47#) v(xbufcodec1.a_27_47#) v(xbufcodec2.a_27_47#)
-+ v(xbufcodec3.a_27_47#)
++ v(xtailc.gate3) v(xtailc.vbn)
 tran 5p 14n
 let logic_hi = v(vddl)
 let logic_lo = 0 * v(vddl)
-foreach node codec_in0 codec_q0 codec_q1 codec_q2 codec_q3 xtailc.codeb0 xtailc.codeb1 xtailc.codeb2 xtailc.codeb3 xtailc.gate0 xtailc.gate1 xtailc.gate2 xtailc.gate3 xtailc.vbn xbufcodec0.a_27_47# xbufcodec1.a_27_47# xbufcodec2.a_27_47# xbufcodec3.a_27_47#
+foreach node codec_in0 codec_q0 codec_q1 codec_q2 codec_q3 xtailc.codeb0 xtailc.codeb1 xtailc.codeb2 xtailc.codeb3 xtailc.gate0 xtailc.gate1 xtailc.gate2 xtailc.gate3 xtailc.vbn
   let logic_hi = (logic_hi + v($node) + abs(logic_hi - v($node))) / 2
   let logic_lo = (logic_lo + v($node) - abs(logic_lo - v($node))) / 2
 end
