@@ -52,3 +52,92 @@ proc write_cell {name out_dir} {
     puts "$name: [box values] um"
     quit -noprompt
 }
+
+# GENERATED DEVICES
+# A cell script keeps its generated devices in the dict `cells` and their sizes in `sizes`, as
+# {type w l fingers thick} by the same key.
+
+# Offsets of the generator's devices from the cell origin: diffusion centre, gate contact row,
+# and the guard ring's top and bottom li centre lines. Thick and thin rings sit at other distances.
+proc geom {cell} {
+    global sizes
+    lassign [dict get $sizes $cell] type w l nf thick
+    set p [expr {$l + 0.29}]
+    if {$thick} {
+        lassign [list [expr {$type eq "p" ? 1.015 : 0.965}] 0.655 0.525] top bottom side
+    } else {
+        lassign [list [expr {$type eq "p" ? 0.835 : 0.785}] 0.475 0.425] top bottom side
+    }
+    set yc [expr {($bottom - $top) / 2.0}]
+    # A thin device's gate contact is moved up off its strips.
+    set gate [expr {$yc + $w / 2.0 + ($type eq "p" ? 0.32 : 0.275) + ($thick ? 0 : 0.04)}]
+    return [dict create w $w l $l nf $nf p $p yc $yc gate $gate \
+        ring_top [expr {$yc + $w / 2.0 + $top}] ring_bottom [expr {$yc - $w / 2.0 - $bottom}] \
+        ring_x [expr {$nf * $p / 2.0 + 0.145 + $side}]]
+}
+
+# Places a device by its origin, flipped upside down when flip is -1, and returns its geometry.
+proc device {cell name x y {flip 1}} {
+    global cells
+    place [dict get $cells $cell] $name $x $y [expr {$flip > 0 ? 0 : "v"}]
+    set g [geom $cell]
+    dict set g x $x
+    dict set g y $y
+    dict set g flip $flip
+    return $g
+}
+
+proc strip_x {g k} {
+    expr {[dict get $g x] + ($k - [dict get $g nf] / 2.0) * [dict get $g p]}
+}
+
+proc finger_x {g k} {
+    expr {[dict get $g x] + ($k + 0.5 - [dict get $g nf] / 2.0) * [dict get $g p]}
+}
+
+proc abs_y {g key} {
+    expr {[dict get $g y] + [dict get $g flip] * [dict get $g $key]}
+}
+
+# Contacts are cut on a fixed grid, so the metal around them is drawn wider than the rules.
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    via via1 $x $y 0.13
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via via2 $x $y
+}
+
+proc vline {layer x y1 y2 {half 0.16}} {
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc hline {layer y x1 x2 {half 0.16}} {
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# Metal1 bar with contacts along a guard ring's li line, from x1 to x2.
+proc ring_bar {y x1 x2} {
+    hline m1 $y $x1 $x2
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+}
+
+# Joins the gate contacts of all fingers and returns the y of the gate row.
+proc gate_row {g} {
+    set y [abs_y $g gate]
+    set nf [dict get $g nf]
+    if {$nf > 1} {
+        hline m1 $y [finger_x $g 0] [finger_x $g [expr {$nf - 1}]] 0.115
+    }
+    return $y
+}
+
+# Source strip to the bar on the guard ring's free side.
+proc strip_to_bar {g k} {
+    set edge [expr {[dict get $g yc] - [dict get $g w] / 2.0}]
+    vline m1 [strip_x $g $k] [abs_y $g ring_bottom] [expr {[dict get $g y] + [dict get $g flip] * $edge}] 0.115
+}

@@ -15,92 +15,15 @@ set cells [dict create \
     nsmall   [magic::gencell_makecell $nfet w 0.42 l 0.5 nf 1 botc 0] \
     nwide    [magic::gencell_makecell $nfet w 1 l 0.5 nf 1 botc 0]]
 set sizes {
-    switch_x {p 4 0.5 2} switch_z {p 4 0.5 1} switch_y {p 1 0.5 1} stack {p 0.42 20 1}
-    cap {p 2 2 1} pbuf {p 0.84 0.5 1} pdrv {p 2 0.5 1}
-    nsense {n 0.42 8 1} nsmall {n 0.42 0.5 1} nwide {n 1 0.5 1}
+    switch_x {p 4 0.5 2 1} switch_z {p 4 0.5 1 1} switch_y {p 1 0.5 1 1} stack {p 0.42 20 1 1}
+    cap {p 2 2 1 1} pbuf {p 0.84 0.5 1 1} pdrv {p 2 0.5 1 1}
+    nsense {n 0.42 8 1 1} nsmall {n 0.42 0.5 1 1} nwide {n 1 0.5 1 1}
 }
 
 cellname create park_switches
 load park_switches
 units microns
 source layout/common.tcl
-
-# DEVICE GEOMETRY
-# Offsets of the generator's thick-oxide devices from the cell origin: diffusion centre, gate
-# contact row, and the guard ring's top and bottom li centre lines.
-proc geom {cell} {
-    global sizes
-    lassign [dict get $sizes $cell] type w l nf
-    set p [expr {$l + 0.29}]
-    set top [expr {$type eq "p" ? 1.015 : 0.965}]
-    set yc [expr {(0.655 - $top) / 2.0}]
-    return [dict create w $w l $l nf $nf p $p yc $yc \
-        gate [expr {$yc + $w / 2.0 + ($type eq "p" ? 0.32 : 0.275)}] \
-        ring_top [expr {$yc + $w / 2.0 + $top}] ring_bottom [expr {-$yc - $w / 2.0 - $top}] \
-        ring_x [expr {$nf * $p / 2.0 + 0.67}]]
-}
-
-# Places a device by its origin and returns its geometry there.
-proc device {cell name x y} {
-    global cells
-    place [dict get $cells $cell] $name $x $y
-    set g [geom $cell]
-    dict set g x $x
-    dict set g y $y
-    return $g
-}
-
-proc strip_x {g k} {
-    expr {[dict get $g x] + ($k - [dict get $g nf] / 2.0) * [dict get $g p]}
-}
-
-proc abs_y {g key} {
-    expr {[dict get $g y] + [dict get $g $key]}
-}
-
-# Contacts are cut on a fixed grid, so the metal around them is drawn wider than the rules.
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    via via1 $x $y 0.13
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    via via2 $x $y
-}
-
-proc vline {layer x y1 y2 {half 0.16}} {
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc hline {layer y x1 x2 {half 0.16}} {
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-# Metal1 bar with contacts along a guard ring's li line, from x1 to x2.
-proc ring_bar {y x1 x2} {
-    hline m1 $y $x1 $x2
-    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-}
-
-# Joins the gate contacts of all fingers and returns the y of the gate row.
-proc gate_row {g} {
-    set y [abs_y $g gate]
-    set nf [dict get $g nf]
-    if {$nf > 1} {
-        set half [expr {($nf - 1) / 2.0 * [dict get $g p]}]
-        hline m1 $y [expr {[dict get $g x] - $half}] [expr {[dict get $g x] + $half}] 0.115
-    }
-    return $y
-}
-
-# Source strip down to the bar on the bottom guard ring.
-proc strip_to_bar {g k} {
-    set x [strip_x $g $k]
-    vline m1 $x [abs_y $g ring_bottom] [expr {[abs_y $g yc] - [dict get $g w] / 2.0}] 0.115
-}
 
 # VDDL SENSE PULL-UP
 # Four l=20 devices stacked with shared guard-ring edges, so their rings form one n-tap ladder.
