@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all setup netlist test pytest signoff crossings mismatch datasheet-plots clean
 
-all: netlist cosim layout model
+all: netlist cosim layout model flow
 
 include rtl/rtl.mk
 include layout/layout.mk

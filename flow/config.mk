@@ -14,8 +14,22 @@ export SYNTH_HDL_FRONTEND = slang
 export ABC_CLOCK_PERIOD_IN_PS = 50000
 
 # FLOORPLAN
-export CORE_UTILIZATION = 40
+# A fixed die keeps the pins where the macro's straps expect them. The core is
+# 146 sites by 24 rows, about 40% used.
+export DIE_AREA = 0 0 69.92 70.72
+export CORE_AREA = 1.38 2.72 68.54 68.00
 export PLACE_DENSITY = 0.60
+export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
+
+# SUPPLIES
+# The block's 1.8 V grid is the macro's VDDL.
+export PDN_TCL = $(FLOW_DIR)/pdn.tcl
+export PWR_NETS_VOLTAGES = VDDL 1.8
+export GND_NETS_VOLTAGES = VSS 0.0
+
+# OUTPUT DRIVERS
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+export POST_GLOBAL_PLACE_TCL = $(FLOW_DIR)/output_cells.tcl
 
 # CORNERS
 # ss at 1.60 V and -40 C is the slowest Liberty at or below the 1.71 V logic

@@ -32,7 +32,9 @@ set_output_delay {*}$outside -min 0.0 [all_outputs]
 # RST_N clears the registers at once. When it rises, every register but the
 # synchronisers' first stages already has its reset value at D, so the release needs no timing.
 set_false_path -from [get_ports RST_N]
-# EN clears the EN synchroniser at once and rises through its two flops.
+# EN clears the EN synchroniser and the state register at once and rises
+# through its two flops. EN and CODE also open the clock gate between edges,
+# which is safe because every register but the first stages then has D at Q.
 set_false_path -from [get_ports EN]
 # CODE passes a two-flop synchroniser and is taken after two equal samples.
 set_false_path -from [get_ports {CODE[*]}]

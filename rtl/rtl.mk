@@ -10,6 +10,12 @@ RTL_BENCH_VVP := $(RTL_BUILD)/wake_sequencer_tb.vvp
 RTL_BENCH_LOG := $(RTL_BUILD)/wake_sequencer_tb.log
 RTL_COSIM_VVP := $(RTL_BUILD)/wake_sequencer_cosim.vvp
 
+# KIT CELL MODELS
+# The RTL instantiates the kit's clock gate, so every run compiles the kit's own models.
+SKY130_VERILOG ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_MODELS     := $(SKY130_VERILOG)/primitives.v $(SKY130_VERILOG)/sky130_fd_sc_hd.v
+RTL_DEFINES    := -DFUNCTIONAL -DUNIT_DELAY=
+
 .PHONY: rtl-bench cosim rtl-tools cosim-tools
 
 rtl-tools:
@@ -24,7 +30,7 @@ $(RTL_BUILD):
 	@mkdir -p $@
 
 $(RTL_BENCH_VVP): $(RTL_BENCH) $(RTL_SOURCES) | rtl-tools $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -s wake_sequencer_tb -o $@ $(RTL_BENCH) $(RTL_SOURCES)
+	$(IVERILOG) -g2012 -Wall $(RTL_DEFINES) -s wake_sequencer_tb -o $@ $(RTL_BENCH) $(RTL_SOURCES) $(KIT_MODELS)
 
 # The bench exits 0 with any count, so a planted fault shows as a figure.
 # Only a missing tool, a failed compile or a missing count line fails here.
@@ -37,14 +43,14 @@ rtl-bench: $(RTL_BENCH_VVP)
 
 # d_cosim loads the first root module it finds, so the wrapper is named as the only root.
 $(RTL_COSIM_VVP): $(RTL_COSIM) $(RTL_SOURCES) | cosim-tools $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -s wake_sequencer_cosim -o $@ $(RTL_COSIM) $(RTL_SOURCES)
+	$(IVERILOG) -g2012 -Wall $(RTL_DEFINES) -s wake_sequencer_cosim -o $@ $(RTL_COSIM) $(RTL_SOURCES) $(KIT_MODELS)
 
 cosim: $(RTL_COSIM_VVP)
 
 # GATE-LEVEL RUN
-# The same bench on the routed netlist, with the kit's models in unit delay.
-# Only the flops carry the unit delay, so outputs settle within a few ns.
-SKY130_VERILOG ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+# The same bench on the routed netlist that make flow writes, with the kit's
+# models in unit delay. Only the flops carry the unit delay, so outputs settle
+# within a few ns.
 GATE_NETLIST   ?= build/flow/results/sky130hd/wake_sequencer/base/6_final.v
 GATE_LATENCY   ?= 3
 GATE_DEFINES   := -DFUNCTIONAL -DUNIT_DELAY=\#1
@@ -56,8 +62,7 @@ GATE_BENCH_LOG := $(RTL_BUILD)/wake_sequencer_gate.log
 # Compiled on every run, so that a new GATE_NETLIST or GATE_LATENCY always counts.
 gate-bench: $(RTL_BENCH) $(GATE_NETLIST) | rtl-tools $(RTL_BUILD)
 	$(IVERILOG) -g2012 $(GATE_DEFINES) -P wake_sequencer_tb.OUTPUT_LATENCY=$(GATE_LATENCY) \
-		-s wake_sequencer_tb -o $(GATE_BENCH_VVP) $(RTL_BENCH) $(GATE_NETLIST) \
-		$(SKY130_VERILOG)/primitives.v $(SKY130_VERILOG)/sky130_fd_sc_hd.v
+		-s wake_sequencer_tb -o $(GATE_BENCH_VVP) $(RTL_BENCH) $(GATE_NETLIST) $(KIT_MODELS)
 	@$(VVP) -n $(GATE_BENCH_VVP) >$(GATE_BENCH_LOG) 2>&1; status=$$?; \
 	cat $(GATE_BENCH_LOG); \
 	if [ $$status -ne 0 ]; then echo "gate-bench: vvp exited with $$status" >&2; exit 1; fi; \

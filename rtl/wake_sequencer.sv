@@ -30,13 +30,15 @@ module wake_sequencer (
 
     // STATE ENCODING
     // The bits are the outputs themselves {READY, ~PARK, BIAS_ON}, each gated
-    // only by en_sync, so a cleared state register gives SLEEP.
+    // only by awake_n, so a cleared state register gives SLEEP.
     localparam logic [2:0] STATE_SLEEP  = 3'b000;
     localparam logic [2:0] STATE_BIAS   = 3'b001;
     localparam logic [2:0] STATE_SETTLE = 3'b011;
     localparam logic [2:0] STATE_READY  = 3'b111;
 
-    logic       awake_n;                 // asynchronous clear of the EN synchroniser
+    logic       awake_n;                 // asynchronous clear of the EN synchroniser and the state
+    logic       code_busy;               // the code pipeline has not settled
+    logic       clock_enable, gated_clock;
     logic       en_meta, en_sync;
     logic [3:0] code_meta, code_sync, code_last;
     logic       code_load;
@@ -45,16 +47,31 @@ module wake_sequencer (
     logic [7:0] count, count_next;
 
     // ASYNCHRONOUS SLEEP
-    // EN low or RST_N low clears the EN synchroniser at once, and en_sync gates
-    // every output, so the core parks even with the clock stopped. RST_N alone
-    // clears the state register: with EN already low, awake_n makes no edge when
-    // RST_N falls, and a register cleared by it would stay unknown after reset.
-    // Release goes through the synchroniser, and the state register is in SLEEP
-    // by the edge on which en_sync rises, so the gating can't glitch.
+    // EN low or RST_N low clears the EN synchroniser and the state register at
+    // once and gates every output, so the core parks even with the clock
+    // stopped. Release goes through the synchroniser. While awake_n is low the
+    // state register's D is SLEEP, so its release needs no timing either.
     assign awake_n = RST_N & EN;
 
+    // CLOCK GATE
+    // The kit's latch-based gate stops every flip-flop and the clock tree
+    // while asleep. Besides EN, it stays open until the code pipeline has
+    // settled, so CODE_Q follows CODE asleep and every register's D equals
+    // its Q whenever the gate can close or open without a clock edge. A
+    // shortened pulse at an EN or CODE edge then reaches no register that
+    // would change, except the synchronisers' first stages.
+    assign code_busy = (CODE != code_meta) || (code_meta != code_sync) ||
+                       (code_sync != code_last) || (code_last != CODE_Q);
+    assign clock_enable = awake_n | code_busy;
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .CLK  (CLK),
+        .GATE (clock_enable),
+        .GCLK (gated_clock)
+    );
+
     // EN SYNCHRONISER
-    always_ff @(posedge CLK or negedge awake_n) begin
+    always_ff @(posedge gated_clock or negedge awake_n) begin
         if (!awake_n) begin
             en_meta <= 1'b0;
             en_sync <= 1'b0;
@@ -67,7 +84,7 @@ module wake_sequencer (
     // CODE SYNCHRONISER AND ACCEPTANCE
     // A new code is taken only when two successive synchronised samples agree,
     // so a multi-bit change caught between bits never reaches CODE_Q.
-    always_ff @(posedge CLK or negedge RST_N) begin
+    always_ff @(posedge gated_clock or negedge RST_N) begin
         if (!RST_N) begin
             code_meta <= 4'd0;
             code_sync <= 4'd0;
@@ -136,8 +153,8 @@ module wake_sequencer (
     end
 
     // STATE REGISTER
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+    always_ff @(posedge gated_clock or negedge awake_n) begin
+        if (!awake_n) begin
             state <= STATE_SLEEP;
             count <= 8'd0;
         end else begin
@@ -147,8 +164,11 @@ module wake_sequencer (
     end
 
     // OUTPUTS
-    assign READY   = state[2] & en_sync;
-    assign PARK    = ~(state[1] & en_sync);
-    assign BIAS_ON = state[0] & en_sync;
+    // awake_n reaches the outputs through one gate, ahead of the clear of the
+    // state register. It also gives known outputs in simulation when EN is low
+    // from power-up, where awake_n makes no edge to clear the state.
+    assign READY   = state[2] & awake_n;
+    assign PARK    = ~(state[1] & awake_n);
+    assign BIAS_ON = state[0] & awake_n;
 
 endmodule

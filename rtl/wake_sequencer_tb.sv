@@ -643,6 +643,73 @@ module wake_sequencer_tb;
         EN = 1'b0;
     endtask
 
+    // EN EDGES AT EVERY PHASE OF THE CLOCK
+    // EN and CODE reach the clock gate without a clock edge, so each is moved
+    // at every whole ns after a rising edge, from the edge's own time step
+    // (after the edge) to 1 ns before the next. Asleep, the gated clock must
+    // stop once the code has settled.
+    int gated_edges = 0;
+
+    always @(posedge dut.clock_gate.GCLK)
+        gated_edges++;
+
+    task automatic expect_clock_stopped(input string what);
+        int counted;
+        counted = gated_edges;
+        next_edges(3);
+        if (gated_edges != counted)
+            fail($sformatf("%s: the gated clock made %0d edges asleep", what, gated_edges - counted));
+    endtask
+
+    task automatic after_edge(input int offset);
+        @(posedge CLK);
+        #(offset);
+    endtask
+
+    task automatic test_en_phases;
+        int rise, load, bias_before;
+        logic [3:0] code;
+        string at;
+
+        for (int offset = 0; offset < 50; offset++) begin
+            at = $sformatf("%0d ns after an edge", offset);
+
+            // EN rises on the stopped clock
+            sleep_at(4'd15);
+            expect_clock_stopped({"asleep before EN rose ", at});
+            after_edge(offset);
+            raise_en(rise);
+            expect_full_wake(rise, {"wake with EN rising ", at});
+
+            // EN falls in READY
+            after_edge(offset);
+            EN = 1'b0;
+            hold_sleep(2, {"EN fell in READY ", at});
+            expect_clock_stopped({"EN fell in READY ", at});
+
+            // CODE changes asleep and opens the gate until CODE_Q holds it
+            code = offset % 2 ? 4'd14 : 4'd13;
+            after_edge(offset);
+            CODE = code;
+            load = edge_index + CODE_LATENCY;
+            hold_sleep(CODE_LATENCY + 1, {"code change asleep ", at});
+            expect_edge(code_q_load_edge, load, {"CODE_Q loaded asleep ", at});
+            check(CODE_Q === code, {"CODE_Q missed a code change asleep ", at});
+            expect_clock_stopped({"code loaded asleep ", at});
+
+            // EN high for one period, so the first flip-flop alone can take it
+            bias_before = bias_rise_edge;
+            after_edge(offset);
+            EN = 1'b1;
+            after_edge(offset);
+            EN = 1'b0;
+            hold_sleep(8, {"EN high for one period ", at});
+            expect_edge(bias_rise_edge, bias_before, {"BIAS_ON rose after EN was high for one period ", at});
+            expect_clock_stopped({"EN high for one period ", at});
+        end
+        EN = 1'b0;
+    endtask
+
     // RUN
     initial begin
         if (OUTPUT_LATENCY >= 5.0)
@@ -656,6 +723,7 @@ module wake_sequencer_tb;
         test_code_changes();
         test_split_codes();
         test_stopped_clock();
+        test_en_phases();
         next_edges(5);
         $display("failures = %0d", failures);
         $finish(0);

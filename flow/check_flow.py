@@ -2,17 +2,25 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from flow.routed import (RoutedError, bus_to_spice, def_die, def_pins, def_special_nets, gds_labels,  # noqa: E402
+                         netlist_drivers, pin_errors, pin_plan, read, supply_errors, wrapper_drivers)
+
 WORK = ROOT / "build" / "flow"
 RESULTS = WORK / "results" / "sky130hd" / "wake_sequencer" / "base"
 REPORTS = WORK / "reports" / "sky130hd" / "wake_sequencer" / "base"
 LOGS = WORK / "logs" / "sky130hd" / "wake_sequencer" / "base"
+CDL = WORK / "wake_sequencer.cdl"
 SDC = ROOT / "flow" / "wake_sequencer.sdc"
+PINS = ROOT / "flow" / "pins.tcl"
+WRAPPER = ROOT / "cells" / "wake_sequencer.spice"
+OUTPUTS = ["PARK", "BIAS_ON", "READY", "CODE_Q[3]", "CODE_Q[2]", "CODE_Q[1]", "CODE_Q[0]"]
 
 # Timing at slow and fast, each alone. Leakage at tt, ss_cold and ff_hot:
 # ss_n40C_1v60 stands for ss_cold and ff_100C_1v95 for ff_hot, the nearest
@@ -65,6 +73,7 @@ puts "figure core_area_um2 [expr {double([$core dx]) * [$core dy] / $dbu / $dbu}
 """
 
 
+
 def fail(message):
     print(f"flow: {message}", file=sys.stderr)
     sys.exit(1)
@@ -72,7 +81,7 @@ def fail(message):
 
 def need(path):
     if not path.is_file() or path.stat().st_size == 0:
-        fail(f"missing or empty {path}")
+        fail(f"missing or empty {path} (run make flow)")
     return path
 
 
@@ -124,43 +133,54 @@ def routing_drc(log, report):
     return listed
 
 
+def layout_errors():
+    """Pin places, supply names and output cells of the routed block, each a list of lines."""
+    try:
+        text = read(RESULTS / "6_final.def")
+        pins = def_pins(text)
+        places = pin_errors(pins, pin_plan(read(PINS)), def_die(text))
+        supplies = supply_errors(pins, def_special_nets(text), gds_labels(RESULTS / "6_final.gds"))
+        routed = netlist_drivers(read(RESULTS / "6_final.v"), OUTPUTS)
+        wrapped = wrapper_drivers(read(WRAPPER), "sequencer", [bus_to_spice(port) for port in OUTPUTS])
+    except RoutedError as error:
+        fail(str(error))
+    cells = [f"{port} is driven by {routed[port]} in the layout and by {wrapped[bus_to_spice(port)]} in the "
+             f"co-simulation wrapper" for port in OUTPUTS if routed[port] != wrapped[bus_to_spice(port)]]
+    return places, supplies, cells
+
+
 def main():
     for name in ("FLOW_HOME", "PDK_ROOT"):
         if not os.environ.get(name):
             fail(f"{name} is not set")
-    flow_home = Path(os.environ["FLOW_HOME"])
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow_check"))
+    folder.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, TMPDIR="/tmp")
 
-    # Yosys's abc hangs under a long TMPDIR. The GUI's image step wants a runtime folder.
-    env = dict(os.environ, TMPDIR="/tmp", WORK_HOME=str(WORK), DESIGN_CONFIG=str(ROOT / "flow" / "config.mk"),
-               XDG_RUNTIME_DIR=str(WORK / "runtime"))
-
-    # FLOW
-    # Every run starts clean, because ORFS does not rebuild on a changed config or SDC.
-    shutil.rmtree(WORK, ignore_errors=True)
-    (WORK / "runtime").mkdir(parents=True, mode=0o700)
-    run(["make", "-f", str(flow_home / "Makefile"), "NUM_CORES=2", "finish"], WORK / "orfs.log", env, WORK)
-
+    # BUILD PRODUCTS
     odb = need(RESULTS / "6_final.odb")
     spef = need(RESULTS / "6_final.spef")
-    need(RESULTS / "6_final.v")
+    netlist = need(RESULTS / "6_final.v")
+    for path in (RESULTS / "6_final.def", RESULTS / "6_final.gds", CDL):
+        need(path)
 
     # SIGN-OFF TIMING, ONE LIBERTY A SESSION
-    script = WORK / "measure.tcl"
+    script = folder / "measure.tcl"
     script.write_text(MEASURE_TCL)
     names = ["setup_slack_ns", "hold_slack_ns", "leakage_w", "antenna_violations", "unrouted_nets",
              "cell_count", "core_area_um2"]
     measured = {}
     for corner in sorted(set(TIMING_LIBS.values()) | set(LEAKAGE_LIBS.values())):
         session = dict(env, FINAL_ODB=str(odb), FINAL_SPEF=str(spef), CORNER_LIB=str(liberty(corner)),
-                       SEQUENCER_SDC=str(SDC), REPORT_PREFIX=str(WORK / corner))
-        log = WORK / f"measure_{corner}.log"
-        text = run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], log, session, WORK)
+                       SEQUENCER_SDC=str(SDC), REPORT_PREFIX=str(folder / corner))
+        log = folder / f"measure_{corner}.log"
+        text = run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], log, session, folder)
         measured[corner] = figures(text, names, log)
-        need(WORK / f"{corner}_setup.rpt")
-        need(WORK / f"{corner}_hold.rpt")
+        need(folder / f"{corner}_setup.rpt")
+        need(folder / f"{corner}_hold.rpt")
         # The antenna checker writes an empty report when the layout is clean.
-        if not (WORK / f"{corner}_antenna.rpt").is_file():
-            fail(f"missing {WORK / f'{corner}_antenna.rpt'}")
+        if not (folder / f"{corner}_antenna.rpt").is_file():
+            fail(f"missing {folder / f'{corner}_antenna.rpt'}")
 
     for corner in TIMING_LIBS.values():
         for name in ("setup_slack_ns", "hold_slack_ns"):
@@ -170,8 +190,13 @@ def main():
     layout = measured[TIMING_LIBS["slow"]]
     drc = routing_drc(LOGS / "5_2_route.log", REPORTS / "5_route_drc.rpt")
 
+    # PINS, SUPPLIES AND OUTPUT CELLS
+    places, supplies, cells = layout_errors()
+    for line in places + supplies + cells:
+        print(f"flow: {line}", file=sys.stderr)
+
     # GATE LEVEL
-    gate = subprocess.run(["make", "-s", "gate-bench", f"GATE_NETLIST={RESULTS / '6_final.v'}"], cwd=ROOT,
+    gate = subprocess.run(["make", "-s", "gate-bench", f"GATE_NETLIST={netlist}"], cwd=ROOT,
                           capture_output=True, text=True)
     counts = re.findall(r"^failures = (\d+)$", gate.stdout, re.M)
     if gate.returncode != 0 or len(counts) != 1:
@@ -189,11 +214,17 @@ def main():
     print(f"routing_drc = {drc}")
     print(f"antenna_violations = {int(layout['antenna_violations'])}")
     print(f"unrouted_nets = {int(layout['unrouted_nets'])}")
+    print(f"pins_off_place = {len(places)}")
+    print(f"supply_name_errors = {len(supplies)}")
+    print(f"output_cell_errors = {len(cells)}")
     print(f"cell_count = {int(layout['cell_count'])}")
     print(f"core_area_um2 = {layout['core_area_um2']:.1f}")
     for name, lib in LEAKAGE_LIBS.items():
         amps = measured[lib]["leakage_w"] / liberty_volts(liberty(lib))
         print(f"leakage_ua_{name} = {amps * 1e6:.5f}")
+
+    if places or supplies or cells:
+        fail("the routed block breaks its pin places, supply names or output cells")
 
 
 if __name__ == "__main__":
