@@ -14,8 +14,8 @@ SECTION = re.compile(r"^## (\w+)$", re.MULTILINE)
 HEADER = """# Corner crossings
 
 This file is written by `make crossings` (benches/crossings.py), which runs each block's shortest
-bench once with `signoff sim benches/crossings.toml BENCH --corner CORNER`, with the filter core
-extracted from its layout and the other cells as schematics. The crossings are not CI corners, so
+bench once with `signoff sim benches/crossings.toml BENCH --corner CORNER`, with ladder_core,
+tail_mirror, park_switches and level_shifter extracted from their layouts. The crossings are not CI corners, so
 the figures are recorded here and judged by hand against the specification. A bench that failed to
 run is listed with its message. `python3 benches/crossings.py --bench NAME` reruns one bench and
 keeps the other sections as they were recorded.

@@ -14,8 +14,8 @@ HEADER = """# Mismatch
 
 This file is written by `make mismatch` (benches/mismatch.py), which runs the psrr and step benches
 at tt with {samples} fixed-seed mismatch samples by
-`signoff sim {config} {benches} --corner tt --samples {samples}`. The filter core is extracted from
-its layout, and the closing line of `signoff sim` below names the cells that are schematics. The
+`signoff sim {config} {benches} --corner tt --samples {samples}`. Every analog cell is extracted
+from its layout, and the closing line of `signoff sim` below names any cell that is a schematic. The
 verdict lines are those that it printed, and every sample's figure is listed below them, failing
 ones too.
 CI runs the same rows with 20 samples at each of its corners.

@@ -5,8 +5,9 @@ The plan was reviewed against the specification before design work started, by r
 calculation only. A second reading of the state table added R11. R12 to R19 come from a review of the
 first whole circuit, in which its netlists were read and run at the corners named. R20 to R22 come
 from a review of the drawn core, and R23 to R28 from a review of the plan for the model, the
-sequencer's flow and the top level, which synthesised the sequencer and ran its bench on the result. Each row gives the
-failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+sequencer's flow and the top level, which synthesised the sequencer and ran its bench on the result.
+R29 to R36 come from a review of the model and the routed sequencer, in which both were run at the
+corners named. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 "Exists" says whether that test or run is in the project now.
 
 .. list-table::
@@ -55,9 +56,10 @@ failing case, its severity, the fix or the reason for none, and the test or run 
    * - R5
      - VDD up with VDDL at 0 leaves both level shifters undefined and the mirror gates floating.
      - moderate
-     - A thick-oxide inverter on VDD senses VDDL and, below about 1 V, forces PARK, clamps VCAS and
-       pulls the mirror gates to VSS.
-     - stress run (VDD first, VDDL ramped at 2 us); park_switches bench
+     - A thick-oxide inverter on VDD senses VDDL and, below 1.11 to 1.22 V over the corners, forces
+       PARK, clamps VCAS and pulls the mirror gates to VSS.
+     - stress run (VDD first, VDDL ramped at 2 us); park_switches bench, whose release point the row
+       sense_trip holds between 0.6 and 1.5 V
      - yes
    * - R6
      - The output common mode was stated as 1.1 V, which needs gm/ID near 11 and gives about 2.9 MHz.
@@ -111,8 +113,8 @@ failing case, its severity, the fix or the reason for none, and the test or run 
      - In SLEEP, BIAS_H opens a series switch in the cascode-bias sink branch and pulls BIASP to
        VDD, and SLEEP_H forces BIAS_H low while VDDL is absent. The reference diode keeps IREF
        flowing, so VBN is settled at wake-up, and VCAS settles in the 4-cycle BIAS state.
-     - wake bench, sleep_ua (the macro's own current from VDD and VDDL asleep, IREF excluded) at every
-       corner, held to 1 uA at tt
+     - wake bench, sleep_ua (the analog level's own current from VDD and VDDL asleep, IREF excluded)
+       at every corner; the sleep bench for the whole macro (R31), held to 1 uA at every corner
      - yes
    * - R13
      - The slow crossing (ss, 85 C, 3.135 V, high C) gave 3.60 MHz, 2.9% above the limit, with the wire
@@ -196,8 +198,8 @@ failing case, its severity, the fix or the reason for none, and the test or run 
      - minor
      - No dummies. Every device sits in a p-well island of its own and of the same size, so the edge
        that a dummy would guard is the island's, and every device has the same one.
-     - ``make mismatch`` (200 samples at tt on the core with the C4 quad: PSRR 88.3 dB at worst,
-       overshoot 9.88 to 9.89%, recorded in the mismatch notes)
+     - ``make mismatch`` (200 samples at tt with every analog cell drawn: PSRR 86.8 dB at worst,
+       overshoot 9.88 to 9.90%, recorded in the mismatch notes)
      - yes
    * - R23
      - The co-simulation path from EN_L to PARK and READY (two kit buffers, two bridges and d_cosim)
@@ -249,8 +251,80 @@ failing case, its severity, the fix or the reason for none, and the test or run 
    * - R28
      - d_cosim draws no supply current, so sleep_ua leaves the sequencer's cells out.
      - minor
-     - The datasheet adds the routed sequencer's leakage from its Liberty at each corner as a stated
-       estimate. At ff_hot the Liberty gives 1.2 uA (ff, 100 C, 1.95 V), five times the review's
-       estimate, which puts the estimated total asleep over the plan's 1 uA there.
-     - flow bench (leakage figures); wake bench (sleep_ua)
+     - First the datasheet added the routed sequencer's Liberty leakage as an estimate (1.2 uA at ff,
+       100 C, 1.95 V). The sleep bench now measures the whole macro with the routed sequencer as the
+       kit's transistors (R31), which replaces the estimate. The sequencer then leaks at most
+       0.043 uA at ff_hot with the clock stopped.
+     - sleep bench (sleep_ua, sleep_stopped_ua); the flow bench still prints the Liberty leakage
+     - yes
+   * - R29
+     - The model card carries temperature only through UT. On the typical process its f-3dB at code
+       15 is 6.10 MHz at -40 C and 3.95 MHz at 85 C against 5.35 and 4.19 MHz on the transistors, and
+       at ss_cold it reads 31% high.
+     - serious
+     - Not fixed yet. Temperature exponents of each device's specific current and threshold, fitted
+       at two or more temperatures, with cards for the ss and ff processes, belong to the model work
+       that follows the assembly of the macro.
+     - none yet; the model row compares the card fitted at each corner, not the committed card
+     - no
+   * - R30
+     - The model's only noise source is the followers', so it gives 38 uVrms at tt against 47.8 uVrms
+       on the transistors.
+     - moderate
+     - Not fixed yet. The tail mirror's output noise joins the model in the same model work as R29.
+     - none yet; the datasheet's noise rows come from the transistors
+     - no
+   * - R31
+     - With CLK at 20 MHz and EN low, the routed sequencer's 29 flip-flops and clock tree drew 17.6 uA
+       from VDDL at tt as the kit's transistors, against 0.30 uA given as the current asleep.
+     - serious
+     - A kit clock gate (dlclkp) at the root of the clock tree, opened by EN. It is opened by RST_N and EN and held open,
+       synchronously, until the code pipeline has settled, so a shortened pulse reaches no register
+       but the synchronisers' first stages. The VDDL sense was cut from 0.51 to 0.044 uA at ff_hot.
+       The macro asleep with CLK running draws 0.22, 0.18 and 0.27 uA at tt, ss_cold and ff_hot, of
+       which the clock gate's clock pin takes 0.16 to 0.19 uA.
+     - sleep bench (the whole macro asleep, with the routed sequencer as the kit's transistors and
+       CLK running, at every corner, held to 1 uA by the row sleep_current); Icarus and gate-level
+       benches with EN edges at every phase of CLK
+     - yes
+   * - R32
+     - The routed sequencer's 1.8 V grid is named VDD, so in the macro it would merge with the 3.3 V
+       VDD by name or float.
+     - serious
+     - The flow names the block's supplies VDDL and VSS, and checks the DEF's supply nets and the
+       GDS labels after routing.
+     - flow bench; the macro's LVS with VDD, VDDL and VSS each one net follows with the assembly
+     - yes
+   * - R33
+     - The sequencer's pins fall where the placer puts them, on two edges and out of bit order, so
+       straps on fixed tracks can't meet them.
+     - moderate
+     - On a fixed 69.92 x 70.72 um die, IO constraints put the seven outputs in bit
+       order on the east edge (CODE_Q0 to CODE_Q3, READY, BIAS_ON, PARK from the bottom) and the
+       seven inputs on the west edge, in metal3 every 6.8 um from y = 14.62 um.
+     - flow bench (fails when a pin is off its place)
+     - yes
+   * - R34
+     - slateladder_analog instantiates ladder_core_parasitic, whose six pw2dn diodes Magic extracts
+       only as linear capacitance, so LVS of the assembled level would report six extra devices.
+     - moderate
+     - Not fixed yet. An LVS netlist of the analog level built on ladder_core belongs to the assembly
+       of the analog level, which is the next step.
+     - none yet; the analog level has no layout
+     - no
+   * - R35
+     - Temperature exponents scaled from a fixed 27 C would apply the temperature twice to cards
+       fitted at -40 or 85 C.
+     - serious
+     - Not fixed yet. Every card records its fit temperature in the same model work as R29.
+     - none yet
+     - no
+   * - R36
+     - The routed block drives its outputs through clkdlybuf4s15_1 cells while the co-simulation
+       wrapper uses buf_2, so the stress row judges drivers that aren't in the layout.
+     - minor
+     - The flow buffers the ports with buf_2, the wrapper's cell, and keeps those
+       buffers out of repair. The flow bench checks each output's driver in the routed netlist
+       against the wrapper.
+     - flow bench (checks the routed output drivers); stress bench
      - yes

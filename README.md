@@ -25,49 +25,67 @@ READY once the output has settled.
 ## Results
 
 The datasheet, doc/datasheet.md, gives the macro's pins, operating conditions, characteristics,
-curves and timing. The figures below come from one `signoff run signoff/slateladder.toml` on a clean
-clone of commit 73ec764 (2026-12-23), whose verdict was SIGNOFF PASS. In
-every row the filter core ladder_core is simulated from its drawn layout, extracted by Magic with
-capacitance only, with the p-well junctions of ladder_core_parasitic around it. tail_mirror,
-park_switches, level_shifter and the kit buffers are schematics, because they are not drawn, so
-signoff marks each row "met on the schematic". The sequencer is co-simulated in d_cosim from its RTL.
-Mismatch rows give the worst of 20 fixed-seed samples.
+curves and timing. The figures below come from one `.ci/run` on a clean clone of commit e15ffb9
+(2026-12-23), in which all five configurations in signoff/ ended in SIGNOFF PASS. In every row the
+four analog cells (ladder_core, tail_mirror, park_switches and level_shifter) are simulated from
+their drawn layouts, extracted by Magic with capacitance only, with the p-well junctions of
+ladder_core_parasitic around the core. The sequencer is co-simulated in d_cosim from its RTL, apart
+from the current asleep, where the routed sequencer runs as the kit's transistors. signoff still
+marks most rows "met on the schematic", because their benches hold kit standard cells (the buffers
+that stand for the chip's logic, and the routed sequencer's cells), which it simulates from the
+kit's SPICE netlists. Mismatch rows give the worst of 20 fixed-seed samples.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| f-3dB at code 15 | 3.5 to 6.5 MHz | extracted | 4.69 MHz | 4.65 MHz | 4.83 MHz |
+| f-3dB at code 15 | 3.5 to 6.5 MHz | extracted | 4.69 MHz | 4.72 MHz | 4.76 MHz |
 | f-3dB at code 15 over code 1 | at least 3 | extracted | 12.0 | 11.4 | 12.5 |
 | attenuation at 4 times f-3dB | at least 20 dB | extracted | 30.2 dB | 30.1 dB | 30.2 dB |
-| differential PSRR, DC to 1 MHz, worst of 20 | at least 35 dB | extracted | 89.8 dB | 89.8 dB | 89.3 dB |
+| differential PSRR, DC to 1 MHz, worst of 20 | at least 35 dB | extracted | 87.4 dB | 87.6 dB | 86.8 dB |
 | HD3, 200 mVpp at f-3dB/10 | at most -45 dBc (stretch -50) | extracted | -82.2 dBc | -82.6 dBc | -78.2 dBc |
 | wake-up, EN to READY and output within 1% | at most 3 us | extracted, sequencer | 1.54 us | 1.54 us | 1.54 us |
-| largest 1.8 V terminal voltage | at most 1.95 V | extracted, sequencer | 1.83 V | 1.78 V | 1.91 V |
-| power at code 15 | at most 0.7 mW (tt) | extracted | 0.223 mW | | |
-| current asleep, IREF excluded | at most 1 uA | extracted | 0.295 uA | 0.147 uA | 0.532 uA |
+| largest 1.8 V terminal voltage | at most 1.95 V | extracted, sequencer | 1.85 V | 1.78 V | 1.92 V |
+| power at code 15 | at most 0.7 mW (tt) | extracted | 0.222 mW | | |
+| current asleep, whole macro, CLK running, IREF excluded | at most 1 uA | extracted, routed sequencer as transistors | 0.217 uA | 0.176 uA | 0.266 uA |
+| VDDL at which the VDDL sense releases | 0.6 to 1.5 V | extracted | 1.16 V | 1.22 V | 1.11 V |
 | 0.5 MHz over 21 MHz after READY | at least 20 dB | extracted, sequencer | 30.4 dB | 30.5 dB | 30.4 dB |
 | step overshoot, worst of 20 | at most 25% | extracted | 9.9% | 10.0% | 9.8% |
-| output error at READY, code 1 | at most 1% | extracted, sequencer | 0.36% | 0.68% | 0.01% |
+| output error at READY, code 1 | at most 1% | extracted, sequencer | 0.36% | 0.68% | 0.06% |
 | input-referred noise, 1 kHz to f-3dB (stretch, estimated from .noise) | at most 80 uVrms (tt) | extracted | 47.8 uV at 27 C, 53.1 uV at 85 C | | |
-| model f-3dB against the transistors, code 15 | at most 5% | model, extracted | 0.61% | 0.75% | 0.52% |
+| model f-3dB against the transistors, code 15 | at most 5% | model, extracted | 0.62% | 0.75% | 0.53% |
 | model f-3dB at code 15 over code 1 | at least 3 | model | 12.1 | 11.5 | 12.6 |
 | sequencer bench failures (Icarus and around the model) | 0 | RTL, model | 0 | | |
 | routed sequencer bench failures, unit delays | 0 | gate level | 0 | | |
-| sequencer setup and hold slack, slow and fast, 5% derate | at least 0 ns | routed | 37.6 ns, 0.16 ns | | |
+| sequencer setup and hold slack, slow and fast, 5% derate | at least 0 ns | routed | 37.7 ns, 0.15 ns | | |
 | routing, DRC and antenna violations of the sequencer | 0 | routed | 0 | | |
+
+Each drawn block also has a configuration of its own with one row on that block alone, run in the
+same CI:
+
+| Configuration | Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| ladder_core | f-3dB at code 15 | 3.5 to 6.5 MHz | 4.69 MHz | 4.73 MHz | 4.76 MHz |
+| tail_mirror | tail compliance at code 15 | at most 0.45 V | 0.329 V | 0.261 V | 0.394 V |
+| park_switches | drop of the parked nodes with the tail flowing | at most 100 mV | 52.0 mV | 46.6 mV | 54.5 mV |
+| level_shifter | PARK release delay | at most 10 ns | 3.27 ns | 3.52 ns | 3.00 ns |
 
 Power is taken from every supply of the wake bench over the last microsecond, the reference current
 and the logic's buffers included. Asleep, IREF keeps flowing into the reference diode, so VBN is
-already settled at wake-up, and the current asleep is the macro's own from VDD and VDDL besides it.
-Nearly all of it is the VDDL sense. The co-simulated sequencer draws no current, so its leakage is
-left out of that figure. Its Liberty gives 0.48 nA at tt and 1.2 uA at ff, 100 C, 1.95 V, and the
-datasheet adds it as an estimate. The noise figure integrates the input-referred density: each
-device's output noise density is divided by the gain at its own frequency before it is integrated.
+already settled at wake-up. The current asleep comes from the sleep bench, which holds the analog
+level and the routed sequencer as the kit's transistors (written from the routed block by OpenROAD's
+write_cdl), with CLK at 20 MHz, RST_N high, EN low and CODE 15. It is the macro's own current from
+VDD and VDDL, averaged over 20 whole clock periods. With CLK stopped it is 0.030, 0.015 and 0.093 uA.
+Most of the running figure is the clock gate's own clock pin (0.16 to 0.19 uA), and the analog part
+(sleep_ua of the wake bench) is 0.027, 0.013 and 0.068 uA, nearly all of it the VDDL sense. The noise
+figure integrates the input-referred density: each device's output noise density is divided by the
+gain at its own frequency before it is integrated.
 
 The output common mode at code 15 (output_cm_v of the wake bench) is 1.22 V at tt, 0.86 V at
 ss_cold and 1.55 V at ff_hot. At the five corner crossings outside CI (`make crossings`, recorded in
-doc/crossings.md) f-3dB at code 15 on the extracted core lies between 3.66 MHz (ss, 85 C, high C)
-and 6.19 MHz (ff, -40 C, low C), inside the 3.64 to 6.24 MHz that keeps 4% margin at both ends.
-`make mismatch` runs psrr and step at tt with 200 samples and records them in doc/mismatch.md.
+doc/crossings.md) f-3dB at code 15 with every analog cell extracted lies between 3.71 MHz (ss,
+85 C, high C) and 6.09 MHz (ff, -40 C, low C), inside the 3.64 to 6.24 MHz that keeps 4% margin at
+both ends. `make mismatch` runs psrr and step at tt with 200 samples and records them in
+doc/mismatch.md. With every analog cell drawn, PSRR is 86.8 dB at worst and the overshoot 9.88 to
+9.90%.
 
 ## Model
 
@@ -82,27 +100,66 @@ typical card model/slateladder_tt.card that the sequencer bench uses.
 
 ## Layout
 
-ladder_core is drawn by layout/ladder_core.tcl, a Magic script run by `make layout`, which writes
-build/layout/ladder_core.gds. `signoff run signoff/ladder_core.toml` on the same clone ended in
-SIGNOFF PASS, with no DRC error in KLayout's deck or Magic's full rules, an LVS match, f-3dB of
-4.69, 4.65 and 4.83 MHz at tt, ss_cold and ff_hot, and the planted layout fault caught by LVS. The
-core takes 27,066 um².
+Every analog cell is drawn by a short Magic script of its own under layout/ (ladder_core.tcl,
+tail_mirror.tcl, park_switches.tcl, level_shifter.tcl), which sources the shared drawing procedures
+of layout/common.tcl. `make layout` writes build/layout/CELL.gds, and `make layout-CELL` draws one
+cell. Each cell is netlisted in cells/ exactly as drawn, fingers and dummies included, and each has
+its own configuration in signoff/, which in the CI run above ended in SIGNOFF PASS with no DRC error
+in KLayout's deck or Magic's full rules and an LVS match. The PNGs are rendered by `make layout-png`
+(layout/layout_png.py, KLayout).
+
+| Cell | Size | Area | Planted fault |
+|---|---|---|---|
+| ladder_core | 395 x 68.5 um | 27,066 um² | shared_pwell (caught by LVS) |
+| tail_mirror | 101.4 x 24.2 um | 2,455 um² | tail_gate_wrong_bit (caught by LVS) |
+| park_switches | 47.2 x 36.6 um | 1,764 um² | |
+| level_shifter | 11.2 x 17.3 um, used twice | 193 um² | |
 
 ![ladder_core layout](doc/ladder_core_layout.png)
 
-The transistors sit on the left in one deep n-well tied to VDD, with a VSS substrate tap ring
-around it. M1P and M1N are mirrored about the axis. M2 and M3 are common-centroid ABBA columns, and
-every device has a p-well island of its own, tapped to its source, with n-well between islands.
-The capacitors are 24 square MIM units of 25.75 um in two rows. C1 to C3 take ten columns, with the
-lower row a 180 degree copy of the upper one and P and N exchanged, so both sides carry the same
-plates. The four C4 units form a common-centroid quad in the two east columns. The top contact of
-each unit covers 30% of its plate, because Magic counts metal4 over the plate as wiring besides the
-MIM device. The PNG is rendered by `make layout-png` (layout/layout_png.py, KLayout).
+In ladder_core the transistors sit on the left in one deep n-well tied to VDD, with a VSS substrate
+tap ring around it. M1P and M1N are mirrored about the axis. M2 and M3 are common-centroid ABBA
+columns, and every device has a p-well island of its own, tapped to its source, with n-well between
+islands. The capacitors are 24 square MIM units of 25.75 um in two rows. C1 to C3 take ten columns,
+with the lower row a 180 degree copy of the upper one and P and N exchanged, so both sides carry the
+same plates. The four C4 units form a common-centroid quad in the two east columns. The top contact
+of each unit covers 30% of its plate, because Magic counts metal4 over the plate as wiring besides
+the MIM device.
 
-The sequencer is routed by the stock OpenROAD flow of ORFS on sky130_fd_sc_hd (`make flow`, run by
-the flow bench through flow/run_flow.py, in build/flow). It has 188 cells on 4,324 um² of core, and
-its routed netlist passes the self-checking bench in Icarus with the kit's cell models and unit
-delays.
+![tail_mirror layout](doc/tail_mirror_layout.png)
+
+tail_mirror draws the 30 mirror units and the reference from one unit finger (w = 1 um, l = 2 um) in
+a two-row array of 35 positions a row. The reference's five fingers sit at the centre. The two
+fingers of each unit sit at mirrored positions about the array's centre, so every unit of every bit,
+P and N alike, has the array's centroid. The bits are spread over the positions in the order
+3 2 3 1 3 2 3 0 3 2 3 1 3 2 3, and a dummy with its gate on VSS ends each row. The gate lines, VBN
+and the two drains run as straight metal3 tracks over the rows. Above the array, the thick-oxide
+band holds the two cascodes, mirrored about the array's axis, with the cascode bias on one side and
+the VCAS diode and sleep pull-downs on the other. The thin-oxide band on top holds the code switches
+with their inverters and MOS capacitors, with VSS and VDDL tracks between the code lines.
+
+![park_switches layout](doc/park_switches_layout.png)
+
+In park_switches the P switches of X, Y and Z sit in one column and the N switches are mirrored in
+the next, about the array's axis, so both sides carry the same switch capacitance. Every PMOS, the
+VDDL sense's pull-up stack of four l = 20 um devices included, shares one n-well on VDD. The sense's
+NMOS, the forced-park pull-downs and the VCAS clamps sit in a row apart, below the switches.
+
+![level_shifter layout](doc/level_shifter_layout.png)
+
+level_shifter draws the two pull-ups as a mirrored pair in one n-well over the two pull-downs,
+also mirrored, and keeps its thin-oxide input inverter on VDDL clear of the thick-oxide marker.
+
+The sequencer is routed by the stock OpenROAD flow of ORFS on sky130_fd_sc_hd. `make flow` (part of
+`make all`) builds it in build/flow and writes it as kit cells by write_cdl, and the flow bench
+(flow/check_flow.py) times and checks the result. It has 209 cells on a fixed 69.92 x 70.72 um die
+with 4,384 um² of core, and a kit clock gate at the root of its clock tree stops every flip-flop
+while EN is low. Its supplies are named VDDL and VSS. The seven outputs leave in bit order on the
+east edge (CODE_Q0 to CODE_Q3, READY, BIAS_ON, PARK from the bottom) and the seven inputs on the
+west edge, in metal3 every 6.8 um from y = 14.62 um, and the outputs are driven by buf_2 cells, as
+in the co-simulation wrapper. The flow bench fails on a pin off its place, a supply of another
+name or another output cell. The routed netlist passes the self-checking bench in Icarus with the
+kit's cell models and unit delays.
 
 ## Set-up and use
 
@@ -117,7 +174,7 @@ On a fresh machine, two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make setup signoff` | installs the Python packages, netlists the top level, compiles the sequencer and the model, draws the core and runs `signoff run` on each configuration in signoff/ (the main job), which also routes the sequencer |
+| `make setup signoff` | installs the Python packages, netlists the top level, compiles the sequencer and the model, draws the four analog cells, routes the sequencer and runs `signoff run` on each configuration in signoff/ (the main job) |
 | `make setup test` | installs the Python packages and runs the tests: the measurement package's tests and the sequencer's self-checking bench |
 
 While designing, one bench is run at one corner with
@@ -132,23 +189,22 @@ their results:
 | `make spectra` | the model's long spectra at code 15, in doc/model.md |
 | `make model-card` | the typical model card, model/slateladder_tt.card |
 | `make datasheet-plots` | the datasheet's curves, in doc/datasheet/ (after `make spectra`) |
-| `make flow` | the routed sequencer, in build/flow |
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | cells/ | leaf cells as SPICE subcircuits: ladder_core, tail_mirror, park_switches, level_shifter, and the ladder_core_parasitic wrapper that adds the p-well junctions; wake_sequencer.spice is the sequencer's co-simulation netlist (d_cosim, bridges and kit output buffers), not a sign-off leaf cell |
-| layout/ | the Magic script that draws ladder_core, and the PNG renderer |
+| layout/ | the Magic scripts that draw the four analog cells, their shared procedures and the PNG renderer |
 | xschem/ | the top level slateladder.sch (analog level and sequencer), the analog level slateladder_analog.sch and the symbols |
 | rtl/ | wake_sequencer in SystemVerilog, its self-checking testbench and its d_cosim wrapper |
 | model/ | the Verilog-A model, its typical card and its make targets |
-| flow/ | the sequencer's ORFS configuration, SDC and flow script |
-| benches/ | ngspice decks and command benches, one for each row of the specification, and the runs outside CI |
+| flow/ | the sequencer's ORFS configuration, SDC, supply grid, pin places, port-buffer hook, CDL writer and the check of the routed result |
+| benches/ | ngspice decks and command benches, one for each row, and the runs outside CI |
 | measure/ | Python measurements: HD3 by FFT, tone amplitudes, the terminal-voltage scan, the noise summation, the sequencing checks and the model fit |
-| tests/ | tests of the measurement code, and planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
-| doc/ | datasheet and its curves, model notes, design review table, design notes, corner crossings, mismatch samples and the layout PNG |
+| tests/ | tests of the measurement code and of the routed-result checks, and planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations of the macro and of the four drawn cells, the locked limits and the pending list |
+| doc/ | datasheet and its curves, model notes, design review table, design notes, corner crossings, mismatch samples and the layout PNGs |
 
 ## Ports
 

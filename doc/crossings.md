@@ -1,8 +1,8 @@
 # Corner crossings
 
 This file is written by `make crossings` (benches/crossings.py), which runs each block's shortest
-bench once with `signoff sim benches/crossings.toml BENCH --corner CORNER`, with the filter core
-extracted from its layout and the other cells as schematics. The crossings are not CI corners, so
+bench once with `signoff sim benches/crossings.toml BENCH --corner CORNER`, with ladder_core,
+tail_mirror, park_switches and level_shifter extracted from their layouts. The crossings are not CI corners, so
 the figures are recorded here and judged by hand against the specification. A bench that failed to
 run is listed with its message. `python3 benches/crossings.py --bench NAME` reruns one bench and
 keeps the other sections as they were recorded.
@@ -20,38 +20,38 @@ keeps the other sections as they were recorded.
 
 | Corner | Figures |
 |---|---|
-| ss_hot_high_c | f15=3.66e+06, f1=2.945e+05, top15=-0.585, g4=-30.678, f3db_mhz=3.66, f3db_code1_mhz=0.2945, f3db_ratio=12.428, atten_4x_db=30.057, peaking_db=0.035315, dc_gain_db=-0.62032 |
-| ff_cold_low_c | f15=6.1928e+06, f1=5.3953e+05, top15=-0.59252, g4=-30.887, f3db_mhz=6.1928, f3db_code1_mhz=0.53953, f3db_ratio=11.478, atten_4x_db=30.273, peaking_db=0.020999, dc_gain_db=-0.61352 |
-| ff_hot_low_vdd | f15=4.8241e+06, f1=3.8575e+05, top15=-0.6446, g4=-30.867, f3db_mhz=4.8241, f3db_code1_mhz=0.38575, f3db_ratio=12.506, atten_4x_db=30.205, peaking_db=0.017531, dc_gain_db=-0.66214 |
-| tt_high_c | f15=4.1848e+06, f1=3.4755e+05, top15=-0.57405, g4=-30.668, f3db_mhz=4.1848, f3db_code1_mhz=0.34755, f3db_ratio=12.041, atten_4x_db=30.057, peaking_db=0.036673, dc_gain_db=-0.61072 |
-| tt_low_c | f15=5.3042e+06, f1=4.4038e+05, top15=-0.59092, g4=-30.888, f3db_mhz=5.3042, f3db_code1_mhz=0.44038, f3db_ratio=12.044, atten_4x_db=30.277, peaking_db=0.019797, dc_gain_db=-0.61072 |
+| ss_hot_high_c | f15=3.7075e+06, f1=2.9887e+05, top15=-0.58346, g4=-30.674, f3db_mhz=3.7075, f3db_code1_mhz=0.29887, f3db_ratio=12.405, atten_4x_db=30.054, peaking_db=0.036093, dc_gain_db=-0.61956 |
+| ff_cold_low_c | f15=6.0907e+06, f1=5.2987e+05, top15=-0.59301, g4=-30.882, f3db_mhz=6.0907, f3db_code1_mhz=0.52987, f3db_ratio=11.495, atten_4x_db=30.268, peaking_db=0.021374, dc_gain_db=-0.61439 |
+| ff_hot_low_vdd | f15=4.7583e+06, f1=3.8015e+05, top15=-0.64506, g4=-30.856, f3db_mhz=4.7583, f3db_code1_mhz=0.38015, f3db_ratio=12.517, atten_4x_db=30.194, peaking_db=0.017896, dc_gain_db=-0.66296 |
+| tt_high_c | f15=4.1845e+06, f1=3.4753e+05, top15=-0.5735, g4=-30.662, f3db_mhz=4.1845, f3db_code1_mhz=0.34753, f3db_ratio=12.041, atten_4x_db=30.052, peaking_db=0.037222, dc_gain_db=-0.61072 |
+| tt_low_c | f15=5.3037e+06, f1=4.4035e+05, top15=-0.59032, g4=-30.881, f3db_mhz=5.3037, f3db_code1_mhz=0.44035, f3db_ratio=12.044, atten_4x_db=30.27, peaking_db=0.020402, dc_gain_db=-0.61072 |
 
 ## level_shifter
 
 | Corner | Figures |
 |---|---|
-| ss_hot_high_c | park_release=3.8571e-09, park_assert=1.7745e-10, bias_enable=7.9322e-11, bias_disable=1.0532e-09, park_release_ns=3.8571, park_assert_ns=0.17745, bias_enable_ns=0.079322, bias_disable_ns=1.0532, parkb_low=5.7764e-06, parkb_high=3.1282, parkb_low_mv=0.0057764, parkb_high_drop_mv=6.778, max_v18=1.7454 |
-| ff_cold_low_c | park_release=2.098e-09, park_assert=1.0963e-10, bias_enable=4.7502e-11, bias_disable=5.5751e-10, park_release_ns=2.098, park_assert_ns=0.10963, bias_enable_ns=0.047502, bias_disable_ns=0.55751, parkb_low=1.622e-06, parkb_high=3.4611, parkb_low_mv=0.001622, parkb_high_drop_mv=3.945, max_v18=1.919 |
-| ff_hot_low_vdd | park_release=2.9944e-09, park_assert=1.4144e-10, bias_enable=5.8478e-11, bias_disable=7.3089e-10, park_release_ns=2.9944, park_assert_ns=0.14144, bias_enable_ns=0.058478, bias_disable_ns=0.73089, parkb_low=6.2522e-06, parkb_high=3.1287, parkb_low_mv=0.0062522, parkb_high_drop_mv=6.256, max_v18=1.734 |
-| tt_high_c | park_release=2.8989e-09, park_assert=1.365e-10, bias_enable=5.9668e-11, bias_disable=7.8045e-10, park_release_ns=2.8989, park_assert_ns=0.1365, bias_enable_ns=0.059668, bias_disable_ns=0.78045, parkb_low=3.2162e-06, parkb_high=3.2948, parkb_low_mv=0.0032162, parkb_high_drop_mv=5.247, max_v18=1.8302 |
-| tt_low_c | park_release=2.8988e-09, park_assert=1.365e-10, bias_enable=5.9668e-11, bias_disable=7.8046e-10, park_release_ns=2.8988, park_assert_ns=0.1365, bias_enable_ns=0.059668, bias_disable_ns=0.78046, parkb_low=3.8113e-06, parkb_high=3.2948, parkb_low_mv=0.0038113, parkb_high_drop_mv=5.202, max_v18=1.8302 |
+| ss_hot_high_c | park_release=6.06e-09, park_assert=2.9697e-10, bias_enable=1.3627e-10, bias_disable=2.2518e-09, park_release_ns=6.06, park_assert_ns=0.29697, bias_enable_ns=0.13627, bias_disable_ns=2.2518, parkb_low=2.8765e-05, parkb_high=3.1164, parkb_low_mv=0.028765, parkb_high_drop_mv=18.581, max_v18=1.7718 |
+| ff_cold_low_c | park_release=3.3159e-09, park_assert=1.772e-10, bias_enable=8.2503e-11, bias_disable=1.2421e-09, park_release_ns=3.3159, park_assert_ns=0.1772, bias_enable_ns=0.082503, bias_disable_ns=1.2421, parkb_low=3.9437e-06, parkb_high=3.4606, parkb_low_mv=0.0039437, parkb_high_drop_mv=4.36, max_v18=1.9371 |
+| ff_hot_low_vdd | park_release=4.7431e-09, park_assert=2.3265e-10, bias_enable=1.027e-10, bias_disable=1.6829e-09, park_release_ns=4.7431, park_assert_ns=0.23265, bias_enable_ns=0.1027, bias_disable_ns=1.6829, parkb_low=2.0947e-05, parkb_high=3.128, parkb_low_mv=0.020947, parkb_high_drop_mv=7, max_v18=1.7475 |
+| tt_high_c | park_release=4.5685e-09, park_assert=2.2505e-10, bias_enable=1.032e-10, bias_disable=1.7053e-09, park_release_ns=4.5685, park_assert_ns=0.22505, bias_enable_ns=0.1032, bias_disable_ns=1.7053, parkb_low=1.3994e-05, parkb_high=3.294, parkb_low_mv=0.013994, parkb_high_drop_mv=5.974, max_v18=1.8551 |
+| tt_low_c | park_release=4.5685e-09, park_assert=2.2503e-10, bias_enable=1.032e-10, bias_disable=1.7053e-09, park_release_ns=4.5685, park_assert_ns=0.22503, bias_enable_ns=0.1032, bias_disable_ns=1.7053, parkb_low=1.4594e-05, parkb_high=3.2941, parkb_low_mv=0.014594, parkb_high_drop_mv=5.922, max_v18=1.8551 |
 
 ## park_switches
 
 | Corner | Figures |
 |---|---|
-| ss_hot_high_c | sleep_high=3.135, parkb_sleep=3.272e-08, vcas_sleep=3.7214e-07, tail_sleep=4.1729e-10, bias_h_sleep=5.0851e-08, bias_sleep=1.3009e-10, sleep_high_drop_mv=4.4409e-13, parkb_sleep_mv=3.272e-05, vcas_sleep_mv=0.00037214, tail_sleep_na=0.41729, bias_h_sleep_mv=5.0851e-05, bias_sleep_na=0.13009, sleep_trip_v=0.98659, park_low=3.0695, tail_parked=2.8946e-05, park_drop_mv=65.532, tail_parked_ua=28.946, sense=2.1113e-07, sense_ua=0.21113, park_high=3.3492, m2_vds_max=0.5619, m3_vds_max=0.57476, park_overshoot_mv=214.21, parkb_loss=8.8053e-08, vcas_loss=2.3335e-06, loss_low=3.135, bias_loss=1.0491e-10, parkb_loss_mv=8.8053e-05, vcas_loss_mv=0.0023335, loss_drop_mv=0.004 and 1 more |
-| ff_cold_low_c | sleep_high=3.465, parkb_sleep=3.5294e-08, vcas_sleep=6.9938e-09, tail_sleep=2.0602e-11, bias_h_sleep=2.6634e-08, bias_sleep=9.9561e-11, sleep_high_drop_mv=4.4409e-13, parkb_sleep_mv=3.5294e-05, vcas_sleep_mv=6.9938e-06, tail_sleep_na=0.020602, bias_h_sleep_mv=2.6634e-05, bias_sleep_na=0.099561, sleep_trip_v=1.0478, park_low=3.4257, tail_parked=2.9511e-05, park_drop_mv=39.294, tail_parked_ua=29.511, sense=4.8572e-07, sense_ua=0.48572, park_high=3.6826, m2_vds_max=0.596, m3_vds_max=0.61674, park_overshoot_mv=217.64, parkb_loss=4.0029e-08, vcas_loss=9.282e-07, loss_low=3.465, bias_loss=8.6648e-11, parkb_loss_mv=4.0029e-05, vcas_loss_mv=0.0009282, loss_drop_mv=0.001 and 1 more |
-| ff_hot_low_vdd | sleep_high=3.135, parkb_sleep=3.1115e-08, vcas_sleep=1.5777e-06, tail_sleep=1.4353e-09, bias_h_sleep=4.0548e-08, bias_sleep=1.6326e-10, sleep_high_drop_mv=0.001, parkb_sleep_mv=3.1115e-05, vcas_sleep_mv=0.0015777, tail_sleep_na=1.4353, bias_h_sleep_mv=4.0548e-05, bias_sleep_na=0.16326, sleep_trip_v=0.90883, park_low=3.0749, tail_parked=3.0059e-05, park_drop_mv=60.106, tail_parked_ua=30.059, sense=3.3287e-07, sense_ua=0.33287, park_high=3.3294, m2_vds_max=0.51553, m3_vds_max=0.5363, park_overshoot_mv=194.43, parkb_loss=7.148e-08, vcas_loss=1.7451e-06, loss_low=3.135, bias_loss=1.4448e-10, parkb_loss_mv=7.148e-05, vcas_loss_mv=0.0017451, loss_drop_mv=0.004 and 1 more |
-| tt_high_c | sleep_high=3.3, parkb_sleep=2.1884e-08, vcas_sleep=3.6778e-08, tail_sleep=4.8868e-11, bias_h_sleep=3.1364e-08, bias_sleep=1.109e-10, sleep_high_drop_mv=4.4409e-13, parkb_sleep_mv=2.1884e-05, vcas_sleep_mv=3.6778e-05, tail_sleep_na=0.048868, bias_h_sleep_mv=3.1364e-05, bias_sleep_na=0.1109, sleep_trip_v=1.0146, park_low=3.248, tail_parked=2.9224e-05, park_drop_mv=51.995, tail_parked_ua=29.224, sense=2.9479e-07, sense_ua=0.29479, park_high=3.5223, m2_vds_max=0.56903, m3_vds_max=0.58626, park_overshoot_mv=222.29, parkb_loss=5.4577e-08, vcas_loss=1.4716e-06, loss_low=3.3, bias_loss=9.0824e-11, parkb_loss_mv=5.4577e-05, vcas_loss_mv=0.0014716, loss_drop_mv=0.003 and 1 more |
-| tt_low_c | sleep_high=3.3, parkb_sleep=2.2366e-08, vcas_sleep=3.6769e-08, tail_sleep=4.8397e-11, bias_h_sleep=3.1357e-08, bias_sleep=1.109e-10, sleep_high_drop_mv=4.4409e-13, parkb_sleep_mv=2.2366e-05, vcas_sleep_mv=3.6769e-05, tail_sleep_na=0.048397, bias_h_sleep_mv=3.1357e-05, bias_sleep_na=0.1109, sleep_trip_v=1.0146, park_low=3.248, tail_parked=2.9224e-05, park_drop_mv=51.995, tail_parked_ua=29.224, sense=2.9479e-07, sense_ua=0.29479, park_high=3.5088, m2_vds_max=0.57852, m3_vds_max=0.59454, park_overshoot_mv=208.75, parkb_loss=5.4823e-08, vcas_loss=1.4725e-06, loss_low=3.3, bias_loss=9.0824e-11, parkb_loss_mv=5.4823e-05, vcas_loss_mv=0.0014725, loss_drop_mv=0.003 and 1 more |
+| ss_hot_high_c | sleep_high=3.135, parkb_sleep=1.6884e-05, vcas_sleep=6.8352e-07, tail_sleep=5.4018e-11, bias_h_sleep=3.3135e-07, bias_sleep=1.5807e-10, sleep_high_drop_mv=4.4409e-13, parkb_sleep_mv=0.016884, vcas_sleep_mv=0.00068352, tail_sleep_na=0.054018, bias_h_sleep_mv=0.00033135, bias_sleep_na=0.15807, sleep_trip_v=1.1293, park_low=3.0684, tail_parked=2.9391e-05, park_drop_mv=66.559, tail_parked_ua=29.391, sense=1.8907e-08, sense_ua=0.018907, park_high=3.35, m2_vds_max=0.56184, m3_vds_max=0.57526, park_overshoot_mv=215, parkb_loss=3.9696e-06, vcas_loss=2.8989e-06, loss_low=3.135, bias_loss=1.9044e-10, parkb_loss_mv=0.0039696, vcas_loss_mv=0.0028989, loss_drop_mv=0.003 and 1 more |
+| ff_cold_low_c | sleep_high=3.465, parkb_sleep=1.2077e-06, vcas_sleep=5.2432e-08, tail_sleep=1.8736e-11, bias_h_sleep=3.7119e-08, bias_sleep=8.7419e-11, sleep_high_drop_mv=4.4409e-13, parkb_sleep_mv=0.0012077, vcas_sleep_mv=5.2432e-05, tail_sleep_na=0.018736, bias_h_sleep_mv=3.7119e-05, bias_sleep_na=0.087419, sleep_trip_v=1.1923, park_low=3.4265, tail_parked=2.8938e-05, park_drop_mv=38.523, tail_parked_ua=28.938, sense=4.0941e-08, sense_ua=0.040941, park_high=3.686, m2_vds_max=0.5941, m3_vds_max=0.61567, park_overshoot_mv=220.95, parkb_loss=6.9978e-09, vcas_loss=1.968e-07, loss_low=3.465, bias_loss=1.2398e-10, parkb_loss_mv=6.9978e-06, vcas_loss_mv=0.0001968, loss_drop_mv=4.4409e-13 and 1 more |
+| ff_hot_low_vdd | sleep_high=3.135, parkb_sleep=9.846e-06, vcas_sleep=4.191e-07, tail_sleep=1.3426e-10, bias_h_sleep=1.9884e-07, bias_sleep=1.8838e-10, sleep_high_drop_mv=0.001, parkb_sleep_mv=0.009846, vcas_sleep_mv=0.0004191, tail_sleep_na=0.13426, bias_h_sleep_mv=0.00019884, bias_sleep_na=0.18838, sleep_trip_v=1.0585, park_low=3.0758, tail_parked=2.9589e-05, park_drop_mv=59.151, tail_parked_ua=29.589, sense=2.8969e-08, sense_ua=0.028969, park_high=3.328, m2_vds_max=0.51537, m3_vds_max=0.5364, park_overshoot_mv=193, parkb_loss=3.2649e-07, vcas_loss=1.5641e-06, loss_low=3.135, bias_loss=2.1633e-10, parkb_loss_mv=0.00032649, vcas_loss_mv=0.0015641, loss_drop_mv=0.004 and 1 more |
+| tt_high_c | sleep_high=3.3, parkb_sleep=6.6875e-06, vcas_sleep=2.7154e-07, tail_sleep=3.4726e-11, bias_h_sleep=1.3813e-07, bias_sleep=1.2086e-10, sleep_high_drop_mv=4.4409e-13, parkb_sleep_mv=0.0066875, vcas_sleep_mv=0.00027154, tail_sleep_na=0.034726, bias_h_sleep_mv=0.00013813, bias_sleep_na=0.12086, sleep_trip_v=1.1597, park_low=3.248, tail_parked=2.9224e-05, park_drop_mv=51.995, tail_parked_ua=29.224, sense=2.6609e-08, sense_ua=0.026609, park_high=3.5228, m2_vds_max=0.56838, m3_vds_max=0.5862, park_overshoot_mv=222.8, parkb_loss=1.6144e-07, vcas_loss=5.9855e-07, loss_low=3.3, bias_loss=1.5181e-10, parkb_loss_mv=0.00016144, vcas_loss_mv=0.00059855, loss_drop_mv=0.001 and 1 more |
+| tt_low_c | sleep_high=3.3, parkb_sleep=6.6871e-06, vcas_sleep=2.7153e-07, tail_sleep=3.5102e-11, bias_h_sleep=1.381e-07, bias_sleep=1.2081e-10, sleep_high_drop_mv=4.4409e-13, parkb_sleep_mv=0.0066871, vcas_sleep_mv=0.00027153, tail_sleep_na=0.035102, bias_h_sleep_mv=0.0001381, bias_sleep_na=0.12081, sleep_trip_v=1.1597, park_low=3.248, tail_parked=2.9224e-05, park_drop_mv=51.995, tail_parked_ua=29.224, sense=2.6609e-08, sense_ua=0.026609, park_high=3.5099, m2_vds_max=0.57777, m3_vds_max=0.59441, park_overshoot_mv=209.89, parkb_loss=1.614e-07, vcas_loss=5.9654e-07, loss_low=3.3, bias_loss=1.5181e-10, parkb_loss_mv=0.0001614, vcas_loss_mv=0.00059654, loss_drop_mv=0.001 and 1 more |
 
 ## tail_mirror
 
 | Corner | Figures |
 |---|---|
-| ss_hot_high_c | core_p=2.8808e-05, core_n=2.8808e-05, output_cm=1.0766, bias_supply=3.9378e-06, tail_ua_core=28.808, output_cm_v=1.0766, bias_ua=8.9378, code_up_final=2.8809e-05, code_up_settle=3.1339e-06, vbn_dip=0.20961, code_up_settle_ns=133.91, vbn_dip_v=0.20961, sleep_p=1.633e-09, sleep_n=1.633e-09, sleep_copy=5.0207e-09, sleep_tail_na=1.633, sleep_unclamped_na=5.0207, sleep_gate=3.2585e-06, sleep_gate_mv=0.0032585, sleep_bias=3.1111e-10, lost_bias=9.8509e-11, sleep_bias_na=0.31111, lost_bias_na=0.098509, mirror_v18=0.81566, logic_v18=1.7309, max_v18=1.7309, tail_ua_code15=28.808, tail_ua_code1=1.9457, mismatch_pct_code15=0, mismatch_pct_code1=1.1412e-08 and 1 more |
-| ff_cold_low_c | core_p=2.9351e-05, core_n=2.9351e-05, output_cm=1.3275, bias_supply=4.1374e-06, tail_ua_core=29.351, output_cm_v=1.3275, bias_ua=9.1374, code_up_final=2.9351e-05, code_up_settle=3.1206e-06, vbn_dip=0.19652, code_up_settle_ns=120.64, vbn_dip_v=0.19652, sleep_p=9.6948e-10, sleep_n=9.6948e-10, sleep_copy=5.2452e-09, sleep_tail_na=0.96948, sleep_unclamped_na=5.2452, sleep_gate=2.1817e-06, sleep_gate_mv=0.0021817, sleep_bias=2.4285e-10, lost_bias=7.7264e-11, sleep_bias_na=0.24285, lost_bias_na=0.077264, mirror_v18=1.0144, logic_v18=1.9077, max_v18=1.9077, tail_ua_code15=29.351, tail_ua_code1=1.9796, mismatch_pct_code15=0, mismatch_pct_code1=5.6082e-09 and 1 more |
-| ff_hot_low_vdd | core_p=2.9923e-05, core_n=2.9923e-05, output_cm=1.2182, bias_supply=4.0804e-06, tail_ua_core=29.923, output_cm_v=1.2182, bias_ua=9.0804, code_up_final=2.9923e-05, code_up_settle=3.1213e-06, vbn_dip=0.19969, code_up_settle_ns=121.31, vbn_dip_v=0.19969, sleep_p=1.9572e-09, sleep_n=1.957e-09, sleep_copy=4.5897e-09, sleep_tail_na=1.9572, sleep_unclamped_na=4.5897, sleep_gate=4.4879e-06, sleep_gate_mv=0.0044879, sleep_bias=3.1923e-10, lost_bias=1.391e-10, sleep_bias_na=0.31923, lost_bias_na=0.1391, mirror_v18=0.80835, logic_v18=1.7251, max_v18=1.7251, tail_ua_code15=29.923, tail_ua_code1=2.0199, mismatch_pct_code15=0, mismatch_pct_code1=0 and 1 more |
-| tt_high_c | core_p=2.9078e-05, core_n=2.9078e-05, output_cm=1.2161, bias_supply=4.0052e-06, tail_ua_core=29.078, output_cm_v=1.2161, bias_ua=9.0052, code_up_final=2.9078e-05, code_up_settle=3.1275e-06, vbn_dip=0.20758, code_up_settle_ns=127.46, vbn_dip_v=0.20758, sleep_p=1.4067e-09, sleep_n=1.4067e-09, sleep_copy=4.8838e-09, sleep_tail_na=1.4067, sleep_unclamped_na=4.8838, sleep_gate=2.6234e-06, sleep_gate_mv=0.0026233, sleep_bias=2.7625e-10, lost_bias=8.3816e-11, sleep_bias_na=0.27625, lost_bias_na=0.083816, mirror_v18=0.89859, logic_v18=1.8181, max_v18=1.8181, tail_ua_code15=29.078, tail_ua_code1=1.9628, mismatch_pct_code15=0, mismatch_pct_code1=0 and 1 more |
-| tt_low_c | core_p=2.9078e-05, core_n=2.9078e-05, output_cm=1.2161, bias_supply=4.0052e-06, tail_ua_core=29.078, output_cm_v=1.2161, bias_ua=9.0052, code_up_final=2.9078e-05, code_up_settle=3.1286e-06, vbn_dip=0.20758, code_up_settle_ns=128.61, vbn_dip_v=0.20758, sleep_p=1.4118e-09, sleep_n=1.4118e-09, sleep_copy=4.8838e-09, sleep_tail_na=1.4118, sleep_unclamped_na=4.8838, sleep_gate=2.636e-06, sleep_gate_mv=0.002636, sleep_bias=2.7625e-10, lost_bias=8.3816e-11, sleep_bias_na=0.27625, lost_bias_na=0.083816, mirror_v18=0.89925, logic_v18=1.8181, max_v18=1.8181, tail_ua_code15=29.078, tail_ua_code1=1.9628, mismatch_pct_code15=0, mismatch_pct_code1=0 and 1 more |
+| ss_hot_high_c | core_p=2.9252e-05, core_n=2.9252e-05, output_cm=1.0741, bias_supply=3.9978e-06, tail_ua_core=29.252, output_cm_v=1.0741, bias_ua=8.9978, code_up_final=2.9252e-05, code_up_settle=3.1881e-06, vbn_dip=0.2147, code_up_settle_ns=188.11, vbn_dip_v=0.2147, sleep_p=3.2988e-10, sleep_n=3.032e-10, sleep_copy=1.7169e-08, sleep_tail_na=0.32988, sleep_unclamped_na=17.169, sleep_gate=-7.1454e-08, sleep_gate_mv=-7.1454e-05, sleep_bias=4.5126e-10, lost_bias=1.4062e-10, sleep_bias_na=0.45126, lost_bias_na=0.14062, mirror_v18=0.74772, logic_v18=1.7307, max_v18=1.7307, tail_ua_code15=29.252, tail_ua_code1=1.9755, mismatch_pct_code15=0, mismatch_pct_code1=2.81e-09 and 1 more |
+| ff_cold_low_c | core_p=2.878e-05, core_n=2.878e-05, output_cm=1.33, bias_supply=4.0591e-06, tail_ua_core=28.78, output_cm_v=1.33, bias_ua=9.0591, code_up_final=2.878e-05, code_up_settle=3.1594e-06, vbn_dip=0.20724, code_up_settle_ns=159.37, vbn_dip_v=0.20724, sleep_p=9.8615e-10, sleep_n=9.8954e-10, sleep_copy=1.6077e-08, sleep_tail_na=0.98954, sleep_unclamped_na=16.077, sleep_gate=-6.7437e-08, sleep_gate_mv=-6.7437e-05, sleep_bias=3.3895e-10, lost_bias=1.0789e-10, sleep_bias_na=0.33895, lost_bias_na=0.10789, mirror_v18=0.73878, logic_v18=1.9083, max_v18=1.9083, tail_ua_code15=28.78, tail_ua_code1=1.9413, mismatch_pct_code15=0, mismatch_pct_code1=2.8595e-09 and 1 more |
+| ff_hot_low_vdd | core_p=2.9454e-05, core_n=2.9454e-05, output_cm=1.2208, bias_supply=4.0176e-06, tail_ua_core=29.454, output_cm_v=1.2208, bias_ua=9.0176, code_up_final=2.9455e-05, code_up_settle=3.1754e-06, vbn_dip=0.20077, code_up_settle_ns=175.36, vbn_dip_v=0.20077, sleep_p=3.5673e-10, sleep_n=2.7556e-10, sleep_copy=1.1401e-08, sleep_tail_na=0.35673, sleep_unclamped_na=11.401, sleep_gate=2.107e-07, sleep_gate_mv=0.0002107, sleep_bias=4.7129e-10, lost_bias=1.7874e-10, sleep_bias_na=0.47129, lost_bias_na=0.17874, mirror_v18=0.78173, logic_v18=1.7241, max_v18=1.7241, tail_ua_code15=29.454, tail_ua_code1=1.9884, mismatch_pct_code15=0, mismatch_pct_code1=1.6751e-08 and 1 more |
+| tt_high_c | core_p=2.9078e-05, core_n=2.9078e-05, output_cm=1.2161, bias_supply=4.0052e-06, tail_ua_core=29.078, output_cm_v=1.2161, bias_ua=9.0052, code_up_final=2.9079e-05, code_up_settle=3.173e-06, vbn_dip=0.20906, code_up_settle_ns=172.96, vbn_dip_v=0.20906, sleep_p=1.0494e-10, sleep_n=9.9281e-11, sleep_copy=1.0495e-08, sleep_tail_na=0.10494, sleep_unclamped_na=10.495, sleep_gate=-8.8396e-08, sleep_gate_mv=-8.8396e-05, sleep_bias=3.9792e-10, lost_bias=1.2179e-10, sleep_bias_na=0.39792, lost_bias_na=0.12179, mirror_v18=0.7032, logic_v18=1.8196, max_v18=1.8196, tail_ua_code15=29.078, tail_ua_code1=1.9628, mismatch_pct_code15=0, mismatch_pct_code1=8.4844e-09 and 1 more |
+| tt_low_c | core_p=2.9078e-05, core_n=2.9078e-05, output_cm=1.2161, bias_supply=4.0052e-06, tail_ua_core=29.078, output_cm_v=1.2161, bias_ua=9.0052, code_up_final=2.9079e-05, code_up_settle=3.1734e-06, vbn_dip=0.20906, code_up_settle_ns=173.4, vbn_dip_v=0.20906, sleep_p=1.0528e-10, sleep_n=9.9513e-11, sleep_copy=1.0495e-08, sleep_tail_na=0.10528, sleep_unclamped_na=10.495, sleep_gate=-8.8024e-08, sleep_gate_mv=-8.8024e-05, sleep_bias=3.9792e-10, lost_bias=1.2179e-10, sleep_bias_na=0.39792, lost_bias_na=0.12179, mirror_v18=0.70324, logic_v18=1.8196, max_v18=1.8196, tail_ua_code15=29.078, tail_ua_code1=1.9628, mismatch_pct_code15=0, mismatch_pct_code1=8.4844e-09 and 1 more |

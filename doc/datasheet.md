@@ -12,11 +12,12 @@ cycles, and READY tells the chip when the output has settled.
 - Third-order inverse Chebyshev response with 30 dB stopband and a notch near 2.5 times f-3dB
 - f-3dB of 4.69 MHz at code 15 (tt), tuned over 0.39 to 4.69 MHz by a 4-bit binary tail code
 - 0.22 mW at code 15 from 3.3 V and 1.8 V, with the reference current
-- Differential PSRR above 89 dB from DC to 1 MHz, worst of 20 mismatch samples
+- Differential PSRR above 86 dB from DC to 1 MHz, worst of 20 mismatch samples
 - HD3 of -78 dBc or better at 200 mVpp differential and f-3dB/10
 - Power-down with every core node parked at VDD, and wake-up to READY in 1.54 us at code 15
 - Parks itself while the 1.8 V supply is absent
-- Core of 27,066 um², with every capacitor built from one MIM unit
+- 0.27 uA at most asleep with the clock running, the sequencer included
+- Every analog cell drawn: core of 27,066 um² with every capacitor built from one MIM unit, and 4,605 um² for the tail, the park switches and two level shifters
 
 ## Block diagram
 
@@ -59,7 +60,7 @@ core and the sequencer are not shown to stay under their 1.95 V terminal limit.
 |---|---|
 | VDD | 3.465 V |
 | VDDL | 1.89 V |
-| Voltage between two terminals of a 1.8 V device, VDD applied before VDDL | 1.95 V (1.91 V reached at ff, 85 C) |
+| Voltage between two terminals of a 1.8 V device, VDD applied before VDDL | 1.95 V (1.92 V reached at ff, 85 C) |
 
 ## Recommended operating conditions
 
@@ -78,44 +79,47 @@ core and the sequencer are not shown to stay under their 1.95 V terminal limit.
 
 Unless noted, code 15, the conditions above, and the three sign-off corners tt (3.3 V, 1.8 V,
 27 C), ss_cold (ss, 3.135 V, 1.71 V, -40 C, high R and C) and ff_hot (ff, 3.465 V, 1.89 V, 85 C,
-low R and C). Typ is tt, and min and max are taken over the three corners. "Extracted" means the
-filter core simulated from its drawn layout with capacitance extracted by Magic, with the other
-analog cells as schematics. Every figure comes from `signoff run signoff/slateladder.toml` on
-a clean clone of commit 73ec764 unless its source names another run.
+low R and C). Typ is tt, and min and max are taken over the three corners. "Extracted" means that
+ladder_core, tail_mirror, park_switches and level_shifter are simulated from their drawn layouts
+with capacitance extracted by Magic. Every figure comes from `signoff run signoff/slateladder.toml`
+in the `.ci/run` on a clean clone of commit e15ffb9 unless its source names another run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| f-3dB | code 15 | 4.65 | 4.69 | 4.83 | MHz | extracted |
-| f-3dB at the corner crossings | code 15, five crossings outside CI | 3.66 | | 6.19 | MHz | extracted, `make crossings` |
-| f-3dB | code 1 | 0.386 | 0.390 | 0.407 | MHz | extracted |
+| f-3dB | code 15 | 4.69 | 4.69 | 4.76 | MHz | extracted |
+| f-3dB at the corner crossings | code 15, five crossings outside CI | 3.71 | | 6.09 | MHz | extracted, `make crossings` |
+| f-3dB | code 1 | 0.381 | 0.390 | 0.414 | MHz | extracted |
 | f-3dB ratio, code 15 over code 1 | | 11.4 | 12.0 | 12.5 | | extracted |
-| Notch frequency | code 15 | 11.7 | 11.8 | 12.2 | MHz | extracted, model bench |
+| Notch frequency | code 15 | 11.8 | 11.8 | 12.0 | MHz | extracted, model bench |
 | Attenuation at 4 times f-3dB | code 15 | 30.1 | 30.2 | 30.2 | dB | extracted |
 | Step overshoot | 20 mV step, worst of 20 mismatch samples | 9.8 | 9.9 | 10.0 | % | extracted |
 | DC gain | differential | -0.66 | -0.61 | -0.59 | dB | extracted |
 | Output common mode | 100 mV differential input | 0.86 | 1.22 | 1.55 | V | extracted (wake bench) |
-| Differential PSRR | DC to 1 MHz, worst of 20 mismatch samples | 89.3 | 89.8 | | dB | extracted |
+| Differential PSRR | DC to 1 MHz, worst of 20 mismatch samples | 86.8 | 87.4 | | dB | extracted |
 | HD3 | 200 mVpp differential at f-3dB/10 | -82.6 | -82.2 | -78.2 | dBc | extracted |
 | HD3 | 800 mVpp differential at f-3dB/10 | | -56.3 | | dBc | model (long spectra, tt) |
 | Input-referred noise | 1 kHz to f-3dB, tt, 27 C | | 47.8 | | uVrms | extracted, estimated from .noise |
 | Input-referred noise | 1 kHz to f-3dB, tt, 85 C | | 53.1 | | uVrms | extracted, estimated from .noise |
-| Power | code 15, all supplies and IREF | | 0.223 | | mW | extracted (wake bench) |
+| Power | code 15, all supplies and IREF | | 0.222 | | mW | extracted (wake bench) |
 | Wake-up time | EN to READY and output within 1%, code 15 | 1.54 | 1.54 | 1.54 | us | extracted with the sequencer |
-| Output error when READY rises | code 1 | 0.01 | 0.36 | 0.68 | % | extracted with the sequencer |
+| Output error when READY rises | code 1 | 0.06 | 0.36 | 0.68 | % | extracted with the sequencer |
 | Time to READY | EN to READY, code 1 | 7.34 | 7.34 | 7.34 | us | extracted with the sequencer |
-| Current asleep, analog | from VDD and VDDL, IREF excluded | 0.15 | 0.30 | 0.53 | uA | extracted (wake bench) |
-| Sequencer leakage asleep | Liberty of the routed netlist | 0.0001 | 0.0005 | 1.2 | uA | estimate, flow bench |
-| Model f-3dB against the extracted core | code 15 | 0.52 | 0.61 | 0.75 | % | model bench |
+| Current asleep, CLK running | whole macro from VDD and VDDL, EN low, CLK at 20 MHz, IREF excluded | 0.176 | 0.217 | 0.266 | uA | extracted, routed sequencer as transistors (sleep bench) |
+| Current asleep, CLK stopped | the same with CLK held low | 0.015 | 0.030 | 0.093 | uA | extracted, routed sequencer as transistors (sleep bench) |
+| Current asleep, analog part | VDD and VDDL of the analog level alone | 0.013 | 0.027 | 0.068 | uA | extracted (wake bench) |
+| VDDL sense release | VDDL rising slowly | 1.11 | 1.16 | 1.22 | V | extracted (park_switches bench) |
+| Model f-3dB against the extracted core | code 15 | 0.53 | 0.62 | 0.75 | % | model bench |
 
-The current asleep comes from the transistor benches, in which the co-simulated sequencer draws
-no current. Its own leakage is therefore added from the Liberty of the routed netlist, at
-tt_025C_1v80 for tt, ss_n40C_1v60 for ss_cold and ff_100C_1v95 for ff_hot. The last is hotter and at
-a higher supply than ff_hot, so the total of about 1.7 uA there is a pessimistic estimate.
+The current asleep is measured on the whole macro, the routed sequencer written as the kit's
+transistors, in a transient averaged over 20 whole clock periods. With CLK running, most of it is
+the clock gate's own clock pin (0.16 to 0.19 uA), and the rest is the VDDL sense and leakage. A chip
+that stops CLK while the macro sleeps draws the lower figure.
 
 ## Curves
 
 All curves are at tt and come from `make datasheet-plots` (benches/datasheet_plots.py), which runs
 the curves bench of benches/datasheet.toml and the noise bench, and reads the table of `make spectra`.
+They were drawn on the cells of commit e15ffb9, with every analog cell extracted.
 
 ![Response at codes 1, 4, 8 and 15](datasheet/response.png)
 
@@ -136,7 +140,8 @@ samples, which is about 89 dB and given in the table above.
 
 The sequencer runs from CLK on VDDL. EN passes two flip-flops, and a new CODE is accepted after two
 equal synchronised samples. EN low, RST_N low or CODE 0 force the SLEEP outputs at once, whatever
-the clock does.
+the clock does. While EN is low a clock gate stops every flip-flop, once any change of CODE
+has passed through to CODE_Q, so CLK may keep running while the macro sleeps.
 
 | State | PARK | BIAS_ON | READY | Leaves when |
 |---|---|---|---|---|
@@ -161,20 +166,41 @@ sequencer bench checks these cases around the model at every code (section on ve
 
 ## Layout
 
-The filter core is drawn in Magic and takes 395 x 68.5 um (27,066 um²). DRC is clean in KLayout's
-deck and in Magic's full rules, and LVS matches (`signoff run signoff/ladder_core.toml`).
+Every analog cell is drawn in Magic, netlisted as drawn, and has its own sign-off configuration, in
+which DRC is clean in KLayout's deck and in Magic's full rules and LVS matches.
+
+| Cell | Size | Area | Matching |
+|---|---|---|---|
+| ladder_core | 395 x 68.5 um | 27,066 um² | ABBA columns of M2 and M3, mirrored M1, antiparallel capacitor halves, C4 quad |
+| tail_mirror | 101.4 x 24.2 um | 2,455 um² | unit-finger array, every unit on the array's centroid, reference at the centre, end dummies |
+| park_switches | 47.2 x 36.6 um | 1,764 um² | P and N switches mirrored about one axis in one n-well |
+| level_shifter | 11.2 x 17.3 um | 193 um² | pull-ups and pull-downs each a mirrored pair; used twice |
 
 ![ladder_core layout](ladder_core_layout.png)
 
-The transistors sit in one deep n-well tied to VDD, each in a p-well island of its own tapped to its
-source. M2 and M3 are common-centroid ABBA columns. The capacitors are 24 square MIM units of 25.75 um.
-C1 to C3 are split in antiparallel halves, and the four C4 units form a common-centroid quad.
+The core's transistors sit in one deep n-well tied to VDD, each in a p-well island of its own tapped
+to its source. M2 and M3 are common-centroid ABBA columns. The capacitors are 24 square MIM units of
+25.75 um. C1 to C3 are split in antiparallel halves, and the four C4 units form a common-centroid
+quad.
 
-The sequencer is routed by the stock OpenROAD flow on sky130_fd_sc_hd (`make flow`, flow/run_flow.py).
-It has 188 cells on 4,324 um² of core. At 20 MHz with a 5% derate it has 37.6 ns of setup slack and
-0.16 ns of hold slack, the worst of the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
-corners, each timed alone on the extracted parasitics of the routed layout, with no routing, DRC or
-antenna violation.
+![tail_mirror layout](tail_mirror_layout.png)
+
+The tail's mirror units and reference are fingers of one size (w = 1 um, l = 2 um) in two rows. The
+two fingers of each unit sit at mirrored places about the array's centre, so every bit of both sides
+shares the array's centroid. The thick-oxide cascodes are mirrored about the same axis above the
+array, and the thin-oxide code switches lie in a band of their own.
+
+![park_switches layout](park_switches_layout.png)
+
+![level_shifter layout](level_shifter_layout.png)
+
+The sequencer is routed by the stock OpenROAD flow on sky130_fd_sc_hd (`make flow`, checked by
+flow/check_flow.py). It has 209 cells on a 69.92 x 70.72 um die with 4,384 um² of core, a kit clock
+gate at the root of its clock tree, and supplies named VDDL and VSS. Its outputs leave in bit order
+on the east edge and its inputs on the west edge, in metal3 every 6.8 um. At 20 MHz with a 5% derate
+it has 37.7 ns of setup slack and 0.15 ns of hold slack, the worst of the slow (ss, -40 C, 1.60 V)
+and fast (ff, -40 C, 1.95 V) Liberty corners, each timed alone on the extracted parasitics of the
+routed layout, with no routing, DRC or antenna violation.
 
 ## Application notes
 
@@ -199,11 +225,16 @@ antenna violation.
 
 | Check | Run | Result |
 |---|---|---|
-| Every row of the specification, three corners | `signoff run signoff/slateladder.toml` | SIGNOFF PASS |
+| Every row of the specification and the project's rows, three corners | `signoff run signoff/slateladder.toml` | SIGNOFF PASS |
 | DRC, LVS and f-3dB of the drawn core | `signoff run signoff/ladder_core.toml` | SIGNOFF PASS |
+| DRC, LVS and compliance of the drawn tail | `signoff run signoff/tail_mirror.toml` | SIGNOFF PASS |
+| DRC, LVS and parked drop of the drawn park switches | `signoff run signoff/park_switches.toml` | SIGNOFF PASS |
+| DRC, LVS and release delay of the drawn level shifter | `signoff run signoff/level_shifter.toml` | SIGNOFF PASS |
 | Self-checking bench and reset test of the RTL in Icarus | sequencer bench | 0 failures |
 | The same bench around the Verilog-A model in ngspice, wake-up at every code, code changes and EN drops | sequencer bench | 0 failures in 21 READY stretches |
 | The same bench on the routed netlist with unit delays | flow bench | 0 failures |
+| Pin places, supply names and output cells of the routed sequencer | flow bench | 0 off place, 0 wrong names, 0 wrong cells |
 | Model against the extracted core at every code, tt | `make code-sweep` | f-3dB within 0.7% |
 | Model wake-up settling against the transistors, codes 1 and 15 | `make code-sweep` | within 1.5 to 2.6% |
-| Planted faults (two in circuits, one in the layout, one in the logic) | both `signoff run`s | four of four caught |
+| Planted faults (two in circuits, two in layouts, one in the logic) | the `signoff run`s | five of five caught |
+| EN edges at every offset from a CLK edge, 0 to 49 ns in 1 ns steps, on the RTL and the routed netlist | sequencer and flow benches | 0 failures |

@@ -109,6 +109,51 @@ The core is drawn by layout/ladder_core.tcl (`make layout`). The runs named here
 - **The M3 fault patch had drifted.** Its layout hunk applied with a 2-line offset, and it was
   regenerated against the current script. (Run: `patch --dry-run -p1`.)
 
+## Drawn tail, park switches and level shifter
+
+These come from each block's own configuration (`signoff run signoff/tail_mirror.toml`,
+`park_switches.toml`, `level_shifter.toml`) and from `signoff sim` of the block benches on a copy of
+the whole-circuit configuration with the drawn cell added, before and after each change.
+
+- **Via enclosures failed DRC in both new scripts.** Magic cuts vias on a fixed grid, so a via drawn
+  at the minimum size on a metal stub that ended at the via centre broke the metal2 and metal3
+  enclosure rules (m2.5, via2.4a, via2.5), over 2,000 errors in the first tail run. Every via now
+  sits on a pad wider than the rules and every stub runs 0.25 um past it.
+- **A thin n-well sat 0.63 um from thick-oxide diffusion.** The code inverters' n-wells were too close
+  to the tail cascodes, against 0.825 um (hvi.5 with nsd/psd.5). The thin-oxide band was raised by
+  0.7 um. In park_switches a 1 um gap between two n-wells broke nwell.2a and nwell.8, and a bridging
+  n-well closed it.
+- **Wiring raised the code-edge kick in the tail.** With the CODE_Q and CODEB tracks side by side the
+  extraction gave 1.8 fF between them, about ten times the inverter's own gate-drain capacitance,
+  and logic_v18 read 1.944 V at ff_hot against 1.905 V on the schematic. VSS and VDDL tracks between
+  CODE_Q, CODEB and the gate lines cut the coupling to 0.32 fF and logic_v18 to 1.904 V.
+- **The level shifter's input tracks coupled its Miller kick.** IN and INB ran as parallel metal3
+  tracks with 1.5 fF between them, and max_v18 of the extracted shifter read 1.968 V at ff_hot.
+  Shorter tracks 1.5 um apart give 0.48 fF and 1.927 V.
+- **A kit buffer's inner node changes its name.** In a kind-analog configuration signoff extracts the
+  kit buffers of a deck and names their inner node a_27_47 instead of a_27_47#, so the probe voided
+  the tail and level shifter benches. Those two benches no longer probe the buffers' inner node, and
+  their logic_v18 and max_v18 cover the buffers' pins only. The stress bench still scans every 1.8 V
+  device of the macro, buffers included.
+- **The VDDL sense drew 0.5 uA at ff_hot.** Its l=8 pull-up fought the sense NMOS whenever VDDL was
+  present. The kit bins thick PMOS only up to l=20 (l=40 gave "could not find a valid modelname"),
+  so the pull-up is now four l=20 devices in series, which cuts the current to 0.044 uA at ff_hot.
+  With the NMOS at l=1 the trip point fell to 0.72 V at ff_hot, and at l=8 it is back near 1.1 V.
+  (Runs: a DC sweep of the sense alone in the three corners for l=1, 4 and 8 and for four and six
+  devices in series, then the park_switches bench.)
+- **SLEEP_H dipped low at power-up with the weak sense.** The 4 x l=20 pull-up lags the 1 us VDD ramp
+  at ss_cold, so SLEEP_H fell for 80 ns and sleep_trip_v read 0. A w=2 l=2 PMOS gate capacitor from
+  SENSE to VDD makes SENSE follow VDD, and SLEEP_H stays high for ramps from 20 ns to 2.5 us.
+- **Figures that moved when the three cells were drawn.** These are not failures, and each stays
+  within its limit. The worst 1.8 V terminal voltage is now the level shifter's BIAS_ON input
+  inverter (drain to source, 1.9205 V at ff_hot, against 1.9136 V on the core before), and the
+  level shifter bench's max_v18 reads 1.937 V at the ff, -40 C, low C crossing. PSRR, worst of 20,
+  fell from 89.3 to 86.8 dB at ff_hot. With the tail netlisted as drawn, its code-15 current moved by
+  +1.5% at ss, 85 C, high C and by -1.9% at ff, -40 C, low C, and f-3dB at ss_cold rose from 4.65 to
+  4.72 MHz. The crossings narrowed to 3.71 to 6.09 MHz. The tail's units are now single fingers with
+  the drawn junction areas, and which of those changes moves the current was not isolated. (Runs:
+  the CI run on e15ffb9 against the one on 73ec764, and `make crossings`.)
+
 ## Simulation
 
 - **Transient aborted at a clock edge.** The d_cosim wake-up deck stopped with "timestep too small"
@@ -209,3 +254,45 @@ These failures were shown by the measurement package's tests.
   0.14 nA at ss, -40 C. That is five times the earlier estimate and puts the macro's estimated
   current asleep at ff_hot over the plan's 1 uA. The ngspice benches can't see it, because d_cosim draws
   no current. (Run: the flow bench.)
+- **The port buffers lost their supplies.** Marking the output buffers dont_touch right after port
+  buffering left their power pins unconnected, so the CDL had unconnected supplies on all seven. The
+  hook after global placement connects them first. (Run: the first `make flow` with buf_2 ports.)
+- **Gear integration flipped the clock gate's latch.** With method=gear at a 0.5 ns step, the kit's
+  dlclkp_1 passed every other clock edge with its enable low, and the macro read 9.3 uA asleep instead
+  of 0.18 uA. The lone cell did the same. The sleep deck keeps the trapezoidal rule. (Run: the sleep
+  deck at tt by hand.)
+- **The sleep deck first took 10 minutes of CPU.** A 0.1 ns maximum step on the routed sequencer's
+  transistors was over the 600 s budget. One channel, KLU and a 1 ns maximum step bring it under two
+  minutes. The running current moves between 0.19 and 0.22 uA at tt for maximum steps of 0.1 to 5 ns,
+  and 1 ns gave the highest. (Run: the sleep bench at tt.)
+- **Editing the CDL script reran ORFS.** The flow's input list took every Tcl file under flow/. The
+  CDL script is now left out of it. (Run: `make -n flow`.)
+- **The Liberty leakage overstated the sequencer asleep.** The routed netlist as the kit's transistors
+  draws at most 0.043 uA from VDDL at ff_hot with the clock stopped (sleep bench), against 1.22 uA
+  from the ff_100C_1v95 Liberty. By hand in ngspice at ff_hot, one dfrtp_1 leaks 0.25 nA and one
+  clkbuf_16 1.1 nA. With the clock running, nearly all of the sequencer's current asleep is the clock
+  gate's own clock pin, 0.16 to 0.19 uA.
+
+## Clock gate
+
+A kit latch clock gate (dlclkp_1) at the root of the tree stops every flip-flop while asleep. Its
+enable is awake_n (RST_N and EN) or code_busy, which is true while CODE differs from code_meta or any
+stage of the code pipeline differs from the next. EN and CODE are asynchronous, so the gate can open
+or close close to a clock edge and pass a shortened pulse. That pulse can't corrupt a register:
+
+- With EN or RST_N low, the EN synchroniser and the state and count registers are held in their
+  asynchronous clear, which no clock pulse can disturb.
+- code_busy holds the clock on, synchronously, until the code pipeline has settled. The gate can
+  therefore close, or open again at an edge of EN or CODE, only while code_sync, code_last and CODE_Q
+  each have D equal to Q.
+- When EN rises on the stopped clock, the state register's D is SLEEP, its reset value, and
+  en_sync's D is the cleared en_meta, so neither the release nor a shortened pulse changes them.
+- The only registers that a shortened first or last pulse can reach with D unequal to Q are en_meta
+  and code_meta, the synchronisers' first stages, which are built for it. A disturbed pipeline stage
+  would make code_busy true and reopen the gate on the next low phase of CLK.
+
+The Icarus bench and the gate-level bench move EN's rise and fall, a CODE change asleep and a
+one-period EN pulse over every offset from 0 to 49 ns after a rising CLK edge in 1 ns steps, offset 0
+in the edge's own time step, and count gated clock edges asleep. A gate forced open gave 200
+failures, an enable of awake_n alone 148 and code_busy alone 393 (runs of the Icarus bench on patched
+copies). The correct design gives 0.
