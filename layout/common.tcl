@@ -10,14 +10,21 @@ proc via {type x y {half 0.16}} {
     rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc place {cell name x y {orient 0}} {
+# Places a cell with its centre at x, y, or its lower-left corner there with anchor "corner",
+# and returns its width and height.
+proc place {cell name x y {orient 0} {anchor centre}} {
     box values 0 0 0 0
     getcell $cell $orient
     identify $name
     select cell $name
     lassign [box values] x1 y1 x2 y2
-    move to [expr {$x - ($x2 - $x1) / 2.0}] [expr {$y - ($y2 - $y1) / 2.0}]
+    if {$anchor eq "corner"} {
+        move to $x $y
+    } else {
+        move to [expr {$x - ($x2 - $x1) / 2.0}] [expr {$y - ($y2 - $y1) / 2.0}]
+    }
     select clear
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
 proc ring {x1 y1 x2 y2 diff contact} {

@@ -41,17 +41,6 @@ source layout/common.tcl
 # across banks.
 set terms {}
 
-proc put {cell name x y {orient 0}} {
-    box values 0 0 0 0
-    getcell $cell $orient
-    identify $name
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to $x $y
-    select clear
-    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-}
-
 # Array bank, over both rows; K and T are filled in below their bands.
 set banks [dict create \
     A [list -2.45 VBN -1.75 GATE0 -1.05 GATE1 -0.35 DN 0.35 DP 1.05 GATE2 1.75 GATE3 2.45 VSS] \
@@ -87,7 +76,7 @@ proc device {bank key name x y nets {flip 0}} {
         invp {p lv 0.42 0.15 1} invn {n lv 0.42 0.15 1} mos_cap {n lv 2 2 1} on {n lv 1 0.5 1}
         off {n lv 0.42 0.5 1} sink {n lv 1 2 2}
     } $key] type oxide w l nf
-    lassign [put $cell($key) $name $x $y [expr {$flip ? "h" : 0}]] width height
+    lassign [place $cell($key) $name $x $y [expr {$flip ? "h" : 0}] corner] width height
     lassign $nets drain gate source body
     set x0 [expr {$x + $width / 2.0}]
     set y0 [expr {$y + $height / 2.0}]
