@@ -1,13 +1,22 @@
-PYTHON  ?= python3
+SYSTEM_PYTHON ?= python3
+VENV    := build/venv
+PYTHON  := $(CURDIR)/$(VENV)/bin/python
 SIGNOFF ?= signoff
 XSCHEM  ?= xschem
 HOME    ?= $(CURDIR)/build/home
+
+# PYTHON ENVIRONMENT
+# The packages go into a virtual environment under build/, because the system's python3 may be
+# externally managed (PEP 668). Its bin/ leads PATH, so the benches' own python3 commands under
+# signoff take it too. System site packages stay visible, and pip fetches only what is missing.
+export VIRTUAL_ENV := $(CURDIR)/$(VENV)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 NETLIST := build/xschem/slateladder.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlist test pytest signoff crossings mismatch datasheet-plots clean
+.PHONY: all setup netlist test pytest signoff crossings mismatch startup-low datasheet-plots clean
 
 all: netlist cosim layout model flow
 
@@ -30,6 +39,8 @@ $(NETLIST): xschem/slateladder.sch xschem/slateladder_analog.sch $(wildcard xsch
 
 # SET-UP
 setup:
+	@mkdir -p build
+	test -x $(PYTHON) || $(SYSTEM_PYTHON) -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # TESTS
@@ -49,6 +60,12 @@ crossings: all
 
 mismatch: all
 	$(PYTHON) benches/mismatch.py
+
+# LOW-RANGE START-UP AT CODE 1 OUTSIDE CI
+# About 740 us of simulated time on the drawn cells at tt, over an hour of one core. CI runs the
+# same case on the model.
+startup-low: all
+	$(SIGNOFF) sim signoff/slateladder.toml startup --corner tt --at range=1 --out build/startup_low
 
 # DATASHEET CURVES OUTSIDE CI
 # The distortion curve reads the table that make spectra writes.

@@ -18,7 +18,7 @@ ven en_in 0 pwl(0 0 1.0125u 0 1.0135u {vdd_logic})
 xen en_in 0 0 vddl vddl en sky130_fd_sc_hd__buf_2
 
 * SEQUENCER AT CODE 15
-xseq clk rst_n en vddl vddl vddl vddl park bias_on ready code_q3 code_q2 code_q1 code_q0 vddl 0 sequencer
+xseq clk rst_n en 0 vddl vddl vddl vddl park bias_on ready range_q code_q3 code_q2 code_q1 code_q0 vddl 0 sequencer
 
 * LEVEL SHIFTER INPUT LOADS
 cpark park 0 10f

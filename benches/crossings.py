@@ -7,14 +7,17 @@ from pathlib import Path
 CONFIG = "benches/crossings.toml"
 CORNERS = ["ss_hot_high_c", "ff_cold_low_c", "ff_hot_low_vdd", "tt_high_c", "tt_low_c"]
 BENCHES = ["ac", "level_shifter", "park_switches", "tail_mirror"]
+# The ac bench runs in both ranges, RANGE low (0) and high (1). The other benches take no range.
+RANGES = {"ac": [0, 1]}
 OUTPUT = Path("doc/crossings.md")
-SUMMARY = re.compile(r"^(\w+) (\w+)(?: mismatch)?: (.*)$")
+SUMMARY = re.compile(r"^(\w+) (\w+)(?: [\w.]+=[\w.+-]+)*(?: mismatch)?: (.*)$")
 SECTION = re.compile(r"^## (\w+)$", re.MULTILINE)
 
 HEADER = """# Corner crossings
 
 This file is written by `make crossings` (benches/crossings.py), which runs each block's shortest
-bench once with `signoff sim benches/crossings.toml BENCH --corner CORNER`, with ladder_core,
+bench once with `signoff sim benches/crossings.toml BENCH --corner CORNER`, the ac bench once in each
+range (`--at range=0` and `--at range=1`), with ladder_core,
 tail_mirror, park_switches and level_shifter extracted from their layouts. The crossings are not CI corners, so
 the figures are recorded here and judged by hand against the specification. A bench that failed to
 run is listed with its message. `python3 benches/crossings.py --bench NAME` reruns one bench and
@@ -30,9 +33,11 @@ keeps the other sections as they were recorded.
 """
 
 
-def run(bench, corner):
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
-                          capture_output=True, text=True)
+def run(bench, corner, selected=None):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
+    if selected is not None:
+        command += ["--at", f"range={selected}"]
+    done = subprocess.run(command, capture_output=True, text=True)
     for line in done.stdout.splitlines():
         match = SUMMARY.match(line)
         if match and match.group(1) == bench and match.group(2) == corner:
@@ -63,10 +68,12 @@ def main(argv=None):
             continue
         sections.append(f"\n## {bench}\n\n| Corner | Figures |\n|---|---|")
         for corner in CORNERS:
-            figures = run(bench, corner)
-            failed += figures.startswith("no figures") or "ngspice" in figures
-            sections.append(f"| {corner} | {figures} |")
-            print(f"{bench} {corner}: {figures}", flush=True)
+            for selected in RANGES.get(bench, [None]):
+                label = corner if selected is None else f"{corner}, range {selected}"
+                figures = run(bench, corner, selected)
+                failed += figures.startswith("no figures") or "ngspice" in figures
+                sections.append(f"| {label} | {figures} |")
+                print(f"{bench} {label}: {figures}", flush=True)
     OUTPUT.write_text("\n".join(sections) + "\n")
     print(f"wrote {OUTPUT}; {failed} runs gave no figures")
     return 1 if failed else 0

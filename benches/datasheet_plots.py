@@ -1,5 +1,6 @@
 import csv
 import fnmatch
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -18,20 +19,34 @@ from measure.noise import device_generators, gain_curve, instance_path  # noqa: 
 from measure.raw import read_plot  # noqa: E402
 
 OUTPUT = ROOT / "doc/datasheet"
-CURVES = ROOT / "build/signoff/datasheet.sim.curves/spec/curves/tt"
+RUNS = ROOT / "build/datasheet"
 NOISE = ROOT / "build/signoff/slateladder.sim.noise/spec/noise/tt_temp_27"
 SPECTRA = ROOT / "build/model/spectra.csv"
 NOISE_DEVICES = ["xdut.x_core.*", "xdut.x_tail.*", "rs*"]
 SHOWN_CODES = (1, 4, 8, 15)
+OUTPUT_NODE = re.compile(r"([tm])p(\d+)")  # positive output of the transistors (t) or the model (m)
 SIZE = (5.0, 3.2)
 
+# RANGES
+# file suffix, frequency unit and its scale, frequency limits of the response
+RANGES = {0: ("", "MHz", 1e6, (1e4, 1e9)), 1: ("_low", "kHz", 1e3, (10, 1e8))}
+TITLES = {0: "5 MHz range", 1: "low range"}
 
-def simulate(config, bench):
-    done = subprocess.run(["signoff", "sim", config, bench, "--corner", "tt"], cwd=ROOT, capture_output=True,
-                          text=True)
+
+def simulate(config, bench, *options):
+    done = subprocess.run(["signoff", "sim", config, bench, "--corner", "tt", *options], cwd=ROOT,
+                          capture_output=True, text=True)
     print(done.stdout.strip().splitlines()[-1] if done.stdout.strip() else done.stderr[-500:])
     if done.returncode != 0:
-        raise MeasureError(f"signoff sim {config} {bench} exited with {done.returncode}")
+        raise MeasureError(f"signoff sim {config} {bench} {' '.join(options)} exited with {done.returncode}")
+
+
+def curves_folder(low):
+    """The curves bench's run folder at tt in one range."""
+    found = sorted((RUNS / f"curves{RANGES[low][0]}/spec/curves").glob("tt*"))
+    if len(found) != 1:
+        raise MeasureError(f"expected one tt run of the curves bench in range {low}, found {len(found)}")
+    return found[0]
 
 
 def save(figure, name):
@@ -51,42 +66,59 @@ def f3db(frequency, gain_db):
     return frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** fraction
 
 
-def response():
-    plot = read_plot(CURVES / "response.raw", "ac")
-    frequency = np.real(plot.axis())
-    gains = {}
-    for code in range(1, 16):
-        for kind, prefix in (("transistors", "t"), ("model", "m")):
-            values = plot.difference(f"{prefix}p{code}", f"{prefix}n{code}")
-            gains[kind, code] = 20 * np.log10(np.abs(values))
+def response_gains(folder):
+    """Frequency and differential gain in dB of each code, transistors and model, from the grouped runs."""
+    frequency, gains = None, {}
+    for path in sorted(folder.glob("response_*.raw")):
+        plot = read_plot(path, "ac")
+        axis = np.real(plot.axis())
+        if frequency is None:
+            frequency = axis
+        elif len(axis) != len(frequency) or not np.allclose(axis, frequency):
+            raise MeasureError(f"{path} has another frequency axis than the first response run")
+        for name in plot.names():
+            match = OUTPUT_NODE.fullmatch(name)
+            if match:
+                prefix, code = match.group(1), int(match.group(2))
+                values = plot.difference(f"{prefix}p{code}", f"{prefix}n{code}")
+                gains["transistors" if prefix == "t" else "model", code] = 20 * np.log10(np.abs(values))
+    missing = [(kind, code) for code in range(1, 16) for kind in ("transistors", "model") if (kind, code) not in gains]
+    if frequency is None or missing:
+        raise MeasureError(f"the response runs in {folder} lack {missing[:4] or 'every code'}")
+    return frequency, gains
+
+
+def response(low):
+    suffix, unit, scale, limits = RANGES[low]
+    frequency, gains = response_gains(curves_folder(low))
 
     figure, axes = plt.subplots(figsize=SIZE)
     for index, code in enumerate(SHOWN_CODES):
         color = f"C{index}"
         axes.semilogx(frequency, gains["transistors", code], color=color, label=f"code {code}")
         axes.semilogx(frequency, gains["model", code], color=color, linestyle="--")
-    axes.set(xlabel="frequency (Hz)", ylabel="gain (dB)", ylim=(-80, 5), xlim=(1e4, 1e9))
-    axes.set_title("Response at tt: extracted core (solid), model (dashed)", fontsize=9)
+    axes.set(xlabel="frequency (Hz)", ylabel="gain (dB)", ylim=(-80, 5), xlim=limits)
+    axes.set_title(f"Response at tt, {TITLES[low]}: extracted core (solid), model (dashed)", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
-    save(figure, "response")
+    save(figure, f"response{suffix}")
 
     codes = np.arange(1, 16)
     figure, axes = plt.subplots(figsize=SIZE)
     for kind, marker in (("transistors", "o"), ("model", "x")):
-        cutoffs = [f3db(frequency, gains[kind, code]) / 1e6 for code in codes]
+        cutoffs = [f3db(frequency, gains[kind, code]) / scale for code in codes]
         axes.plot(codes, cutoffs, marker=marker, label="extracted core" if kind == "transistors" else "model")
-        print(f"f-3dB {kind}: " + " ".join(f"{value:.3f}" for value in cutoffs))
-    axes.set(xlabel="code", ylabel="f-3dB (MHz)", xticks=codes)
-    axes.set_title("f-3dB against code at tt", fontsize=9)
+        print(f"f-3dB {TITLES[low]}, {kind} ({unit}): " + " ".join(f"{value:.4g}" for value in cutoffs))
+    axes.set(xlabel="code", ylabel=f"f-3dB ({unit})", xticks=codes)
+    axes.set_title(f"f-3dB against code at tt, {TITLES[low]}", fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
-    save(figure, "f3db_code")
+    save(figure, f"f3db_code{suffix}")
     return frequency, gains
 
 
 def supply_rejection(frequency, gains):
-    plot = read_plot(CURVES / "supply.raw", "ac")
+    plot = read_plot(curves_folder(0) / "supply.raw", "ac")
     supply_frequency = np.real(plot.axis())
     supply_db = 20 * np.log10(np.abs(plot.difference("tp15", "tn15")))
     signal_db = float(np.interp(1e3, frequency, gains["transistors", 15]))
@@ -138,7 +170,7 @@ def distortion():
 
 
 def wake():
-    plot = read_plot(CURVES / "wake.raw", "transient")
+    plot = read_plot(curves_folder(0) / "wake.raw", "transient")
     time = plot.axis() * 1e6
     figure, (logic, analog) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.3), sharex=True)
     logic.plot(time, plot.node("xch.en"), label="EN")
@@ -155,9 +187,12 @@ def wake():
 
 def main():
     OUTPUT.mkdir(parents=True, exist_ok=True)
-    simulate("benches/datasheet.toml", "curves")
+    for low in RANGES:
+        options = ["--out", str(RUNS / f"curves{RANGES[low][0]}")] + (["--at", "range=1"] if low else [])
+        simulate("benches/datasheet.toml", "curves", *options)
     simulate("signoff/slateladder.toml", "noise")
-    frequency, gains = response()
+    frequency, gains = response(0)
+    response(1)
     supply_rejection(frequency, gains)
     noise_density()
     wake()

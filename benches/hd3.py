@@ -27,8 +27,8 @@ rsp in_p inp 1k
 rsn in_n inn 1k
 
 * MACRO AT CODE 15
-xctl park bias_on c3 c2 c1 c0 vddl 0 static_controls code=15
-xdut inp inn outp outn iref park bias_on c0 c1 c2 c3 vdd vddl 0 slateladder_analog
+xctl park bias_on range_q c3 c2 c1 c0 vddl 0 static_controls code=15 range=%(range)d
+xdut inp inn outp outn iref park bias_on c0 c1 c2 c3 range_q vdd vddl 0 slateladder_analog
 clp outp 0 1p
 cln outn 0 1p
 """
@@ -38,7 +38,7 @@ AC = """slateladder f-3dB for the distortion run
 %(channel)s
 .control
 set num_threads=1
-ac dec 100 10k 100meg
+ac dec 100 %(start)g 100meg
 let gain = vdb(outp, outn)
 let cut = gain[0] - 3
 meas ac f3db_hz when gain = cut fall=1
@@ -59,12 +59,30 @@ write tone.raw v(outp) v(outn)
 """
 
 
+def signal_range():
+    """The range of the run, 0 (5 MHz) or 1 (low), from SIGNOFF_RANGE; 0 when it is not set."""
+    text = os.environ.get("SIGNOFF_RANGE")
+    if text is None:
+        return 0
+    try:
+        number = float(text)
+    except ValueError:
+        number = None
+    if number not in (0.0, 1.0):
+        raise MeasureError(f"SIGNOFF_RANGE is {text!r}, not 0 or 1")
+    return int(number)
+
+
 def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/hd3"))
     includes = spice.macro_includes()
+    selected = signal_range()
 
+    # The low range cuts off near 60 kHz, so its sweep starts lower to keep the reference flat.
     source = "vinp in_p cm dc 0 ac 0.5\nvinn in_n cm dc 0 ac 0.5 180"
-    values = spice.run(AC % {"includes": includes, "channel": CHANNEL % {"source": source}}, folder, "ac")
+    channel = CHANNEL % {"source": source, "range": selected}
+    values = spice.run(AC % {"includes": includes, "channel": channel, "start": 100 if selected else 10e3},
+                       folder, "ac")
     f3db = spice.printed(values, "f3db_hz")
     figure("f3db_mhz", f3db / 1e6)
 
@@ -72,12 +90,13 @@ def main(argv=None):
     tone = f3db / 10
     period = 1 / tone
     source = f"vinp in_p cm sin(0 50m {tone:.6g})\nvinn in_n cm sin(0 -50m {tone:.6g})"
-    deck = TRAN % {"includes": includes, "channel": CHANNEL % {"source": source},
+    deck = TRAN % {"includes": includes, "channel": CHANNEL % {"source": source, "range": selected},
                    "step": period / STEPS_PER_PERIOD, "stop": (SETTLE_PERIODS + PERIODS + 0.25) * period}
     spice.run(deck, folder, "tone")
 
     plot = read_plot(folder / "tone.raw", "transient")
     result = hd3(plot.axis(), plot.difference("outp", "outn"), tone, SETTLE_PERIODS * period, PERIODS)
+    figure("range", selected)
     figure("tone_khz", tone / 1e3)
     figure("fundamental_mv", result.fundamental * 1e3)
     figure("hd3_dbc", result.hd3_dbc)

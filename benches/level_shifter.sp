@@ -26,7 +26,7 @@ xlsbias bias_on bias_h biasb_h vddl vdd 0 level_shifter
 * LOADS
 xsw xp xn yp yn outp outn vcas parkb_h biasb_h bias_h sleep_h vddl vdd 0 park_switches
 xcore inp inn xp xn yp yn outp outn vdd 0 ladder_core_parasitic
-xtail outp outn iref vcas vddl vddl vddl vddl bias_h sleep_h vddl vdd 0 tail_mirror
+xtail outp outn iref vcas vddl vddl vddl vddl 0 bias_h sleep_h vddl vdd 0 tail_mirror
 vinp inp 0 {vdd-0.5}
 vinn inn 0 {vdd-0.5}
 iref vdd iref 5u

@@ -1,11 +1,14 @@
 import csv
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 CONFIG = "signoff/slateladder.toml"
 BENCHES = ["psrr", "step"]
+# psrr runs in both ranges: low_psrr is its row in the low range.
+ROWS = ["psrr", "stability", "low_psrr"]
 SAMPLES = 200
 OUT = Path("build/mismatch")
 OUTPUT = Path("doc/mismatch.md")
@@ -14,7 +17,7 @@ HEADER = """# Mismatch
 
 This file is written by `make mismatch` (benches/mismatch.py), which runs the psrr and step benches
 at tt with {samples} fixed-seed mismatch samples by
-`signoff sim {config} {benches} --corner tt --samples {samples}`. Every analog cell is extracted
+`signoff sim {config} {benches} --corner tt --samples {samples}`, psrr in both ranges. Every analog cell is extracted
 from its layout, and the closing line of `signoff sim` below names any cell that is a schematic. The
 verdict lines are those that it printed, and every sample's figure is listed below them, failing
 ones too.
@@ -40,7 +43,7 @@ def main():
     for row in rows:
         counts[row["row"]] += 1
     short = [f"{name} has {count} samples" for name, count in counts.items() if count != SAMPLES]
-    if not rows or short or len(counts) != len(BENCHES) or not verdicts:
+    if not rows or short or sorted(counts) != sorted(ROWS) or not verdicts:
         print(f"mismatch: incomplete results in {values}: {'; '.join(short) or 'no rows or verdicts'}",
               file=sys.stderr)
         return 1
@@ -51,7 +54,9 @@ def main():
     units = {row["row"]: row["unit"] for row in rows}
     table = {}
     for row in rows:
-        table.setdefault(row["where"], {})[row["row"]] = f"{float(row['value']):.4g}"
+        sample = re.search(r"sample \d+$", row["where"])
+        where = sample.group(0) if sample else row["where"]
+        table.setdefault(where, {})[row["row"]] = f"{float(row['value']):.4g}"
     closing = [line for line in done.stdout.splitlines() if line.startswith("Not a sign-off.")]
     sections.append(f"\nsignoff sim closed with: {closing[-1] if closing else 'no closing line'}\n")
     sections.append("## Samples\n")

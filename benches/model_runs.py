@@ -16,6 +16,8 @@ CONFIG = "signoff/slateladder.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 VDD_LOGIC = {"tt": 1.8, "ss_cold": 1.71, "ff_hot": 1.89}
 DOC = ROOT / "doc/model.md"
+# Extra options of every signoff sim here, such as --schematic while a drawn cell lags its netlist
+SIM_FLAGS = os.environ.get("MODEL_SIM_FLAGS", "").split()
 
 WAKE = """slateladder model wake-up from park release
 .include {header}
@@ -37,8 +39,10 @@ WAKE_COPY = """rsp{tag} in_p inp{tag} 1k
 rsn{tag} in_n inn{tag} 1k
 vpark{tag} park{tag} 0 pwl(0 {{vdd_logic}} {release:.6g} {{vdd_logic}} {edge:.6g} 0)
 vbias{tag} bias{tag} 0 {{vdd_logic}}
+vrange{tag} range{tag} 0 0
 {codes}
-nmodel{tag} inp{tag} inn{tag} outp{tag} outn{tag} park{tag} bias{tag} q3_{tag} q2_{tag} q1_{tag} q0_{tag} vdd 0 {card}
+nmodel{tag} inp{tag} inn{tag} outp{tag} outn{tag} park{tag} bias{tag} range{tag} q3_{tag} q2_{tag} q1_{tag} q0_{tag} vdd 0 \
+{card}
 clp{tag} outp{tag} 0 1p
 cln{tag} outn{tag} 0 1p"""
 
@@ -49,8 +53,8 @@ WAKE_STOP = {15: 4e-6, 1: 14e-6}
 def signoff_sim(bench_name, corner):
     """Run one bench at one corner under signoff and return its folder, kept apart, and its figures."""
     out = ROOT / f"build/model/signoff/{bench_name}_{corner}"
-    done = subprocess.run(["signoff", "sim", CONFIG, bench_name, "--corner", corner, "--out", str(out)], cwd=ROOT,
-                          capture_output=True, text=True)
+    done = subprocess.run(["signoff", "sim", CONFIG, bench_name, "--corner", corner, "--out", str(out), *SIM_FLAGS],
+                          cwd=ROOT, capture_output=True, text=True)
     source = out / f"spec/{bench_name}/{corner}"
     if done.returncode != 0 or not source.is_dir():
         raise MeasureError(f"signoff sim {bench_name} at {corner} failed: {done.stdout[-800:]}{done.stderr[-800:]}")
@@ -104,12 +108,19 @@ def transistor_wake(bench_name, corner):
     folder, figures = signoff_sim(bench_name, corner)
     if "diff_settle_us" not in figures:
         raise MeasureError(f"the {bench_name} bench printed no diff_settle_us at {corner}")
+    return park_release(bench_name, corner, folder, figures)
+
+
+def park_release(bench_name, corner, folder, figures):
+    """Rerun a wake or startup run in folder with the park release measured, after EN in us."""
     deck = (folder / "run.sp").read_text()
     saves = re.compile(r"^save v\(outp\) v\(outn\)", re.MULTILINE)
     if not saves.search(deck) or deck.count(".endc") != 1:
         raise MeasureError(f"the {bench_name} deck has no save line for the outputs, or not one .endc")
     # PARK is a net of the channel, or of the macro once the sequencer sits inside it
-    park = "xch.xdut.park" if re.search(r"^x_seq ", deck, re.MULTILINE) else "xch.park"
+    top = ROOT / "build/xschem/slateladder.spice"
+    inside = any(re.search(r"^x_seq ", text, re.MULTILINE) for text in (deck, top.read_text() if top.is_file() else ""))
+    park = "xch.xdut.park" if inside else "xch.park"
     deck = saves.sub(f"save v(outp) v(outn) v({park})", deck, count=1)
     deck = deck.replace(".endc", f"meas tran park_time when v({park})={VDD_LOGIC[corner] / 2} fall=last\n"
                                  "let park_us = (park_time - en_time) * 1e6\nprint park_us\n.endc")

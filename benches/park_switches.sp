@@ -26,6 +26,7 @@ xbufcode0 vddl 0 0 vddl vddl code_q0 sky130_fd_sc_hd__buf_2
 xbufcode1 vddl 0 0 vddl vddl code_q1 sky130_fd_sc_hd__buf_2
 xbufcode2 vddl 0 0 vddl vddl code_q2 sky130_fd_sc_hd__buf_2
 xbufcode3 vddl 0 0 vddl vddl code_q3 sky130_fd_sc_hd__buf_2
+xbufrange 0 0 0 vddl vddl range_q sky130_fd_sc_hd__buf_2
 
 * SHIFTERS
 xlspark park park_h parkb_h vddl vdd 0 level_shifter
@@ -42,7 +43,7 @@ vtailp outp tailp 0
 vtailn outn tailn 0
 * vtail_supply carries the tail cell's own bias current, IREF apart.
 vtail_supply vdd vdd_tail 0
-xtail tailp tailn iref vcas code_q0 code_q1 code_q2 code_q3 bias_h sleep_h vddl vdd_tail 0 tail_mirror
+xtail tailp tailn iref vcas code_q0 code_q1 code_q2 code_q3 range_q bias_h sleep_h vddl vdd_tail 0 tail_mirror
 vinp inp 0 pwl(0 0 0.5u 0 1.5u {vdd-0.5})
 vinn inn 0 pwl(0 0 0.5u 0 1.5u {vdd-0.5})
 iref vdd iref pwl(0 0 0.5u 0 1.5u 5u)

@@ -1,5 +1,6 @@
 slateladder differential supply rejection at code 15
 
+.param range=0
 .include common/macro.spice
 .include common/controls.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -17,8 +18,8 @@ rsp in_p inp 1k
 rsn in_n inn 1k
 
 * MACRO AT CODE 15
-xctl park bias_on c3 c2 c1 c0 vddl 0 static_controls code=15
-xdut inp inn outp outn iref park bias_on c0 c1 c2 c3 vdd vddl 0 slateladder_analog
+xctl park bias_on range_q c3 c2 c1 c0 vddl 0 static_controls code=15 range={range}
+xdut inp inn outp outn iref park bias_on c0 c1 c2 c3 range_q vdd vddl 0 slateladder_analog
 clp outp 0 1p
 cln outn 0 1p
 
@@ -26,6 +27,7 @@ cln outn 0 1p
 set num_threads=1
 
 * SIGNAL GAIN
+* 1 kHz lies in the passband of both ranges.
 ac dec 10 1k 1k
 let signal = mag(v(outp) - v(outn))
 

@@ -37,6 +37,7 @@ vddl vddl 0 {vdd_logic}
 vclk clk_l 0 pulse(0 {vdd_logic} 0 1n 1n 24n 50n)
 vrst rst_l 0 pwl(0 0 0.2u 0 0.201u {vdd_logic})
 ven en_l 0 pwl(%(enable)s)
+vrange range_l 0 0
 vcode3 code3_l 0 pwl(%(code3)s)
 vcode2 code2_l 0 pwl(%(code2)s)
 vcode1 code1_l 0 pwl(%(code1)s)
@@ -46,14 +47,15 @@ vcode0 code0_l 0 pwl(%(code0)s)
 xclk   clk_l   0 0 vddl vddl clk   sky130_fd_sc_hd__buf_2
 xrst   rst_l   0 0 vddl vddl rst_n sky130_fd_sc_hd__buf_2
 xen    en_l    0 0 vddl vddl en    sky130_fd_sc_hd__buf_2
+xrange range_l 0 0 vddl vddl range sky130_fd_sc_hd__buf_2
 xcode3 code3_l 0 0 vddl vddl code3 sky130_fd_sc_hd__buf_2
 xcode2 code2_l 0 0 vddl vddl code2 sky130_fd_sc_hd__buf_2
 xcode1 code1_l 0 0 vddl vddl code1 sky130_fd_sc_hd__buf_2
 xcode0 code0_l 0 0 vddl vddl code0 sky130_fd_sc_hd__buf_2
 
 * SEQUENCER AND FILTER MODEL
-xseq clk rst_n en code3 code2 code1 code0 park bias_on ready code_q3 code_q2 code_q1 code_q0 vddl 0 sequencer
-nfilter inp inn outp outn park bias_on code_q3 code_q2 code_q1 code_q0 vdd 0 slateladder_tt
+xseq clk rst_n en range code3 code2 code1 code0 park bias_on ready range_q code_q3 code_q2 code_q1 code_q0 vddl 0 sequencer
+nfilter inp inn outp outn park bias_on range_q code_q3 code_q2 code_q1 code_q0 vdd 0 slateladder_tt
 cready ready 0 5f
 
 * SOURCE, 1 KOHM PER SIDE, +100 MV DIFFERENTIAL

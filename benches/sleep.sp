@@ -7,10 +7,10 @@ slateladder current asleep with the routed sequencer as kit transistors
 * MACRO WITH THE ROUTED SEQUENCER
 * Wired as the top-level schematic wires the sequencer to the analog level.
 * The routed subcircuit's ports are in write_cdl's order, which the flow checks.
-.subckt macro_routed INP INN OUTP OUTN IREF CLK RST_N EN CODE3 CODE2 CODE1 CODE0 READY VDD VDDL VSS
-xseq BIAS_ON CLK CODE0 CODE1 CODE2 CODE3 CODE_Q0 CODE_Q1 CODE_Q2 CODE_Q3 EN PARK READY RST_N VSS VDDL
-+ wake_sequencer
-xanalog INP INN OUTP OUTN IREF PARK BIAS_ON CODE_Q0 CODE_Q1 CODE_Q2 CODE_Q3 VDD VDDL VSS slateladder_analog
+.subckt macro_routed INP INN OUTP OUTN IREF CLK RST_N EN RANGE CODE3 CODE2 CODE1 CODE0 READY VDD VDDL VSS
+xseq BIAS_ON CLK CODE0 CODE1 CODE2 CODE3 CODE_Q0 CODE_Q1 CODE_Q2 CODE_Q3 EN PARK RANGE RANGE_Q READY RST_N VSS
++ VDDL wake_sequencer
+xanalog INP INN OUTP OUTN IREF PARK BIAS_ON CODE_Q0 CODE_Q1 CODE_Q2 CODE_Q3 RANGE_Q VDD VDDL VSS slateladder_analog
 .ends macro_routed
 
 * SUPPLIES AND REFERENCE
@@ -33,6 +33,7 @@ vrst rst_l 0 pwl(0 0 0.2u 0 0.201u {vdd_logic})
 xclk   clk_l      run_l 0 0 vddl_logic vddl_logic clk sky130_fd_sc_hd__and2_1
 xrst   rst_l      0 0 vddl_logic vddl_logic rst_n sky130_fd_sc_hd__buf_2
 xen    0          0 0 vddl_logic vddl_logic en    sky130_fd_sc_hd__buf_2
+xrange 0          0 0 vddl_logic vddl_logic range sky130_fd_sc_hd__buf_2
 xcode3 vddl_logic 0 0 vddl_logic vddl_logic code3 sky130_fd_sc_hd__buf_2
 xcode2 vddl_logic 0 0 vddl_logic vddl_logic code2 sky130_fd_sc_hd__buf_2
 xcode1 vddl_logic 0 0 vddl_logic vddl_logic code1 sky130_fd_sc_hd__buf_2
@@ -43,8 +44,8 @@ vcm cm 0 {vdd-0.5}
 rsp cm inp 1k
 rsn cm inn 1k
 
-* MACRO AT CODE 15
-xdut inp inn outp outn iref clk rst_n en code3 code2 code1 code0 ready vdd vddl 0 macro_routed
+* MACRO AT CODE 15 IN THE 5 MHZ RANGE
+xdut inp inn outp outn iref clk rst_n en range code3 code2 code1 code0 ready vdd vddl 0 macro_routed
 clp outp 0 1p
 cln outn 0 1p
 cready ready 0 5f
@@ -53,6 +54,10 @@ cready ready 0 5f
 * at a 0.5 ns step the kit's clock gate passed every other edge with its enable low.
 .option klu
 
+* TIME STEP
+* The step is 1 ns. That is too coarse for the kit's flip-flops to count, but asleep no register
+* changes once CODE_Q holds code 15, and the checks below show CODE_Q held and the outputs parked
+* over both windows, so the figure stands.
 .control
 set num_threads=1
 save vdd#branch vddl#branch v(xdut.park) v(xdut.bias_on) v(ready) v(xdut.code_q0) v(xdut.code_q3) v(clk)

@@ -1,5 +1,6 @@
 slateladder wake-up at code 1 with the sequencer
 
+.param range=0
 .include common/macro.spice
 .include ../cells/wake_sequencer.spice
 .include common/channel.spice
@@ -11,6 +12,7 @@ vddl vddl 0 {vdd_logic}
 iref vdd iref 5u
 
 * CODE, CLOCK, RESET AND ENABLE
+vrange range_l 0 {range*vdd_logic}
 vcode3 code3_l 0 0
 vcode2 code2_l 0 0
 vcode1 code1_l 0 0
@@ -28,20 +30,28 @@ rsp in_p inp 1k
 rsn in_n inn 1k
 
 * CHANNEL AT CODE 1
-xch inp inn outp outn ready iref clk_l rst_l en_l code3_l code2_l code1_l code0_l vdd vddl vddl 0 channel
+xch inp inn outp outn ready iref clk_l rst_l en_l range_l code3_l code2_l code1_l code0_l vdd vddl vddl 0 channel
 clp outp 0 1p
 cln outn 0 1p
 cready ready 0 5f
 
+* RUN LENGTH
+* The settle count of code 1 in the low range puts READY about 685 us after EN, so that run goes to
+* 740 us at a coarser step bound and takes its final values over the last 20 us. It runs outside CI
+* (make startup-low).
+.csparam stop_time = {range > 0.5 ? 740u : 14u}
+.csparam final_from = {range > 0.5 ? 720u : 13u}
+.csparam max_step = {range > 0.5 ? 5n : 1n}
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(ready) v(xch.en)
-tran 1n 14u 0 1n
+tran 1n $&stop_time 0 $&max_step
 
 let diff = v(outp) - v(outn)
 let common = (v(outp) + v(outn)) / 2
-meas tran diff_final avg diff from=13u to=14u
-meas tran cm_final avg common from=13u to=14u
+meas tran diff_final avg diff from=$&final_from to=$&stop_time
+meas tran cm_final avg common from=$&final_from to=$&stop_time
 meas tran en_time when v(xch.en)=0.9 rise=1
 meas tran ready_time when v(ready)=0.9 rise=1
 meas tran diff_ready find diff at=ready_time

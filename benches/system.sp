@@ -11,6 +11,7 @@ vddl vddl 0 {vdd_logic}
 iref vdd iref 5u
 
 * CODE, CLOCK, RESET AND ENABLE
+vrange range_l 0 0
 vcode3 code3_l 0 {vdd_logic}
 vcode2 code2_l 0 {vdd_logic}
 vcode1 code1_l 0 {vdd_logic}
@@ -32,7 +33,7 @@ rsp in_p inp 1k
 rsn in_n inn 1k
 
 * CHANNEL AT CODE 15
-xch inp inn outp outn ready iref clk_l rst_l en_l code3_l code2_l code1_l code0_l vdd vddl vddl 0 channel
+xch inp inn outp outn ready iref clk_l rst_l en_l range_l code3_l code2_l code1_l code0_l vdd vddl vddl 0 channel
 clp outp 0 1p
 cln outn 0 1p
 cready ready 0 5f

@@ -24,6 +24,7 @@ xbufcode0 code_low 0 0 vddl vddl code_q0 sky130_fd_sc_hd__buf_2
 xbufcode1 code_high 0 0 vddl vddl code_q1 sky130_fd_sc_hd__buf_2
 xbufcode2 code_high 0 0 vddl vddl code_q2 sky130_fd_sc_hd__buf_2
 xbufcode3 code_high 0 0 vddl vddl code_q3 sky130_fd_sc_hd__buf_2
+xbufrange 0 0 0 vddl vddl range_q sky130_fd_sc_hd__buf_2
 
 * REFERENCE CURRENT
 iref vdd iref 5u
@@ -33,7 +34,7 @@ iref vdd iref 5u
 vbias_supply vdd vdd_tail 0
 vtailp outp tailp 0
 vtailn outn tailn 0
-xtail tailp tailn iref vcas code_q0 code_q1 code_q2 code_q3 bias_h sleep_h vddl vdd_tail 0 tail_mirror
+xtail tailp tailn iref vcas code_q0 code_q1 code_q2 code_q3 range_q bias_h sleep_h vddl vdd_tail 0 tail_mirror
 
 * PARK AND CLAMPS
 xlspark park park_h parkb_h vddl vdd 0 level_shifter
@@ -51,8 +52,8 @@ cloadn outn 0 1p
 * The core's pw2dn diodes give a false DC operating point (X at VDD), so the code currents and
 * the compliance are taken in DC from a second copy that sinks from vcomp. Its VCAS has no clamp
 * and its bias is always on, so the transient also shows that the SLEEP_H gate pull-downs alone
-* cut the tail. Its codes toggle at 2 ns and 8 ns for the fine-step edge run, and its DC values
-* are altered per code.
+* cut the tail. Its codes and RANGE toggle at 2 ns and 8 ns for the fine-step edge run, and its
+* DC values are altered per code and range.
 irefc vdd irefc 5u
 vcomp comp 0 1
 vcompp comp compp 0
@@ -65,14 +66,21 @@ xbufcodec0 codec_in0 0 0 vddl vddl codec_q0 sky130_fd_sc_hd__buf_2
 xbufcodec1 codec_in1 0 0 vddl vddl codec_q1 sky130_fd_sc_hd__buf_2
 xbufcodec2 codec_in2 0 0 vddl vddl codec_q2 sky130_fd_sc_hd__buf_2
 xbufcodec3 codec_in3 0 0 vddl vddl codec_q3 sky130_fd_sc_hd__buf_2
-xtailc compp compn irefc vcasc codec_q0 codec_q1 codec_q2 codec_q3 vdd sleep_h vddl vdd 0 tail_mirror
+vrangec rangec_in 0 dc 0 pwl(0 0 2n 0 3n {vdd_logic} 8n {vdd_logic} 9n 0)
+xbufrangec rangec_in 0 0 vddl vddl rangec_q sky130_fd_sc_hd__buf_2
+vsupplyc vdd vdd_tailc 0
+xtailc compp compn irefc vcasc codec_q0 codec_q1 codec_q2 codec_q3 rangec_q vdd sleep_h vddl vdd_tailc 0 tail_mirror
 
 .control
 set num_threads=1
 save v(vdd) v(vddl) v(outp) v(outn) v(vcas) v(sleep_h) v(bias_h) i(vtailp) i(vtailn) i(vbias_supply) i(vcompp)
 + v(xtail.dp) v(xtail.dn) v(xtail.vbn) v(xtail.biasn) v(xtail.gate0) v(xtail.gate1) v(xtail.gate2)
-+ v(xtail.gate3)
-tran 0.5n 7u
++ v(xtail.gate3) v(xtail.shuntg)
+
+* A 2 ns step keeps the extracted run, with the shunt's 528 fingers in both copies, inside its CPU
+* budget. Against 0.5 ns it moved code_up_settle_ns by about 1%, and the code edges' kicks come
+* from the 5 ps run below.
+tran 2n 7u
 
 * RUNNING AT CODE 15 INTO THE CORE
 meas tran core_p avg i(vtailp) from=0.5u to=1u
@@ -124,11 +132,11 @@ let lost_bias_na = lost_bias * 1e9
 print sleep_bias_na lost_bias_na
 
 * 1.8 V STRESS, POWER-DOWN
-* The mirror units, the reference and the bias sink have their terminals among these nodes and
-* VSS, so the widest spread at each instant bounds every terminal pair.
+* The mirror units, the reference, the shunt and both bias sinks have their terminals among these
+* nodes and VSS, so the widest spread at each instant bounds every terminal pair.
 let mirror_hi = 0 * v(vddl)
 let mirror_lo = 0 * v(vddl)
-foreach node xtail.dp xtail.dn xtail.vbn xtail.biasn xtail.gate0 xtail.gate1 xtail.gate2 xtail.gate3
+foreach node xtail.dp xtail.dn xtail.vbn xtail.biasn xtail.gate0 xtail.gate1 xtail.gate2 xtail.gate3 xtail.shuntg
   let mirror_hi = (mirror_hi + v($node) + abs(mirror_hi - v($node))) / 2
   let mirror_lo = (mirror_lo + v($node) - abs(mirror_lo - v($node))) / 2
 end
@@ -141,16 +149,16 @@ set comp_cm = $&output_cm
 
 * 1.8 V STRESS, CODE EDGES
 * The 5 ps step resolves the Miller kicks of the code buffers and inverters, which a coarser
-* step overstates. The code switches, inverters and buffers have their terminals within
-* one group, VDDL and VSS. The buffers' inner nodes are not probed, because an extracted
+* step overstates. The code and range switches, inverters and buffers have their terminals
+* within one group, VDDL and VSS. The buffers' inner nodes are not probed, because an extracted
 * configuration names them without the kit netlist's '#'. The stress bench covers them.
 save v(vddl) v(codec_in0) v(codec_q0) v(codec_q1) v(codec_q2) v(codec_q3) v(xtailc.codeb0)
 + v(xtailc.codeb1) v(xtailc.codeb2) v(xtailc.codeb3) v(xtailc.gate0) v(xtailc.gate1) v(xtailc.gate2)
-+ v(xtailc.gate3) v(xtailc.vbn)
++ v(xtailc.gate3) v(xtailc.vbn) v(rangec_q) v(xtailc.rangeb) v(xtailc.shuntg)
 tran 5p 14n
 let logic_hi = v(vddl)
 let logic_lo = 0 * v(vddl)
-foreach node codec_in0 codec_q0 codec_q1 codec_q2 codec_q3 xtailc.codeb0 xtailc.codeb1 xtailc.codeb2 xtailc.codeb3 xtailc.gate0 xtailc.gate1 xtailc.gate2 xtailc.gate3 xtailc.vbn
+foreach node codec_in0 codec_q0 codec_q1 codec_q2 codec_q3 xtailc.codeb0 xtailc.codeb1 xtailc.codeb2 xtailc.codeb3 xtailc.gate0 xtailc.gate1 xtailc.gate2 xtailc.gate3 xtailc.vbn rangec_q xtailc.rangeb xtailc.shuntg
   let logic_hi = (logic_hi + v($node) + abs(logic_hi - v($node))) / 2
   let logic_lo = (logic_lo + v($node) - abs(logic_lo - v($node))) / 2
 end
@@ -166,6 +174,8 @@ alter vcomp dc=$comp_cm
 op
 set code15_p = $&i(vcompp)
 set code15_n = $&i(vcompn)
+let unit_vds = (v(xtailc.dp) + v(xtailc.dn) - abs(v(xtailc.dp) - v(xtailc.dn))) / 2
+set unit_vds = $&unit_vds
 alter vcodec1 dc=0
 alter vcodec2 dc=0
 alter vcodec3 dc=0
@@ -174,17 +184,43 @@ let tail_ua_code15 = ($code15_p + $code15_n) / 2 * 1e6
 let tail_ua_code1 = (i(vcompp) + i(vcompn)) / 2 * 1e6
 let mismatch_pct_code15 = abs($code15_p - $code15_n) / ($code15_p + $code15_n) * 200
 let mismatch_pct_code1 = abs(i(vcompp) - i(vcompn)) / (i(vcompp) + i(vcompn)) * 200
-print tail_ua_code15 tail_ua_code1 mismatch_pct_code15 mismatch_pct_code1
+let unit_vds_v = $unit_vds
+print tail_ua_code15 tail_ua_code1 mismatch_pct_code15 mismatch_pct_code1 unit_vds_v
 
 * COMPLIANCE
-* Swept down from the output common mode at code 15.
+* Swept down from the output common mode at code 15. ngspice falls back on gmin stepping at every
+* point of this sweep, so it takes 10 mV steps, and the crossing is interpolated between them.
 alter vcodec1 dc=$logic_high
 alter vcodec2 dc=$logic_high
 alter vcodec3 dc=$logic_high
-dc vcomp $comp_cm 0.1 -2m
+dc vcomp $comp_cm 0.1 -10m
 let comp_ua = i(vcompp) * 1e6
 let target = comp_ua[0] * 0.99
 meas dc compliance_v find v(comp) when comp_ua=$&target fall=1
+
+* LOW RANGE
+* Taken at the 5 MHz range's output common mode, the lower of the two ranges. The VDS of the
+* mirror units is the lower of DP and DN.
+alter vcomp dc=$comp_cm
+alter vrangec dc=$logic_high
+op
+set low_p = $&i(vcompp)
+set low_n = $&i(vcompn)
+let unit_vds_low = (v(xtailc.dp) + v(xtailc.dn) - abs(v(xtailc.dp) - v(xtailc.dn))) / 2
+set unit_vds_low = $&unit_vds_low
+set vcas_low = $&v(vcasc)
+set bias_low = $&i(vsupplyc)
+alter vcodec1 dc=0
+alter vcodec2 dc=0
+alter vcodec3 dc=0
+op
+let tail_ua_low_code15 = ($low_p + $low_n) / 2 * 1e6
+let tail_ua_low_code1 = (i(vcompp) + i(vcompn)) / 2 * 1e6
+let low_ratio = tail_ua_low_code15 / tail_ua_low_code1
+let unit_vds_low_v = $unit_vds_low
+let vcas_low_v = $vcas_low
+let bias_low_ua = $bias_low * 1e6
+print tail_ua_low_code15 tail_ua_low_code1 low_ratio unit_vds_low_v vcas_low_v bias_low_ua
 .endc
 
 .end

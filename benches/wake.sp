@@ -1,5 +1,6 @@
 slateladder wake-up at code 15 with the sequencer
 
+.param range=0
 .include common/macro.spice
 .include ../cells/wake_sequencer.spice
 .include common/channel.spice
@@ -15,6 +16,7 @@ vref vref 0 {vdd}
 iref vref iref 5u
 
 * CODE, CLOCK, RESET AND ENABLE
+vrange range_l 0 {range*vdd_logic}
 vcode3 code3_l 0 {vdd_logic}
 vcode2 code2_l 0 {vdd_logic}
 vcode1 code1_l 0 {vdd_logic}
@@ -32,21 +34,30 @@ rsp in_p inp 1k
 rsn in_n inn 1k
 
 * CHANNEL AT CODE 15
-xch inp inn outp outn ready iref clk_l rst_l en_l code3_l code2_l code1_l code0_l vdd vddl vddl_logic 0 channel
+xch inp inn outp outn ready iref clk_l rst_l en_l range_l code3_l code2_l code1_l code0_l vdd vddl vddl_logic 0 channel
 clp outp 0 1p
 cln outn 0 1p
 cready ready 0 5f
+
+* RUN LENGTH
+* The low range's settle count at code 15 puts READY about 118 us after EN, so its run stops about
+* 15 us later and takes its final values and power over the last 5 us, at a coarser step bound.
+* The 5 MHz range runs to 4 us after EN.
+.csparam stop_time = {range > 0.5 ? 134u : 5u}
+.csparam final_from = {range > 0.5 ? 129u : 4.5u}
+.csparam power_from = {range > 0.5 ? 129u : 4u}
+.csparam max_step = {range > 0.5 ? 5n : 1n}
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(ready) v(xch.en) v(vdd) v(vddl) v(vddl_logic) v(vref) vdd#branch vddl#branch
 + vlogic#branch vref#branch
-tran 1n 5u 0 1n
+tran 1n $&stop_time 0 $&max_step
 
 let diff = v(outp) - v(outn)
 let common = (v(outp) + v(outn)) / 2
-meas tran diff_final avg diff from=4.5u to=5u
-meas tran cm_final avg common from=4.5u to=5u
+meas tran diff_final avg diff from=$&final_from to=$&stop_time
+meas tran cm_final avg common from=$&final_from to=$&stop_time
 let diff_out = abs(diff - diff_final) - 0.01 * abs(diff_final)
 let cm_out = abs(common - cm_final) - 0.01 * abs(cm_final)
 meas tran en_time when v(xch.en)=0.9 rise=1
@@ -55,7 +66,7 @@ meas tran diff_time when diff_out=0 cross=last
 meas tran cm_time when cm_out=0 cross=last
 let macro_power = -(v(vdd) * vdd#branch + v(vddl) * vddl#branch)
 let supply_power = macro_power - v(vref) * vref#branch - v(vddl_logic) * vlogic#branch
-meas tran power avg supply_power from=4u to=5u
+meas tran power avg supply_power from=$&power_from to=$&stop_time
 
 * SLEEP CURRENT
 * CODE_Q takes code 15 at 0.35 us, so the window holds the parked macro at code 15 until EN rises.
@@ -67,10 +78,11 @@ let diff_settle_us = (diff_time - en_time) * 1e6
 let cm_settle_us = (cm_time - en_time) * 1e6
 let wake_us = max(ready_us, max(diff_settle_us, cm_settle_us))
 let power_mw = power * 1e3
+let power_uw = power * 1e6
 let output_cm_v = cm_final
 let output_diff_mv = diff_final * 1e3
 let sleep_ua = sleep_current * 1e6
-print wake_us ready_us diff_settle_us cm_settle_us power_mw output_cm_v output_diff_mv sleep_ua
+print wake_us ready_us diff_settle_us cm_settle_us power_mw power_uw output_cm_v output_diff_mv sleep_ua
 .endc
 
 .end

@@ -1,4 +1,4 @@
-.subckt tail_mirror OUTP OUTN IREF VCAS CODE_Q0 CODE_Q1 CODE_Q2 CODE_Q3 BIAS_H SLEEP_H VDDL VDD VSS
+.subckt tail_mirror OUTP OUTN IREF VCAS CODE_Q0 CODE_Q1 CODE_Q2 CODE_Q3 RANGE_Q BIAS_H SLEEP_H VDDL VDD VSS
 
 * REFERENCE
 * Five fingers at the centre of the mirror array.
@@ -14,7 +14,10 @@ xrefcas IREF IREF VBN VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 p
 * BIAS_H low opens the sink branch and pulls BIASP to VDD, so both branches are off asleep and
 * the VCAS clamp carries no current. park_switches forces BIAS_H low while VDDL is absent.
 xbiassink BIASN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xbiasen BIASE BIAS_H BIASN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* At l = 0.5 the kit gives this fully-on switch negative channel noise with the low range's bias,
+* which leaves .noise with a NaN. At l = 2 its noise stays positive, and its few mV of drop still
+* don't matter under the cascode.
+xbiasen BIASE BIAS_H BIASN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbiascas BIASP IREF BIASE VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbiasdiode BIASP BIASP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbiasoff BIASP BIAS_H VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -130,11 +133,93 @@ xoff3 GATE3 CODEB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.12
 xcapq3 VSS CODE_Q3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcapb3 VSS CODEB3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* LOW-RANGE SHUNT
+* 528 fingers of the reference's own size (w = 1 um, l = 2 um) take 528/533 of IREF in the low
+* range and put code 15 near 61 kHz at tt. Fingers of 5.25 um sat in another bin of the kit and
+* spread the crossings from 40.1 to 99.2 kHz. Twelve rows of 44, six below the array and six above
+* it, share the reference's centroid. The drains stay on VBN and only the gates are switched,
+* because in weak inversion 1 mV on a series switch moves the split by 3 to 4%.
+xshunt0 VBN SHUNTG VSS VSS tail_mirror_shunt_row
+xshunt1 VBN SHUNTG VSS VSS tail_mirror_shunt_row
+xshunt2 VBN SHUNTG VSS VSS tail_mirror_shunt_row
+xshunt3 VBN SHUNTG VSS VSS tail_mirror_shunt_row
+xshunt4 VBN SHUNTG VSS VSS tail_mirror_shunt_row
+xshunt5 VBN SHUNTG VSS VSS tail_mirror_shunt_row
+xshunt6 VBN SHUNTG VSS VSS tail_mirror_shunt_row
+xshunt7 VBN SHUNTG VSS VSS tail_mirror_shunt_row
+xshunt8 VBN SHUNTG VSS VSS tail_mirror_shunt_row
+xshunt9 VBN SHUNTG VSS VSS tail_mirror_shunt_row
+xshunt10 VBN SHUNTG VSS VSS tail_mirror_shunt_row
+xshunt11 VBN SHUNTG VSS VSS tail_mirror_shunt_row
+xinvpr RANGEB RANGE_Q VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvnr RANGEB RANGE_Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcapqr VSS RANGE_Q VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcapbr VSS RANGEB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xshon SHUNTG RANGE_Q VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshoff SHUNTG RANGEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* LOW-RANGE BIAS SINK
+* Mirrors the shunt into the cascode bias at about 0.9 uA, while xbiassink falls with VBN to about
+* 20 nA. VCAS then stays near its 5 MHz value and settles inside the 4-cycle BIAS state.
+xbiaslow BIASN SHUNTG VSS VSS sky130_fd_pr__nfet_01v8 w=84 l=2 nf=16 ad=12.18 as=13.702 pd=88.64 ps=99.72
+
 * SLEEP PULL-DOWNS
 * With VDDL absent both code switches are off, so these hold the gate lines at VSS.
 xsleep0 GATE0 SLEEP_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsleep1 GATE1 SLEEP_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsleep2 GATE2 SLEEP_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsleep3 GATE3 SLEEP_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsleepr SHUNTG SLEEP_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends tail_mirror
+
+* SHUNT ROW
+* One drawn row, finger by finger. A single nf = 44 instance gave other figures than the drawn
+* fingers at the ss and ff corners (43.0 against 46.9 kHz and 95.0 against 84.4 kHz at the
+* crossings).
+.subckt tail_mirror_shunt_row D G S B
+xfinger0 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger1 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger2 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger3 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger4 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger5 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger6 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger7 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger8 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger9 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger10 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger11 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger12 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger13 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger14 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger15 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger16 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger17 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger18 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger19 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger20 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger21 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger22 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger23 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger24 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger25 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger26 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger27 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger28 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger29 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger30 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger31 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger32 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger33 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger34 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger35 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger36 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger37 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger38 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger39 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger40 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger41 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger42 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfinger43 D G S B sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends tail_mirror_shunt_row

@@ -20,7 +20,7 @@ CDL = WORK / "wake_sequencer.cdl"
 SDC = ROOT / "flow" / "wake_sequencer.sdc"
 PINS = ROOT / "flow" / "pins.tcl"
 WRAPPER = ROOT / "cells" / "wake_sequencer.spice"
-OUTPUTS = ["PARK", "BIAS_ON", "READY", "CODE_Q[3]", "CODE_Q[2]", "CODE_Q[1]", "CODE_Q[0]"]
+OUTPUTS = ["PARK", "BIAS_ON", "READY", "RANGE_Q", "CODE_Q[3]", "CODE_Q[2]", "CODE_Q[1]", "CODE_Q[0]"]
 
 # Timing at slow and fast, each alone. Leakage at tt, ss_cold and ff_hot:
 # ss_n40C_1v60 stands for ss_cold and ff_100C_1v95 for ff_hot, the nearest

@@ -39,6 +39,12 @@ export SLOW_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# CLOCK TREE
+# The tree is built on the gated clock alone. Left to itself, CTS splits CLK into a tree for the
+# AND and one for the latch and balances them with delay buffers, eight clkbuf_16 in all that
+# toggle with the gate closed and drew about 15 uA from VDDL in READY.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets gated_clock
+
 # TIMING REPAIR AFTER THE TREE
 # SDC_FILE is unset by the CTS step, so the post-CTS hook reads it under its own name.
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -6,8 +6,8 @@ set pin_layer      met3
 set pin_pitch      6.80                 ;# ten met3 tracks
 set pin_first      14.62                ;# met3 track 21
 set pin_size       {0.80 0.30}
-set pins_east      {CODE_Q[0] CODE_Q[1] CODE_Q[2] CODE_Q[3] READY BIAS_ON PARK}
-set pins_west      {CODE[0] CODE[1] CODE[2] CODE[3] EN RST_N CLK}
+set pins_east      {CODE_Q[0] CODE_Q[1] CODE_Q[2] CODE_Q[3] RANGE_Q READY BIAS_ON PARK}
+set pins_west      {CODE[0] CODE[1] CODE[2] CODE[3] RANGE EN RST_N CLK}
 
 # PLACEMENT
 # Sourced by the floorplan step, where the die is known. place_pin fixes each

@@ -15,7 +15,7 @@ set_timing_derate -late 1.05
 # DRIVERS AND LOADS
 # Inputs come from the chip's own logic, and outputs go to the kit buffers
 # ahead of the macro's level shifters, with about 10 um of wire.
-set data_inputs [get_ports {RST_N EN CODE[*]}]
+set data_inputs [get_ports {RST_N EN RANGE CODE[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports CLK]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
 set_load 0.01 [all_outputs]
@@ -33,8 +33,8 @@ set_output_delay {*}$outside -min 0.0 [all_outputs]
 # synchronisers' first stages already has its reset value at D, so the release needs no timing.
 set_false_path -from [get_ports RST_N]
 # EN clears the EN synchroniser and the state register at once and rises
-# through its two flops. EN and CODE also open the clock gate between edges,
-# which is safe because every register but the first stages then has D at Q.
+# through its two flops. EN, RANGE and CODE also open the clock gate between
+# edges, which is safe because every register then has D at Q.
 set_false_path -from [get_ports EN]
-# CODE passes a two-flop synchroniser and is taken after two equal samples.
-set_false_path -from [get_ports {CODE[*]}]
+# RANGE and CODE pass a two-flop synchroniser and are taken after two equal samples.
+set_false_path -from [get_ports {RANGE CODE[*]}]

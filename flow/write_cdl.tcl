@@ -6,8 +6,8 @@ write_cdl -include_fillers -masters $::env(KIT_SPICE) $::env(CDL_FILE)
 
 # PORT ORDER
 # The sleep bench wires the subcircuit by position, so a new order must stop here.
-set expected {BIAS_ON CLK CODE[0] CODE[1] CODE[2] CODE[3] CODE_Q[0] CODE_Q[1] CODE_Q[2] CODE_Q[3] EN PARK READY
-    RST_N VSS VDDL}
+set expected {BIAS_ON CLK CODE[0] CODE[1] CODE[2] CODE[3] CODE_Q[0] CODE_Q[1] CODE_Q[2] CODE_Q[3] EN PARK RANGE
+    RANGE_Q READY RST_N VSS VDDL}
 set stream [open $::env(CDL_FILE)]
 set text [string map {"\n+" " "} [read $stream]]
 close $stream

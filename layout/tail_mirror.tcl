@@ -18,7 +18,7 @@ set finger [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 2 nf 1
 set cell(cas) [fet nfet_g5v0d10v5 10 0.5 4]
 set cell(refcas) [fet nfet_g5v0d10v5 5 1 1]
 set cell(biascas) [fet nfet_g5v0d10v5 2 1 1]
-set cell(biasen) [fet nfet_g5v0d10v5 1 0.5 1]
+set cell(biasen) [fet nfet_g5v0d10v5 1 2 1]
 set cell(vcas) [fet nfet_g5v0d10v5 0.8 4 1]
 set cell(sleep) [fet nfet_g5v0d10v5 0.42 0.5 1]
 set cell(hvdiode) [fet pfet_g5v0d10v5 1 4 1]
@@ -29,6 +29,8 @@ set cell(mos_cap) [fet nfet_01v8 2 2 1]
 set cell(on) [fet nfet_01v8 1 0.5 1]
 set cell(off) [fet nfet_01v8 0.42 0.5 1]
 set cell(sink) [fet nfet_01v8 1 2 2]
+set cell(shunt) [fet nfet_01v8 1 2 44]
+set cell(biaslow) [fet nfet_01v8 5.25 2 16]
 
 cellname create tail_mirror
 load tail_mirror
@@ -41,10 +43,10 @@ source layout/common.tcl
 # across banks.
 set terms {}
 
-# Array bank, over both rows; K and T are filled in below their bands.
+# Array bank, over both rows; the others are filled in below their bands.
 set banks [dict create \
     A [list -2.45 VBN -1.75 GATE0 -1.05 GATE1 -0.35 DN 0.35 DP 1.05 GATE2 1.75 GATE3 2.45 VSS] \
-    K [list] T [list]]
+    K [list] T [list] R [list]]
 
 proc track_y {bank net} {
     global banks
@@ -71,10 +73,10 @@ proc pad {x y y1 y2} {
 proc device {bank key name x y nets {flip 0}} {
     global cell
     lassign [dict get {
-        cas {n hv 10 0.5 4} refcas {n hv 5 1 1} biascas {n hv 2 1 1} biasen {n hv 1 0.5 1}
+        cas {n hv 10 0.5 4} refcas {n hv 5 1 1} biascas {n hv 2 1 1} biasen {n hv 1 2 1}
         vcas {n hv 0.8 4 1} sleep {n hv 0.42 0.5 1} hvdiode {p hv 1 4 1} hvoff {p hv 0.42 0.5 1}
         invp {p lv 0.42 0.15 1} invn {n lv 0.42 0.15 1} mos_cap {n lv 2 2 1} on {n lv 1 0.5 1}
-        off {n lv 0.42 0.5 1} sink {n lv 1 2 2}
+        off {n lv 0.42 0.5 1} sink {n lv 1 2 2} shunt {n lv 1 2 44} biaslow {n lv 5.25 2 16}
     } $key] type oxide w l nf
     lassign [place $cell($key) $name $x $y [expr {$flip ? "h" : 0}] corner] width height
     lassign $nets drain gate source body
@@ -106,6 +108,16 @@ proc device {bank key name x y nets {flip 0}} {
         term $bank $body $xb $yb
     }
     return [expr {$x + $width}]
+}
+
+# Width and height of a device cell, from a copy placed and deleted again
+proc cell_size {key} {
+    global cell
+    set size [place $cell($key) probe 0 0]
+    select cell probe
+    delete
+    select clear
+    return $size
 }
 
 # Places a row of devices from x, bottoms on y, with the given gap; returns the right edge.
@@ -176,10 +188,33 @@ foreach x [list [expr {-$ring_x + 0.25}] [expr {$ring_x - 0.25}]] {
     term A VSS $x $vss_y
 }
 
+# LOW-RANGE SHUNT
+# Six rows below the array and six above it, all centred on its axis, so the shunt's centroid
+# falls on the reference's and a gradient moves both sides of the split alike. Each row has its
+# own tracks, from 0.7 um above the lower edge of its 1 um diffusion.
+lassign [cell_size shunt] shunt_w shunt_h
+set shunt_x [expr {-$shunt_w / 2.0}]
+set shunt_gap 1.0
+set shunt_rows 6
+set shunt_pitch [expr {$shunt_h + 0.6}]
+for {set k 0} {$k < $shunt_rows} {incr k} {
+    set low_y [expr {-$rail_y - 0.5 - $shunt_gap - $shunt_h - $k * $shunt_pitch}]
+    set high_y [expr {$rail_y + 0.5 + $shunt_gap + $k * $shunt_pitch}]
+    device L$k shunt xshunt[expr {2 * $k}] $shunt_x $low_y {VBN SHUNTG VSS}
+    device U$k shunt xshunt[expr {2 * $k + 1}] $shunt_x $high_y {VBN SHUNTG VSS}
+    foreach {bank y0} [list L$k $low_y U$k $high_y] {
+        set y [expr {$y0 + $shunt_h / 2.0 + 0.155 - 0.5 + 0.7}]
+        foreach net {VSS VBN SHUNTG} {
+            dict lappend banks $bank $y $net
+            set y [expr {$y + 0.7}]
+        }
+    }
+}
+
 # STRIP, THICK OXIDE
 # The cascodes sit on the array's axis, mirrored about it. The bias branch and its PMOS sit left
 # of them, the VCAS diode and the sleep pull-downs right. The PMOS abut, so their n-wells merge.
-set thick_y [expr {$rail_y + 1.0}]
+set thick_y [expr {$high_y + $shunt_h + 1.0}]
 set cas_w [expr {[device K cas xcasp 0.5 $thick_y {OUTP VCAS DP}] - 0.5}]
 device K cas xcasn [expr {-$cas_w - 0.5}] $thick_y {OUTN VCAS DN} 1
 set x [row K [expr {-$ring_x + 0.5}] $thick_y 0 {
@@ -198,6 +233,7 @@ row K [expr {$cas_w + 1.5}] $thick_y 1.0 {
     sleep xsleep1 {GATE1 SLEEP_H VSS}
     sleep xsleep2 {GATE2 SLEEP_H VSS}
     sleep xsleep3 {GATE3 SLEEP_H VSS}
+    sleep xsleepr {SHUNTG SLEEP_H VSS}
 }
 
 # STRIP, THIN OXIDE
@@ -218,13 +254,27 @@ foreach bit {0 1 2 3} {
 }
 row T $x $thin_y 0 {sink xbiassink {BIASN VBN VSS}}
 
+# STRIP, RANGE
+# The range's inverter, MOS capacitors and shunt gate pair, as one more bit group, then the
+# low-range bias sink.
+set range_y [expr {$thin_y + 5.0}]
+set x [row R [expr {-$ring_x + 0.5}] $range_y 0.6 {
+    invp xinvpr {RANGEB RANGE_Q VDDL VDDL}
+    invn xinvnr {RANGEB RANGE_Q VSS}
+    mos_cap xcapqr {VSS RANGE_Q VSS}
+    mos_cap xcapbr {VSS RANGEB VSS}
+    on xshon {SHUNTG RANGE_Q VBN}
+    off xshoff {SHUNTG RANGEB VSS}
+}]
+row R [expr {$x + 2.0}] $range_y 0 {biaslow xbiaslow {BIASN SHUNTG VSS}}
+
 # BANKS
 # Track slots from the bottom up at 0.7 um. Nets in one slot must not overlap in x. Supply tracks
 # sit between CODE_Q, CODEB and the gate lines: side by side, CODE_Q and CODEB coupled by 1.8 fF,
 # ten times the inverter's own gate-drain capacitance, and the code edges kicked CODEB higher.
 set y [expr {$thick_y + 0.3}]
 foreach nets {{OUTN OUTP} VCAS {DN DP} IREF BIASE BIAS_H BIASP VDD BIASN VBN SLEEP_H VSS \
-               GATE0 GATE1 GATE2 GATE3} {
+               GATE0 GATE1 GATE2 GATE3 SHUNTG} {
     foreach net $nets {dict lappend banks K $y $net}
     set y [expr {$y + 0.7}]
 }
@@ -232,6 +282,11 @@ set y [expr {$thin_y + 0.3}]
 foreach nets {{CODE_Q0 CODE_Q1 CODE_Q2 CODE_Q3} VSS {CODEB0 CODEB1 CODEB2 CODEB3} VDDL \
                {GATE0 GATE1 GATE2 GATE3} VBN BIASN} {
     foreach net $nets {dict lappend banks T $y $net}
+    set y [expr {$y + 0.7}]
+}
+set y [expr {$range_y + 0.3}]
+foreach net {RANGE_Q VSS RANGEB VDDL SHUNTG VBN BIASN} {
+    dict lappend banks R $y $net
     set y [expr {$y + 0.7}]
 }
 
@@ -242,6 +297,8 @@ dict set riser_x DN [expr {-$cas_w - 0.9}]
 dict set riser_x VBN -8.0
 dict set riser_x BIASN -9.5
 dict set riser_x VSS 42.0
+dict set riser_x SHUNTG -4.5
+dict set riser_x VDDL 46.0
 
 set span {}
 foreach t $terms {
@@ -272,7 +329,7 @@ dict for {key xs} $span {
 }
 
 # PORTS
-foreach net {OUTP OUTN IREF VCAS CODE_Q0 CODE_Q1 CODE_Q2 CODE_Q3 BIAS_H SLEEP_H VDDL VDD VSS} {
+foreach net {OUTP OUTN IREF VCAS CODE_Q0 CODE_Q1 CODE_Q2 CODE_Q3 RANGE_Q BIAS_H SLEEP_H VDDL VDD VSS} {
     port_label $net {*}[dict get $port_at $net]
 }
 

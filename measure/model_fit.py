@@ -6,6 +6,7 @@ import numpy as np
 
 from . import MeasureError
 from . import spice
+from .noise import device_generators, gain_curve, instance_path
 from .raw import read_plot
 from .waveform import resample, whole_periods
 
@@ -22,8 +23,10 @@ CAP_NAMES = ["c_ix", "c_iy", "c_iz", "c_xy", "c_xz", "c_yz", "c_ii", "c_xx", "c_
              "c_ix_cross", "c_iy_cross", "c_iz_cross", "c_xy_cross", "c_xz_cross", "c_yz_cross",
              "c_i", "c_x", "c_y", "c_z"]
 # Relative drift is taken against at least these, so a femtofarad coupling can't dominate it
-DRIFT_FLOOR = {"c_": 10e-15, "gds": 1e-7, "a3": 0.5, "noise_white": 1e-17, "noise_flicker": 1e-13}
-SKIPPED_IN_DRIFT = {"vdd_logic", "v_smooth", "r_park", "i_floor", "v_tail"}
+DRIFT_FLOOR = {"c_": 10e-15, "gds": 1e-7, "a3": 0.5, "noise_white": 1e-17, "noise_flicker": 1e-13,
+               "tail_white": 1e-26, "tail_flicker": 1e-22, "tail_tc": 1e-4, "is_texp": 0.1, "vt_tc": 1e-4,
+               "n_texp": 0.01, "n_low_texp": 0.01}
+SKIPPED_IN_DRIFT = {"vdd_logic", "v_smooth", "r_park", "i_floor", "v_tail", "tnom"}
 
 
 # NETLIST
@@ -312,7 +315,7 @@ def drift_pct(card, fresh):
 
 # BLOCK SIMULATIONS
 
-TAIL = """slateladder model fit: tail current per code bit
+TAIL = """slateladder model fit: tail current per code bit in both ranges
 .include {header}
 .include {netlist}
 vdd vdd 0 {{vdd}}
@@ -331,7 +334,31 @@ op
 TAIL_COPY = """iref{k} vdd iref{k} 5u
 vsp{k} out p{k} 0
 vsn{k} out n{k} 0
-xtail{k} p{k} n{k} iref{k} vcas{k} {c0} {c1} {c2} {c3} high 0 vddl vdd 0 tail_mirror"""
+xtail{k} p{k} n{k} iref{k} vcas{k} {c0} {c1} {c2} {c3} {range} high 0 vddl vdd 0 tail_mirror"""
+
+# The output currents become voltages through noiseless current-controlled sources, so .noise gives the
+# short-circuit noise current of OUTP minus OUTN.
+TAIL_NOISE = """slateladder model fit: tail output noise at code 15
+.include {header}
+.include {netlist}
+vdd vdd 0 {{vdd}}
+vddl vddl 0 {{vdd_logic}}
+vhigh high 0 {{vdd}}
+vout out 0 dc {out} ac 1
+iref vdd iref 5u
+vsp out p 0
+vsn out n 0
+hp np 0 vsp 1
+hn nn 0 vsn 1
+xtail p n iref vcas vddl vddl vddl vddl {range} high 0 vddl vdd 0 tail_mirror
+.control
+set num_threads=1
+noise v(np, nn) vout dec 20 100 100meg
+setplot noise1
+write {raw} all
+.endc
+.end
+"""
 
 CORE = """slateladder model fit: core operating points, ac and noise
 .include {header}
@@ -345,16 +372,18 @@ vin in_p cm dc 0 ac 1
 set num_threads=1
 op
 {prints}
-ac dec 100 10k 100meg
-let gain = vdb(outp15, outn15)
-let cut = gain[0] - 3
-meas ac f3db_hz when gain = cut fall=1
-noise v(outp15, outn15) vin dec 40 1k 100meg
-setplot noise1
-write noise.raw all
+{analyses}
 .endc
 .end
 """
+
+CORE_ANALYSES = """ac dec 100 10k 100meg
+let gain = vdb(outp15, outn15)
+let cut = gain[0] - 3
+meas ac f3db_hz when gain = cut fall=1
+noise v(outp15, outn15) vin dec 40 1k 100meg 1
+setplot noise1
+write noise.raw all"""
 
 CORE_COPY = """rsp{tag} in_p inp{tag} 1k
 rsn{tag} cm inn{tag} 1k
@@ -395,102 +424,238 @@ TONE_SETTLE = 3
 TONE_PERIODS = 4
 TONE_STEPS = 400
 PARASITIC = spice.ROOT / "cells/ladder_core_parasitic.spice"
+FIT_TEMPERATURES = (-40.0, 27.0, 85.0)  # with the corner's own, for the temperature exponents
+TAIL_NOISE_BAND = {0: (1e3, 5e6), 1: (1e3, 1e5)}
+CODE_TAGS = {"15": (0, 15), "1": (0, 1), "15l": (1, 15), "1l": (1, 1)}  # core copies: range and code
+TEMPERATURE = re.compile(r"^\.temp\s+\S+\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 def mos_path(tag, name):
     return f"m.xcore{tag}.xcore.{name}.msky130_fd_pr__nfet_01v8_lvt"
 
 
-def tail_currents(folder, header, netlist, out_v):
-    """Output current of one side for each code bit, and for code 15, from tail_mirror."""
-    copies, prints = [], []
-    for k, code in enumerate((1, 2, 4, 8, 15)):
-        levels = ["vddl" if code >> bit & 1 else "0" for bit in range(4)]
-        copies.append(TAIL_COPY.format(k=k, c0=levels[0], c1=levels[1], c2=levels[2], c3=levels[3]))
-        prints.append(f"let tail_p{k} = i(vsp{k})\nlet tail_n{k} = i(vsn{k})\nprint tail_p{k} tail_n{k}")
+def header_at(folder, header, temperature):
+    """A copy of the corner's header with only its temperature changed."""
+    text = Path(header).read_text()
+    if len(TEMPERATURE.findall(text)) != 1:
+        raise MeasureError(f"{header} does not set the temperature in exactly one .temp line")
+    copy = Path(folder) / f"header_{temperature:+.0f}c.spice"
+    copy.write_text(TEMPERATURE.sub(f".temp {temperature:g}", text))
+    return copy
+
+
+def tail_currents(folder, header, netlist, out_v, name="fit_tail"):
+    """Output current of one side per code bit and at code 15, in each range, from tail_mirror."""
+    copies, prints, cases = [], [], []
+    for low in (0, 1):
+        for code in (1, 2, 4, 8, 15):
+            k = len(cases)
+            levels = ["vddl" if code >> bit & 1 else "0" for bit in range(4)]
+            copies.append(TAIL_COPY.format(k=k, c0=levels[0], c1=levels[1], c2=levels[2], c3=levels[3],
+                                           range="vddl" if low else "0"))
+            prints.append(f"let tail_p{k} = i(vsp{k})\nlet tail_n{k} = i(vsn{k})\nprint tail_p{k} tail_n{k}")
+            cases.append((low, code))
     deck = TAIL.format(header=header, netlist=netlist, out=out_v, copies="\n".join(copies), prints="\n".join(prints))
-    values = spice.run(deck, folder, "fit_tail")
-    currents = [(spice.printed(values, f"tail_p{k}") + spice.printed(values, f"tail_n{k}")) / 2 for k in range(5)]
-    if not all(0 < current < 1e-3 for current in currents):
-        raise MeasureError(f"tail currents out of range: {currents}")
-    return currents[:4], currents[4]
+    values = spice.run(deck, folder, name)
+    found = {}
+    for k, case in enumerate(cases):
+        found[case] = (spice.printed(values, f"tail_p{k}") + spice.printed(values, f"tail_n{k}")) / 2
+    if not all(0 < current < 1e-3 for current in found.values()):
+        raise MeasureError(f"tail currents out of range: {found}")
+    result = {}
+    for low in (0, 1):
+        bits = [found[low, 1 << bit] for bit in range(4)]
+        code15 = found[low, 15]
+        if abs(sum(bits) - code15) > 0.02 * code15:
+            raise MeasureError(f"the code bits of range {low} sum to {sum(bits):.4g} A but code 15 gives "
+                               f"{code15:.4g} A")
+        result[low] = (bits, code15)
+    return result
 
 
-def core_points(folder, header, netlist, mos, mim, currents):
+def follower_noise(plot, paths):
+    """Input-referred density of the followers of both sides, V^2/Hz, from the per-device generators.
+
+    A follower's gate noise adds straight to the input, so this is the sum of their gate-referred densities.
+    """
+    gain = np.abs(np.asarray(gain_curve(plot)))
+    if not (np.all(np.isfinite(gain)) and np.all(gain > 0)):
+        raise MeasureError("the core's noise gain holds zero or NaN points")
+    density = np.zeros_like(gain)
+    found = 0
+    for device, names in device_generators(plot).items():
+        if instance_path(device) not in paths:
+            continue
+        for name in names:
+            generator = np.real(np.asarray(plot.vector(name)))
+            if not (np.all(np.isfinite(generator)) and np.all(generator >= 0)):
+                raise MeasureError(f"negative or NaN noise in {device}")
+            density += generator ** 2
+        found += 1
+    if found != len(paths):
+        raise MeasureError(f"the core's noise run has {found} of the {len(paths)} follower devices")
+    return density / gain ** 2
+
+
+def tail_noise(folder, header, netlist, out_v, low):
+    """White and flicker densities of the tail's OUTP minus OUTN current at code 15, A^2/Hz and A^2."""
+    raw = f"tail_noise{low}.raw"
+    deck = TAIL_NOISE.format(header=header, netlist=netlist, out=out_v, range="vddl" if low else "0", raw=raw)
+    spice.run(deck, folder, f"fit_tail_noise{low}")
+    plot = read_plot(Path(folder) / raw, "noise spectral")
+    return fit_noise(plot.axis(), np.real(plot.vector("onoise_spectrum")) ** 2, *TAIL_NOISE_BAND[low])
+
+
+def core_points(folder, header, netlist, mos, mim, currents, analyses=True, name="fit_core"):
     """Operating-point values of every core device, and the node voltages, for each tail current."""
     copies, prints = [], []
     for tag, current in currents.items():
         copies.append(CORE_COPY.format(tag=tag, current=current))
-        for index, (name, _) in enumerate(mos):
+        for index, (device, _) in enumerate(mos):
             for value in MOS_VALUES:
-                prints.append(f"let m{tag}_{index}_{value} = @{mos_path(tag, name)}[{value}]")
+                prints.append(f"let m{tag}_{index}_{value} = @{mos_path(tag, device)}[{value}]")
         for node in ("xp", "xn", "yp", "yn", "outp", "outn"):
             prints.append(f"let v{tag}_{node} = v({node}{tag})")
-    for index, (name, _) in enumerate(mim):
-        prints.append(f"let mim_{index} = @c.xcore15.xcore.{name}.c1[capacitance]")
-    for node in ("xp", "xn", "yp", "yn", "outp", "outn"):
-        prints.append(f"let junction_{node} = @d.xcore15.d{node.replace('out', 'z')}[cd]")
+    if analyses:
+        for index, (device, _) in enumerate(mim):
+            prints.append(f"let mim_{index} = @c.xcore15.xcore.{device}.c1[capacitance]")
+        for node in ("xp", "xn", "yp", "yn", "outp", "outn"):
+            prints.append(f"let junction_{node} = @d.xcore15.d{node.replace('out', 'z')}[cd]")
     names = [line.split()[1] for line in prints]
     prints += [f"print {' '.join(names[i:i + 8])}" for i in range(0, len(names), 8)]
-    deck = CORE.format(header=header, netlist=netlist, parasitic=PARASITIC,
-                       copies="\n".join(copies), prints="\n".join(prints))
-    return spice.run(deck, folder, "fit_core")
+    deck = CORE.format(header=header, netlist=netlist, parasitic=PARASITIC, copies="\n".join(copies),
+                       prints="\n".join(prints), analyses=CORE_ANALYSES if analyses else "")
+    return spice.run(deck, folder, name)
 
 
-def fit(folder, header, netlist, temperature, vdd, vdd_logic, report=print):
-    """Model card parameters from block simulations at one corner."""
-    folder = Path(folder)
-    thermal = BOLTZMANN * (temperature + 273.15) / CHARGE
-    mos, mim, wires = read_core(Path(netlist).read_text())
-
-    # TAIL
-    bits, code15 = tail_currents(folder, header, netlist, 1.0)
-    if abs(sum(bits) - code15) > 0.02 * code15:
-        raise MeasureError(f"the code bits sum to {sum(bits):.4g} A but code 15 gives {code15:.4g} A")
-    report("tail_code15_ua", code15 * 1e6)
-    report("tail_code1_ua", bits[0] * 1e6)
-
-    # CORE AT CODES 15 AND 1
-    values = core_points(folder, header, netlist, mos, mim, {"15": code15, "1": bits[0]})
+def device_points(values, mos, currents, vdd):
+    """Per device number and copy: gm, gds and ID of one side, mean VGS and VDS."""
     get = lambda name: spice.printed(values, name.lower())  # noqa: E731
-    f3db = get("f3db_hz")
-    parameters = {"vdd_logic": vdd_logic, "v_smooth": 0.05, "r_park": 1e3, "i_floor": 1e-9, "v_tail": 0.1}
-    for bit, current in enumerate(bits):
-        parameters[f"i_bit{bit}"] = current
-    parameters["i_ref"] = code15
-
-    per_device = {}
-    for tag in ("15", "1"):
+    points = {}
+    for tag in currents:
+        volts = {"vdd": vdd, "vss": 0.0, "inp": vdd - 0.5, "inn": vdd - 0.5}
+        volts.update({node: get(f"v{tag}_{node}") for node in ("xp", "xn", "yp", "yn", "outp", "outn")})
         for number in (1, 2, 3):
             members = [index for index, (_, nodes) in enumerate(mos) if device_number(nodes) == number]
             if len(members) % 2:
                 raise MeasureError(f"device M{number} has fingers on one side only")
             total = lambda value: sum(abs(get(f"m{tag}_{index}_{value}")) for index in members) / 2  # noqa: E731
-            volts = {"vdd": vdd, "vss": 0.0, "inp": vdd - 0.5, "inn": vdd - 0.5}
-            volts.update({node: get(f"v{tag}_{node}") for node in ("xp", "xn", "yp", "yn", "outp", "outn")})
             mean = lambda first, second: sum(volts[mos[index][1][first]] - volts[mos[index][1][second]]  # noqa: E731
                                              for index in members) / len(members)
-            per_device[tag, number] = {"gm": total("gm"), "gds": total("gds"), "id": total("id"),
-                                       "vgs": mean("g", "s"), "vds": mean("d", "s")}
-    currents = {"15": code15, "1": bits[0]}
-    for number in (1, 2, 3):
-        high, low = per_device["15", number], per_device["1", number]
-        for tag, point in (("15", high), ("1", low)):
+            point = {"gm": total("gm"), "gds": total("gds"), "id": total("id"), "vgs": mean("g", "s"),
+                     "vds": mean("d", "s")}
             if abs(point["id"] - currents[tag]) > 0.02 * currents[tag]:
-                raise MeasureError(f"M{number} carries {point['id']:.4g} A at code {tag}, not the tail's "
+                raise MeasureError(f"M{number} carries {point['id']:.4g} A in copy {tag}, not the tail's "
                                    f"{currents[tag]:.4g} A")
-        slope, specific = ekv_fit((code15, high["gm"]), (bits[0], low["gm"]), thermal)
-        threshold = (high["vgs"] - ekv_overdrive(code15, slope, specific, thermal)
-                     + low["vgs"] - ekv_overdrive(bits[0], slope, specific, thermal)) / 2
-        parameters[f"n{number}"] = slope
-        parameters[f"is{number}"] = specific
-        parameters[f"vt{number}"] = threshold
+            points[tag, number] = point
+    return points
+
+
+def device_fit(points, currents, thermal):
+    """EKV slope, specific current and threshold of each device in the 5 MHz range, and slope and
+    threshold of the low range at the same specific current."""
+    found = {}
+    for number in (1, 2, 3):
+        high, low = points["15", number], points["1", number]
+        slope, specific = ekv_fit((currents["15"], high["gm"]), (currents["1"], low["gm"]), thermal)
+        threshold = (high["vgs"] - ekv_overdrive(currents["15"], slope, specific, thermal)
+                     + low["vgs"] - ekv_overdrive(currents["1"], slope, specific, thermal)) / 2
+        weak = points["15l", number]
+        current = currents["15l"]
+        slope_low = ekv_shape(math.sqrt(current / specific)) * current / (weak["gm"] * thermal)
+        threshold_low = weak["vgs"] - ekv_overdrive(current, slope_low, specific, thermal)
+        found[number] = {"n": slope, "is": specific, "vt": threshold, "n_low": slope_low, "vt_low": threshold_low}
+    return found
+
+
+def temperature_law(temperatures, values, kind):
+    """Exponent of a power law in kelvin ("power"), or slope per kelvin ("linear"), by least squares."""
+    kelvin = np.asarray(temperatures, dtype=float) + 273.15
+    values = np.asarray(values, dtype=float)
+    if len(kelvin) < 2 or len(set(kelvin)) != len(kelvin) or not np.all(np.isfinite(values)):
+        raise MeasureError(f"a temperature law needs two or more distinct temperatures: {temperatures}, {values}")
+    if kind == "power":
+        if not np.all(values > 0):
+            raise MeasureError(f"a power law in temperature needs positive values: {values}")
+        return float(np.polyfit(np.log(kelvin), np.log(values), 1)[0])
+    if kind == "linear":
+        return float(np.polyfit(kelvin, values, 1)[0])
+    raise MeasureError(f"unknown temperature law {kind}")
+
+
+def fit(folder, header, netlist, temperature, vdd, vdd_logic, report=print):
+    """Model card parameters from block simulations at one corner, and the core's f-3dB."""
+    folder = Path(folder)
+    thermal = BOLTZMANN * (temperature + 273.15) / CHARGE
+    mos, mim, wires = read_core(Path(netlist).read_text())
+    temperatures = sorted(set(FIT_TEMPERATURES) | {temperature})
+
+    # TAIL IN BOTH RANGES
+    tails = {}
+    for other in temperatures:
+        other_header = header if other == temperature else header_at(folder, header, other)
+        tails[other] = tail_currents(folder, other_header, netlist, 1.0, f"fit_tail_{other:+.0f}c")
+    (bits, code15), (bits_low, code15_low) = tails[temperature][0], tails[temperature][1]
+    report("tail_code15_ua", code15 * 1e6)
+    report("tail_code1_ua", bits[0] * 1e6)
+    report("tail_code15_low_na", code15_low * 1e9)
+    report("tail_code1_low_na", bits_low[0] * 1e9)
+    parameters = {"vdd_logic": vdd_logic, "v_smooth": 0.05, "r_park": 1e3, "tnom": temperature,
+                  "i_floor": 1e-9, "v_tail": 0.1}
+    for bit in range(4):
+        parameters[f"i_bit{bit}"] = bits[bit]
+    parameters["i_ref"] = code15
+    for bit in range(4):
+        parameters[f"i_bit{bit}_low"] = bits_low[bit]
+    parameters["i_ref_low"] = code15_low
+    for low, suffix in ((0, ""), (1, "_low")):
+        relative = [tails[other][low][1] / tails[temperature][low][1] for other in temperatures]
+        parameters["tail_tc" + suffix] = temperature_law(temperatures, relative, "linear")
+
+    # CORE AT CODES 15 AND 1 OF BOTH RANGES
+    currents = {"15": code15, "1": bits[0], "15l": code15_low, "1l": bits_low[0]}
+    values = core_points(folder, header, netlist, mos, mim, currents)
+    get = lambda name: spice.printed(values, name.lower())  # noqa: E731
+    f3db = get("f3db_hz")
+    points = device_points(values, mos, currents, vdd)
+    devices = {temperature: device_fit(points, currents, thermal)}
+
+    # THE SAME DEVICES AT THE OTHER TEMPERATURES OF THIS PROCESS, AT THIS CORNER'S CURRENTS
+    for other in temperatures:
+        if other == temperature:
+            continue
+        other_values = core_points(folder, header_at(folder, header, other), netlist, mos, mim, currents,
+                                   analyses=False, name=f"fit_core_{other:+.0f}c")
+        other_points = device_points(other_values, mos, currents, vdd)
+        devices[other] = device_fit(other_points, currents, BOLTZMANN * (other + 273.15) / CHARGE)
+
+    for number in (1, 2, 3):
+        own = devices[temperature][number]
+        high, low, weak = points["15", number], points["1", number], points["1l", number]
+        for key in ("n", "is", "vt"):
+            parameters[f"{key}{number}"] = own[key]
         parameters[f"gds{number}"] = high["gds"]
         parameters[f"gds_exp{number}"] = power_law((bits[0], low["gds"]), (code15, high["gds"]))
+        parameters[f"n{number}_low"] = own["n_low"]
+        parameters[f"vt{number}_low"] = own["vt_low"]
+        parameters[f"gds{number}_low"] = points["15l", number]["gds"]
+        parameters[f"gds_exp{number}_low"] = power_law((bits_low[0], weak["gds"]),
+                                                       (code15_low, points["15l", number]["gds"]))
+        parameters[f"is_texp{number}"] = temperature_law(
+            temperatures, [devices[other][number]["is"] for other in temperatures], "power")
+        parameters[f"vt_tc{number}"] = temperature_law(
+            temperatures, [devices[other][number]["vt"] for other in temperatures], "linear")
+        parameters[f"n_texp{number}"] = temperature_law(
+            temperatures, [devices[other][number]["n"] for other in temperatures], "power")
+        parameters[f"n_low_texp{number}"] = temperature_law(
+            temperatures, [devices[other][number]["n_low"] for other in temperatures], "power")
         report(f"gm{number}_code15_us", high["gm"] * 1e6)
         report(f"gm{number}_code1_us", low["gm"] * 1e6)
+        report(f"gm{number}_code15_low_us", points["15l", number]["gm"] * 1e6)
         report(f"gds{number}_code15_us", high["gds"] * 1e6)
-    parameters["vds1"] = per_device["15", 1]["vds"]
+        report(f"is_texp{number}", parameters[f"is_texp{number}"])
+        report(f"vt_tc{number}_mv_per_k", parameters[f"vt_tc{number}"] * 1e3)
+    parameters["vds1"] = points["15", 1]["vds"]
 
     # CAPACITANCES AT CODE 15
     pairs = list(wires)
@@ -508,15 +673,27 @@ def fit(folder, header, netlist, temperature, vdd, vdd_logic, report=print):
     report("c3_pf", capacitances["c_zz"] * 1e12)
     report("c4_pf", capacitances["c_xz"] * 1e12)
 
-    # NOISE: the source resistors stay in the bench, so their own density is taken out
+    # NOISE
+    # M1, M2 and M3 are equal devices at one current, so the followers' gate-referred density stands
+    # for all three and the model places it on each. The rest of the core's noise then follows from
+    # the ladder, including its rise near f-3dB.
     plot = read_plot(folder / "noise.raw", "noise spectral")
-    density = plot.vector("inoise_spectrum") ** 2 - 4 * BOLTZMANN * (temperature + 273.15) * 2 * SOURCE_RESISTANCE
+    followers = {f"xcore15.xcore.{name}" for name, nodes in mos if device_number(nodes) == 1}
+    density = follower_noise(plot, followers)
     white, flicker = fit_noise(plot.axis(), density, 1e3, f3db)
     parameters["noise_white"] = white
     parameters["noise_flicker"] = flicker
     report("core_f3db_mhz", f3db / 1e6)
     report("noise_white_nv", math.sqrt(white) * 1e9)
     report("noise_corner_khz", flicker / white / 1e3 if white > 0 else math.inf)
+
+    # TAIL NOISE, WITH THE OUTPUTS AT THE CORE'S OUTPUT COMMON MODE OF EACH RANGE
+    for low, suffix, tag in ((0, "", "15"), (1, "_low", "15l")):
+        output_cm = (get(f"v{tag}_outp") + get(f"v{tag}_outn")) / 2
+        white, flicker = tail_noise(folder, header, netlist, output_cm, low)
+        parameters["tail_white" + suffix] = white
+        parameters["tail_flicker" + suffix] = flicker
+        report(f"tail_noise{suffix}_pa", math.sqrt(white) * 1e12)
 
     # CUBIC TERM FROM TWO AMPLITUDES
     tone = f3db / 10

@@ -6,26 +6,38 @@ module wake_sequencer (
     input  logic       CLK,
     input  logic       RST_N,
     input  logic       EN,
+    input  logic       RANGE,
     input  logic [3:0] CODE,
     output logic       PARK,
     output logic       BIAS_ON,
     output logic       READY,
+    output logic       RANGE_Q,
     output logic [3:0] CODE_Q
 );
 
-    // SETTLE LENGTH PER CODE
-    // Byte n is the number of SETTLE cycles at code n, taken from the startup
-    // bench with margin. Code 0 never reaches SETTLE. The table is one flat
-    // vector because Icarus does not take packed array parameters.
-    localparam logic [127:0] SETTLE_CYCLES = {
-        8'd24, 8'd25, 8'd26, 8'd28, 8'd30, 8'd32,  8'd36,  8'd40,   // codes 15 to 8
-        8'd44, 8'd48, 8'd56, 8'd64, 8'd80, 8'd100, 8'd140, 8'd140   // codes 7 to 0
+    // SETTLE LENGTH PER RANGE AND CODE
+    // Entry n is the number of SETTLE cycles for {RANGE_Q, CODE_Q} = n. The
+    // 5 MHz range is set from the startup bench with margin. The low range is
+    // that range scaled by 97.6, the ratio of the settling times after PARK
+    // falls at code 15 on the wake bench at tt (44.76 us against 0.459 us),
+    // rounded up to 10 cycles, so it keeps the same margin (2.6 at code 15).
+    // Code 0 never reaches SETTLE. The counter is as wide as the longest
+    // entry. The table is one flat vector because Icarus does not take packed
+    // array parameters.
+    localparam int COUNT_BITS = 14;
+    localparam logic [32*COUNT_BITS-1:0] SETTLE_CYCLES = {
+        // low range, codes 15 to 0
+        14'd2350,  14'd2450,  14'd2540,  14'd2740,  14'd2930,  14'd3130,  14'd3520,  14'd3910,
+        14'd4300,  14'd4690,  14'd5470,  14'd6250,  14'd7820,  14'd9770,  14'd13670, 14'd13670,
+        // 5 MHz range, codes 15 to 0
+        14'd24,    14'd25,    14'd26,    14'd28,    14'd30,    14'd32,    14'd36,    14'd40,
+        14'd44,    14'd48,    14'd56,    14'd64,    14'd80,    14'd100,   14'd140,   14'd140
     };
 
-    localparam logic [7:0] BIAS_CYCLES = 8'd4;
+    localparam logic [COUNT_BITS-1:0] BIAS_CYCLES = COUNT_BITS'(4);
 
-    function automatic logic [7:0] settle_start_count(input logic [3:0] code);
-        return SETTLE_CYCLES[8 * code +: 8] - 8'd1;
+    function automatic logic [COUNT_BITS-1:0] settle_start_count(input logic [4:0] select);
+        return SETTLE_CYCLES[COUNT_BITS * select +: COUNT_BITS] - COUNT_BITS'(1);
     endfunction
 
     // STATE ENCODING
@@ -38,36 +50,49 @@ module wake_sequencer (
 
     logic       awake_n;                 // asynchronous clear of the EN synchroniser and the state
     logic       code_busy;               // the code pipeline has not settled
-    logic       clock_enable, gated_clock;
+    logic       clock_enable, clock_open, gated_clock;
     logic       en_meta, en_sync;
-    logic [3:0] code_meta, code_sync, code_last;
-    logic       code_load;
-    logic [3:0] code_next;
+    logic [4:0] select;                  // {RANGE, CODE}
+    logic [4:0] code_meta, code_sync, code_last, code_q;
+    logic       code_load, code_zero;
+    logic [4:0] code_next;
     logic [2:0] state, state_next;
-    logic [7:0] count, count_next;
+    logic [COUNT_BITS-1:0] count, count_next;
 
     // ASYNCHRONOUS SLEEP
     // EN low or RST_N low clears the EN synchroniser and the state register at
     // once and gates every output, so the core parks even with the clock
-    // stopped. Release goes through the synchroniser. While awake_n is low the
-    // state register's D is SLEEP, so its release needs no timing either.
-    assign awake_n = RST_N & EN;
+    // stopped. Release goes through the synchroniser, and the state register's
+    // D is SLEEP while awake_n is low, so the release needs no timing either.
+    // awake_n is written as always_comb because that runs once at time 0,
+    // after the registers' processes have started. A clear that is low from
+    // power-up then still clears them in simulation, and an RST_N pulse with
+    // EN already low finds them cleared.
+    always_comb awake_n = RST_N & EN;
 
     // CLOCK GATE
-    // The kit's latch-based gate stops every flip-flop and the clock tree
-    // while asleep. Besides EN, it stays open until the code pipeline has
-    // settled, so CODE_Q follows CODE asleep and every register's D equals
-    // its Q whenever the gate can close or open without a clock edge. A
-    // shortened pulse at an EN or CODE edge then reaches no register that
-    // would change, except the synchronisers' first stages.
-    assign code_busy = (CODE != code_meta) || (code_meta != code_sync) ||
-                       (code_sync != code_last) || (code_last != CODE_Q);
-    assign clock_enable = awake_n | code_busy;
+    // The kit's dlclkp has no clear, so its latch holds X from power-up until
+    // the first low phase of CLK, which a reset inside one high phase never
+    // reaches. The gate is built instead from a latch that RST_N clears and an
+    // AND. It is open while awake outside READY and while the code pipeline
+    // has not settled, so RANGE_Q and CODE_Q follow their pins asleep and in
+    // READY. Whenever it is closed, every register's D equals its Q.
+    assign select = {RANGE, CODE};
+    assign code_busy = (select != code_meta) || (code_meta != code_sync) ||
+                       (code_sync != code_last) || (code_last != code_q);
+    assign clock_enable = (awake_n & ~state[2]) | code_busy;
 
-    sky130_fd_sc_hd__dlclkp_1 clock_gate (
-        .CLK  (CLK),
-        .GATE (clock_enable),
-        .GCLK (gated_clock)
+    sky130_fd_sc_hd__dlrtn_1 clock_latch (
+        .D       (clock_enable),
+        .GATE_N  (CLK),
+        .RESET_B (RST_N),
+        .Q       (clock_open)
+    );
+
+    sky130_fd_sc_hd__and2_1 clock_and (
+        .A (CLK),
+        .B (clock_open),
+        .X (gated_clock)
     );
 
     // EN SYNCHRONISER
@@ -82,58 +107,61 @@ module wake_sequencer (
     end
 
     // CODE SYNCHRONISER AND ACCEPTANCE
-    // A new code is taken only when two successive synchronised samples agree,
-    // so a multi-bit change caught between bits never reaches CODE_Q.
+    // RANGE and CODE pass as one 5-bit vector. A new value is taken only when
+    // two successive synchronised samples agree, so a multi-bit change caught
+    // between bits never reaches RANGE_Q and CODE_Q.
     always_ff @(posedge gated_clock or negedge RST_N) begin
         if (!RST_N) begin
-            code_meta <= 4'd0;
-            code_sync <= 4'd0;
-            code_last <= 4'd0;
-            CODE_Q    <= 4'd0;
+            code_meta <= 5'd0;
+            code_sync <= 5'd0;
+            code_last <= 5'd0;
+            code_q    <= 5'd0;
         end else begin
-            code_meta <= CODE;
+            code_meta <= select;
             code_sync <= code_meta;
             code_last <= code_sync;
-            CODE_Q    <= code_next;
+            code_q    <= code_next;
         end
     end
 
-    assign code_load = (code_sync == code_last) && (code_sync != CODE_Q);
-    assign code_next = code_load ? code_sync : CODE_Q;
+    assign code_load = (code_sync == code_last) && (code_sync != code_q);
+    assign code_next = code_load ? code_sync : code_q;
+    assign code_zero = code_next[3:0] == 4'd0;
+    assign {RANGE_Q, CODE_Q} = code_q;
 
     // NEXT STATE
-    // A code load in SETTLE or READY restarts the full count for the new code,
-    // and wins over the count expiring on the same edge.
+    // A load of a new code or range in SETTLE or READY restarts the full count
+    // for the new entry, and wins over the count expiring on the same edge.
     always_comb begin
         state_next = state;
         count_next = count;
 
-        if (!en_sync || code_next == 4'd0) begin
+        if (!en_sync || code_zero) begin
             state_next = STATE_SLEEP;
-            count_next = 8'd0;
+            count_next = '0;
         end else begin
             case (state)
                 STATE_SLEEP: begin
                     state_next = STATE_BIAS;
-                    count_next = BIAS_CYCLES - 8'd1;
+                    count_next = BIAS_CYCLES - COUNT_BITS'(1);
                 end
 
                 STATE_BIAS: begin
-                    if (count == 8'd0) begin
+                    if (count == '0) begin
                         state_next = STATE_SETTLE;
                         count_next = settle_start_count(code_next);
                     end else begin
-                        count_next = count - 8'd1;
+                        count_next = count - COUNT_BITS'(1);
                     end
                 end
 
                 STATE_SETTLE: begin
                     if (code_load) begin
                         count_next = settle_start_count(code_next);
-                    end else if (count == 8'd0) begin
+                    end else if (count == '0) begin
                         state_next = STATE_READY;
                     end else begin
-                        count_next = count - 8'd1;
+                        count_next = count - COUNT_BITS'(1);
                     end
                 end
 
@@ -146,7 +174,7 @@ module wake_sequencer (
 
                 default: begin
                     state_next = STATE_SLEEP;
-                    count_next = 8'd0;
+                    count_next = '0;
                 end
             endcase
         end
@@ -156,7 +184,7 @@ module wake_sequencer (
     always_ff @(posedge gated_clock or negedge awake_n) begin
         if (!awake_n) begin
             state <= STATE_SLEEP;
-            count <= 8'd0;
+            count <= '0;
         end else begin
             state <= state_next;
             count <= count_next;

@@ -7,15 +7,19 @@ module wake_sequencer_tb;
     localparam int CODE_LATENCY = 4;    // edges from a CODE pin change to the CODE_Q load
     localparam int EN_LATENCY   = 3;    // edges from an EN rise to BIAS
     localparam int BIAS_CYCLES  = 4;
-    localparam int RUN_LIMIT    = 200;  // edges allowed for any wait
+    localparam int RUN_LIMIT    = 14000; // edges allowed for any wait, above the longest count
+    localparam logic [4:0] LOW  = 5'b10000;  // RANGE high in a {RANGE, CODE} value
 
     // Outputs are judged this long after an input event or a clock edge. The
     // RTL takes one small step; the routed netlist with unit delays needs a
     // few ns. It must stay under the 5 ns at which tests move inputs.
     parameter real OUTPUT_LATENCY = 0.01;
 
-    // SETTLE LENGTH BY CODE
-    int settle_cycles [16] = '{140, 140, 100, 80, 64, 56, 48, 44, 40, 36, 32, 30, 28, 26, 25, 24};
+    // SETTLE LENGTH BY RANGE AND CODE
+    // Index {RANGE_Q, CODE_Q}: the 5 MHz range's codes 0 to 15, then the low range's.
+    int settle_cycles [32] = '{
+        140, 140, 100, 80, 64, 56, 48, 44, 40, 36, 32, 30, 28, 26, 25, 24,
+        13670, 13670, 9770, 7820, 6250, 5470, 4690, 4300, 3910, 3520, 3130, 2930, 2740, 2540, 2450, 2350};
 
     // DUT
     logic       CLK   = 1'b0;
@@ -23,18 +27,23 @@ module wake_sequencer_tb;
     // with the enable held off.
     logic       RST_N = 1'b1;
     logic       EN    = 1'b0;
-    logic [3:0] CODE  = 4'bxxxx;
-    logic       PARK, BIAS_ON, READY;
+    logic [4:0] SELECT = 5'bxxxxx;      // {RANGE, CODE}
+    logic       PARK, BIAS_ON, READY, RANGE_Q;
     logic [3:0] CODE_Q;
+    logic [4:0] SELECT_Q;
+
+    assign SELECT_Q = {RANGE_Q, CODE_Q};
 
     wake_sequencer dut (
         .CLK     (CLK),
         .RST_N   (RST_N),
         .EN      (EN),
-        .CODE    (CODE),
+        .RANGE   (SELECT[4]),
+        .CODE    (SELECT[3:0]),
         .PARK    (PARK),
         .BIAS_ON (BIAS_ON),
         .READY   (READY),
+        .RANGE_Q (RANGE_Q),
         .CODE_Q  (CODE_Q)
     );
 
@@ -62,7 +71,7 @@ module wake_sequencer_tb;
     // Icarus 13 returns 1 from $isunknown on any concatenation, so the reduction
     // XOR is used, which is X when any bit is X or Z.
     function automatic logic outputs_unknown;
-        return (^{PARK, BIAS_ON, READY, CODE_Q}) === 1'bx;
+        return (^{PARK, BIAS_ON, READY, RANGE_Q, CODE_Q}) === 1'bx;
     endfunction
 
     task automatic expect_outputs(input logic park, input logic bias_on, input logic ready, input string what);
@@ -77,8 +86,8 @@ module wake_sequencer_tb;
 
     task automatic expect_known_sleep(input string what);
         if (outputs_unknown())
-            fail($sformatf("%s: X or Z on an output: PARK %b BIAS_ON %b READY %b CODE_Q %b",
-                           what, PARK, BIAS_ON, READY, CODE_Q));
+            fail($sformatf("%s: X or Z on an output: PARK %b BIAS_ON %b READY %b RANGE_Q %b CODE_Q %b",
+                           what, PARK, BIAS_ON, READY, RANGE_Q, CODE_Q));
         expect_sleep(what);
     endtask
 
@@ -104,12 +113,12 @@ module wake_sequencer_tb;
     // Inputs are logged as each edge samples them, eight edges deep.
     int   edge_index = 0;
     logic en_at_edge [8];
-    logic [3:0] code_at_edge [8];
+    logic [4:0] code_at_edge [8];       // {RANGE, CODE}
 
     always @(posedge CLK) begin
         edge_index = edge_index + 1;
         en_at_edge[edge_index % 8] = EN;
-        code_at_edge[edge_index % 8] = CODE;
+        code_at_edge[edge_index % 8] = SELECT;
     end
 
     // CONTINUOUS RULES
@@ -119,7 +128,7 @@ module wake_sequencer_tb;
     logic       reset_since_sample = 1'b0;
     logic       late_reported = 1'b0;
     logic       prev_park = 1'b1, prev_bias_on = 1'b0, prev_ready = 1'b0;
-    logic [3:0] prev_code_q = 4'd0;
+    logic [4:0] prev_code_q = 5'd0;
     int         bias_rise_edge = -1, park_fall_edge = -1, ready_rise_edge = -1, code_q_load_edge = -1;
     int         settle_start_edge = -1;
 
@@ -127,7 +136,7 @@ module wake_sequencer_tb;
         prev_park = PARK;
         prev_bias_on = BIAS_ON;
         prev_ready = READY;
-        prev_code_q = CODE_Q;
+        prev_code_q = SELECT_Q;
         reset_since_sample = 1'b0;
     endtask
 
@@ -136,7 +145,8 @@ module wake_sequencer_tb;
         now = edge_index;
 
         if (outputs_unknown())
-            fail($sformatf("X or Z on an output: PARK %b BIAS_ON %b READY %b CODE_Q %b", PARK, BIAS_ON, READY, CODE_Q));
+            fail($sformatf("X or Z on an output: PARK %b BIAS_ON %b READY %b RANGE_Q %b CODE_Q %b",
+                           PARK, BIAS_ON, READY, RANGE_Q, CODE_Q));
 
         case ({READY, PARK, BIAS_ON})
             3'b010, 3'b011, 3'b001, 3'b101: ;
@@ -144,13 +154,13 @@ module wake_sequencer_tb;
         endcase
 
         // sleep entry from a code load is an edge event, so it is judged first
-        if (CODE_Q !== prev_code_q && !reset_since_sample) begin
+        if (SELECT_Q !== prev_code_q && !reset_since_sample) begin
             code_q_load_edge = now;
-            if (code_at_edge[(now - 2) % 8] !== CODE_Q || code_at_edge[(now - 3) % 8] !== CODE_Q)
-                fail($sformatf("CODE_Q loaded %0d without two equal synchronised samples (%0d then %0d)",
-                               CODE_Q, code_at_edge[(now - 3) % 8], code_at_edge[(now - 2) % 8]));
+            if (code_at_edge[(now - 2) % 8] !== SELECT_Q || code_at_edge[(now - 3) % 8] !== SELECT_Q)
+                fail($sformatf("RANGE_Q, CODE_Q loaded %0d without two equal synchronised samples (%0d then %0d)",
+                               SELECT_Q, code_at_edge[(now - 3) % 8], code_at_edge[(now - 2) % 8]));
             if (READY)
-                fail("READY still high on the edge that loaded CODE_Q");
+                fail("READY still high on the edge that loaded RANGE_Q, CODE_Q");
             if (!PARK) begin
                 settle_start_edge = now;
                 late_reported = 1'b0;
@@ -178,13 +188,14 @@ module wake_sequencer_tb;
 
         if (READY && !prev_ready) begin
             ready_rise_edge = now;
-            if (now - settle_start_edge != settle_cycles[CODE_Q])
-                fail($sformatf("READY rose %0d cycles into SETTLE at code %0d, expected %0d",
-                               now - settle_start_edge, CODE_Q, settle_cycles[CODE_Q]));
+            if (now - settle_start_edge != settle_cycles[SELECT_Q])
+                fail($sformatf("READY rose %0d cycles into SETTLE at range %0d code %0d, expected %0d",
+                               now - settle_start_edge, RANGE_Q, CODE_Q, settle_cycles[SELECT_Q]));
         end
 
-        if (!READY && !PARK && !late_reported && now - settle_start_edge > settle_cycles[CODE_Q]) begin
-            fail($sformatf("READY still low %0d cycles into SETTLE at code %0d", now - settle_start_edge, CODE_Q));
+        if (!READY && !PARK && !late_reported && now - settle_start_edge > settle_cycles[SELECT_Q]) begin
+            fail($sformatf("READY still low %0d cycles into SETTLE at range %0d code %0d",
+                           now - settle_start_edge, RANGE_Q, CODE_Q));
             late_reported = 1'b1;
         end
 
@@ -249,11 +260,11 @@ module wake_sequencer_tb;
     endtask
 
     // Drops EN, sets the code and waits until CODE_Q holds it.
-    task automatic sleep_at(input logic [3:0] code);
+    task automatic sleep_at(input logic [4:0] code);
         EN = 1'b0;
-        CODE = code;
+        SELECT = code;
         next_edges(CODE_LATENCY + 2);
-        check(CODE_Q === code, $sformatf("CODE_Q is %0d after setting code %0d asleep", CODE_Q, code));
+        check(SELECT_Q === code, $sformatf("RANGE_Q, CODE_Q are %0d after setting %0d asleep", SELECT_Q, code));
         expect_sleep("asleep before a test");
     endtask
 
@@ -279,7 +290,7 @@ module wake_sequencer_tb;
     // Full wake from an EN rise after edge rise_edge, at the code in CODE_Q.
     task automatic expect_full_wake(input int rise_edge, input string what);
         int code;
-        code = CODE_Q;
+        code = SELECT_Q;
         wait_for_ready(what);
         expect_edge(bias_rise_edge, rise_edge + EN_LATENCY, {what, ": BIAS_ON rose"});
         expect_edge(park_fall_edge, rise_edge + EN_LATENCY + BIAS_CYCLES, {what, ": PARK fell"});
@@ -287,9 +298,9 @@ module wake_sequencer_tb;
     endtask
 
     // Sets CODE so that CODE_Q loads it on edge load_edge.
-    task automatic load_code_at(input int load_edge, input logic [3:0] code);
+    task automatic load_code_at(input int load_edge, input logic [4:0] code);
         goto_edge(load_edge - CODE_LATENCY);
-        CODE = code;
+        SELECT = code;
     endtask
 
     // TESTS
@@ -313,10 +324,10 @@ module wake_sequencer_tb;
             fail($sformatf("X or Z on an output in reset with the clock stopped: %b %b %b %b",
                            PARK, BIAS_ON, READY, CODE_Q));
         expect_sleep("reset with the clock stopped");
-        check(CODE_Q === 4'd0, "CODE_Q not 0 in reset");
+        check(SELECT_Q === 5'd0, "CODE_Q not 0 in reset");
 
         EN = 1'b0;
-        CODE = 4'd15;
+        SELECT = 4'd15;
         clock_running = 1'b1;
         next_edges(3);
         if (outputs_unknown())
@@ -329,16 +340,18 @@ module wake_sequencer_tb;
         checking = 1'b1;
         next_edges(CODE_LATENCY + 2);
         expect_edge(code_q_load_edge, release_edge + CODE_LATENCY, "CODE_Q loaded after reset");
-        check(CODE_Q === 4'd15, "CODE_Q not 15 after reset");
+        check(SELECT_Q === 5'd15, "CODE_Q not 15 after reset");
         expect_sleep("after reset with EN low");
     endtask
 
     task automatic test_wake_every_code;
         int rise;
-        for (int code = 1; code < 16; code++) begin
-            sleep_at(code);
-            raise_en(rise);
-            expect_full_wake(rise, $sformatf("wake at code %0d", code));
+        for (int range = 0; range < 2; range++) begin
+            for (int code = 1; code < 16; code++) begin
+                sleep_at(range ? LOW | 5'(code) : 5'(code));
+                raise_en(rise);
+                expect_full_wake(rise, $sformatf("wake in range %0d at code %0d", range, code));
+            end
         end
         EN = 1'b0;
     endtask
@@ -418,7 +431,7 @@ module wake_sequencer_tb;
         #10 RST_N = 1'b0;
         wait_outputs(1.0);
         expect_sleep("RST_N low pulse in READY");
-        check(CODE_Q === 4'd0, "CODE_Q not 0 after an RST_N pulse");
+        check(SELECT_Q === 5'd0, "CODE_Q not 0 after an RST_N pulse");
         #4  RST_N = 1'b1;
         rise = edge_index;
         wait_for_ready("wake after an RST_N pulse");
@@ -436,7 +449,7 @@ module wake_sequencer_tb;
         raise_en(rise);
         hold_sleep(20, "EN high at code 0");
         load = edge_index + CODE_LATENCY;
-        CODE = 4'd15;
+        SELECT = 4'd15;
         wait_for_ready("wake once code 0 is left");
         expect_edge(code_q_load_edge, load, "CODE_Q left 0");
         expect_edge(bias_rise_edge, load, "BIAS_ON rose with the code load");
@@ -459,12 +472,12 @@ module wake_sequencer_tb;
                 2: expect_ready("READY before code 0 loads");
             endcase
             next_edges(1);
-            check(CODE_Q === 4'd0, "CODE_Q did not load 0");
+            check(SELECT_Q === 5'd0, "CODE_Q did not load 0");
             expect_sleep($sformatf("code 0 loaded on edge %0d, case %0d", load, n));
             hold_sleep(5, "code 0 with EN high");
 
             load = edge_index + CODE_LATENCY;
-            CODE = 4'd15;
+            SELECT = 4'd15;
             wait_for_ready("wake after code 0");
             expect_edge(bias_rise_edge, load, "BIAS_ON rose after code 0");
             expect_edge(ready_rise_edge, load + BIAS_CYCLES + settle_cycles[15], "READY rose after code 0");
@@ -478,7 +491,7 @@ module wake_sequencer_tb;
         // SLEEP: the new code is taken and used at the next wake
         sleep_at(4'd15);
         load = edge_index + CODE_LATENCY;
-        CODE = 4'd5;
+        SELECT = 4'd5;
         hold_sleep(CODE_LATENCY + 2, "code change asleep");
         expect_edge(code_q_load_edge, load, "CODE_Q loaded asleep");
         raise_en(rise);
@@ -503,7 +516,7 @@ module wake_sequencer_tb;
         load = settle + 22;
         load_code_at(load, 4'd1);
         goto_edge(load);
-        check(CODE_Q === 4'd1, "CODE_Q not 1 on cycle 22");
+        check(SELECT_Q === 5'd1, "CODE_Q not 1 on cycle 22");
         expect_settle("code 1 loaded on cycle 22 of 24");
         goto_edge(settle + 25);
         expect_settle("old count expired after a reload to code 1");
@@ -517,7 +530,7 @@ module wake_sequencer_tb;
         load = settle + settle_cycles[15];
         load_code_at(load, 4'd14);
         goto_edge(load);
-        check(CODE_Q === 4'd14, "CODE_Q not 14 on the expiry edge");
+        check(SELECT_Q === 5'd14, "CODE_Q not 14 on the expiry edge");
         expect_settle("code loaded on the expiry edge");
         wait_for_ready("wake after a load on the expiry edge");
         expect_edge(ready_rise_edge, load + settle_cycles[14], "READY after a load on the expiry edge");
@@ -529,7 +542,7 @@ module wake_sequencer_tb;
         load = settle + 60;
         load_code_at(load, 4'd15);
         goto_edge(load);
-        check(CODE_Q === 4'd15, "CODE_Q not 15 on cycle 60");
+        check(SELECT_Q === 5'd15, "CODE_Q not 15 on cycle 60");
         expect_settle("code 15 loaded on cycle 60 of 140");
         next_edges(1);
         expect_settle("one cycle after 1 to 15 on cycle 60");
@@ -543,41 +556,41 @@ module wake_sequencer_tb;
         goto_edge(load - 1);
         expect_ready("READY before the load");
         next_edges(1);
-        check(CODE_Q === 4'd8, "CODE_Q not 8 on the load edge");
+        check(SELECT_Q === 5'd8, "CODE_Q not 8 on the load edge");
         expect_settle("READY on the load edge");
         wait_for_ready("settle after a change in READY");
         expect_edge(ready_rise_edge, load + settle_cycles[8], "READY after a change in READY");
 
         // READY: a one-cycle code pulse is not taken
-        CODE = 4'd3;
+        SELECT = 4'd3;
         next_edges(1);
-        CODE = 4'd8;
+        SELECT = 4'd8;
         for (int n = 0; n < 10; n++) begin
             next_edges(1);
             expect_ready("code pulse of one cycle in READY");
-            check(CODE_Q === 4'd8, "CODE_Q took a one-cycle code pulse");
+            check(SELECT_Q === 5'd8, "CODE_Q took a one-cycle code pulse");
         end
         EN = 1'b0;
     endtask
 
-    // Moves CODE from one value to another with the given bits changing
-    // 3 ns before an edge and the rest 3 ns after it.
-    task automatic split_change(input logic [3:0] from, input logic [3:0] to, input logic [3:0] early_bits,
+    // Moves {RANGE, CODE} from one value to another with the given bits
+    // changing 3 ns before an edge and the rest 3 ns after it.
+    task automatic split_change(input logic [4:0] from, input logic [4:0] to, input logic [4:0] early_bits,
                                 input string what);
         int rise, load;
-        logic [3:0] seen;
+        logic [4:0] seen;
 
         sleep_at(from);
         raise_en(rise);
         wait_for_ready({what, ": first wake"});
-        #42 CODE = (from & ~early_bits) | (to & early_bits);
-        #6  CODE = to;
+        #42 SELECT = (from & ~early_bits) | (to & early_bits);
+        #6  SELECT = to;
         check(code_at_edge[edge_index % 8] === ((from & ~early_bits) | (to & early_bits)),
               {what, ": bench did not present the split value to an edge"});
         load = edge_index + CODE_LATENCY;
         for (int n = 0; n < CODE_LATENCY + 4; n++) begin
             next_edges(1);
-            seen = CODE_Q;
+            seen = SELECT_Q;
             check(seen === from || seen === to, $sformatf("%s: CODE_Q passed through %0d", what, seen));
             expect_outputs(1'b0, 1'b1, READY, {what, ": core left awake"});
         end
@@ -587,11 +600,84 @@ module wake_sequencer_tb;
         EN = 1'b0;
     endtask
 
+    // RANGE CHANGES
+    // RANGE travels with CODE, so a new range is a code load: READY falls on
+    // the edge that loads RANGE_Q and SETTLE restarts with the new range's count.
+    task automatic range_load_in_ready(input logic [4:0] to, input string what);
+        int load;
+        load = ready_rise_edge + 10;
+        load_code_at(load, to);
+        goto_edge(load - 1);
+        expect_ready({what, ": READY before the load"});
+        next_edges(1);
+        check(SELECT_Q === to, $sformatf("%s: RANGE_Q, CODE_Q are %0d on the load edge, expected %0d",
+                                         what, SELECT_Q, to));
+        expect_settle({what, ": on the load edge"});
+        wait_for_ready(what);
+        expect_edge(ready_rise_edge, load + settle_cycles[to], {what, ": READY rose"});
+    endtask
+
+    task automatic test_range_changes;
+        int rise, settle, load;
+
+        // asleep: taken at once and used at the next wake
+        sleep_at(5'd15);
+        load = edge_index + CODE_LATENCY;
+        SELECT = LOW | 5'd15;
+        hold_sleep(CODE_LATENCY + 2, "range change asleep");
+        expect_edge(code_q_load_edge, load, "RANGE_Q loaded asleep");
+        check(RANGE_Q === 1'b1, "RANGE_Q not high after a range change asleep");
+        raise_en(rise);
+        expect_full_wake(rise, "wake at code 15 in the low range");
+
+        // READY, both ways
+        range_load_in_ready(5'd15, "low range to 5 MHz range in READY");
+        range_load_in_ready(LOW | 5'd8, "5 MHz range to low range at code 8 in READY");
+        range_load_in_ready(5'd8, "low range to 5 MHz range at code 8 in READY");
+
+        // BIAS: PARK falls on time and SETTLE takes the new range's count
+        sleep_at(5'd15);
+        raise_en(rise);
+        load = rise + EN_LATENCY + 2;
+        load_code_at(load, LOW | 5'd15);
+        wait_for_ready("wake with a range change in BIAS");
+        expect_edge(code_q_load_edge, load, "RANGE_Q loaded in BIAS");
+        expect_edge(park_fall_edge, rise + EN_LATENCY + BIAS_CYCLES, "PARK fell after a range change in BIAS");
+        expect_edge(ready_rise_edge, park_fall_edge + settle_cycles[LOW | 5'd15],
+                    "READY rose after a range change in BIAS");
+
+        // SETTLE in the low range: the 5 MHz range loads on cycle 100
+        sleep_at(LOW | 5'd15);
+        raise_en(rise);
+        settle = rise + EN_LATENCY + BIAS_CYCLES;
+        load = settle + 100;
+        load_code_at(load, 5'd15);
+        goto_edge(load);
+        check(SELECT_Q === 5'd15, "RANGE_Q, CODE_Q not 5 MHz range code 15 on cycle 100");
+        expect_settle("5 MHz range loaded on cycle 100 of the low range's count");
+        wait_for_ready("wake after a range change in SETTLE");
+        expect_edge(ready_rise_edge, load + settle_cycles[15], "READY after a range change in SETTLE");
+
+        // SETTLE in the 5 MHz range: the low range loads on the expiry edge
+        sleep_at(5'd15);
+        raise_en(rise);
+        settle = rise + EN_LATENCY + BIAS_CYCLES;
+        load = settle + settle_cycles[15];
+        load_code_at(load, LOW | 5'd15);
+        goto_edge(load);
+        expect_settle("low range loaded on the expiry edge");
+        wait_for_ready("wake after a range load on the expiry edge");
+        expect_edge(ready_rise_edge, load + settle_cycles[LOW | 5'd15], "READY after a range load on the expiry edge");
+        EN = 1'b0;
+    endtask
+
     task automatic test_split_codes;
         split_change(4'd7, 4'd8, 4'b1000, "7 to 8 seen as 15");
         split_change(4'd1, 4'd2, 4'b0001, "1 to 2 seen as 0");
         split_change(4'd8, 4'd7, 4'b1000, "8 to 7 seen as 0");
         split_change(4'd12, 4'd3, 4'b0011, "12 to 3 seen as 15");
+        split_change(5'd14, LOW | 5'd15, LOW, "range 0 code 14 to range 1 code 15 seen as range 1 code 14");
+        split_change(LOW | 5'd15, 5'd14, 5'b00001, "range 1 code 15 to range 0 code 14 seen as range 1 code 14");
     endtask
 
     task automatic test_stopped_clock;
@@ -633,7 +719,7 @@ module wake_sequencer_tb;
         #100 RST_N = 1'b0;
         wait_outputs(1.0);
         expect_sleep("RST_N fell with the clock stopped");
-        check(CODE_Q === 4'd0, "CODE_Q not 0 after RST_N with the clock stopped");
+        check(SELECT_Q === 5'd0, "CODE_Q not 0 after RST_N with the clock stopped");
         #200 RST_N = 1'b1;
         #200 expect_sleep("RST_N released with the clock stopped");
         restart = edge_index;
@@ -650,7 +736,7 @@ module wake_sequencer_tb;
     // stop once the code has settled.
     int gated_edges = 0;
 
-    always @(posedge dut.clock_gate.GCLK)
+    always @(posedge dut.clock_and.X)
         gated_edges++;
 
     task automatic expect_clock_stopped(input string what);
@@ -658,7 +744,7 @@ module wake_sequencer_tb;
         counted = gated_edges;
         next_edges(3);
         if (gated_edges != counted)
-            fail($sformatf("%s: the gated clock made %0d edges asleep", what, gated_edges - counted));
+            fail($sformatf("%s: the gated clock made %0d edges where it should be stopped", what, gated_edges - counted));
     endtask
 
     task automatic after_edge(input int offset);
@@ -668,7 +754,7 @@ module wake_sequencer_tb;
 
     task automatic test_en_phases;
         int rise, load, bias_before;
-        logic [3:0] code;
+        logic [4:0] code;
         string at;
 
         for (int offset = 0; offset < 50; offset++) begin
@@ -681,7 +767,8 @@ module wake_sequencer_tb;
             raise_en(rise);
             expect_full_wake(rise, {"wake with EN rising ", at});
 
-            // EN falls in READY
+            // EN falls in READY with the gate closed
+            expect_clock_stopped({"READY before EN fell ", at});
             after_edge(offset);
             EN = 1'b0;
             hold_sleep(2, {"EN fell in READY ", at});
@@ -690,11 +777,11 @@ module wake_sequencer_tb;
             // CODE changes asleep and opens the gate until CODE_Q holds it
             code = offset % 2 ? 4'd14 : 4'd13;
             after_edge(offset);
-            CODE = code;
+            SELECT = code;
             load = edge_index + CODE_LATENCY;
             hold_sleep(CODE_LATENCY + 1, {"code change asleep ", at});
             expect_edge(code_q_load_edge, load, {"CODE_Q loaded asleep ", at});
-            check(CODE_Q === code, {"CODE_Q missed a code change asleep ", at});
+            check(SELECT_Q === code, {"CODE_Q missed a code change asleep ", at});
             expect_clock_stopped({"code loaded asleep ", at});
 
             // EN high for one period, so the first flip-flop alone can take it
@@ -710,6 +797,155 @@ module wake_sequencer_tb;
         EN = 1'b0;
     endtask
 
+    // EVENTS IN READY AT EVERY PHASE OF THE CLOCK
+    // The gate is closed in READY, so a new code or range must reopen it
+    // without a clock edge. Each is moved at every whole ns after a rising
+    // edge of CLK and must load on the same edge as with the clock running.
+    // The range flips on every offset, so half the code changes are made in
+    // the low range.
+    task automatic load_in_closed_ready(input int offset, input logic [4:0] to, input string what);
+        int load;
+        expect_clock_stopped({what, ": READY before the change"});
+        after_edge(offset);
+        SELECT = to;
+        load = edge_index + CODE_LATENCY;
+        goto_edge(load - 1);
+        expect_ready({what, ": READY before the load"});
+        next_edges(1);
+        check(SELECT_Q === to, $sformatf("%s: RANGE_Q, CODE_Q are %0d on edge %0d, expected %0d",
+                                         what, SELECT_Q, load, to));
+        expect_settle({what, ": on the load edge"});
+        wait_for_ready(what);
+        expect_edge(ready_rise_edge, load + settle_cycles[to], {what, ": READY rose"});
+    endtask
+
+    task automatic test_ready_phases;
+        int rise;
+        logic [4:0] present;
+        string at;
+
+        sleep_at(5'd15);
+        raise_en(rise);
+        wait_for_ready("wake before the READY sweep");
+        for (int offset = 0; offset < 50; offset++) begin
+            at = $sformatf("%0d ns after an edge", offset);
+            present = SELECT_Q;
+            load_in_closed_ready(offset, present ^ 5'd1, {"code change in READY ", at});
+            load_in_closed_ready(offset, present ^ LOW, {"range change in READY ", at});
+        end
+        EN = 1'b0;
+    endtask
+
+    // RESETS FROM POWER-UP
+    // Two more sequencers start beside the main one, each with inputs of its
+    // own, because both cases need the registers and the clock gate as they
+    // come from power-up. In the quiet case EN is low and CLK stopped from
+    // power-up, and RST_N is low from 15.3 to 15.8 ns, where EN rises too,
+    // before any clock edge. In the short case CLK runs from power-up, RST_N
+    // is low from 180 to 190 ns inside one high phase of CLK, and EN rises at
+    // 490 ns. From RST_N's rise no output may be X or Z, and each sequencer
+    // must assert READY on the edge that its first clock edges give, at code 15.
+    localparam real QUIET_RELEASE = 15.8;
+    localparam real QUIET_START   = 100.0;      // CLK first rises 25 ns later
+    localparam real QUIET_READY   = 1675.0;     // edge 32: 4 to load the code, 4 of BIAS, 24 of SETTLE
+    localparam real SHORT_RELEASE = 190.0;
+    localparam real SHORT_READY   = 2025.0;     // EN at 490 ns: edge 525 ns, then 3 + 4 + 24 edges
+    localparam real RESET_RUN     = 3490.0;     // 3 us after EN rises in the short case
+
+    logic       quiet_clk = 1'b0, quiet_rst_n = 1'b1, quiet_en = 1'b0;
+    logic       short_clk = 1'b0, short_rst_n = 1'b1, short_en = 1'b0;
+    logic [7:0] quiet_out, short_out;           // PARK, BIAS_ON, READY, RANGE_Q, CODE_Q
+
+    wake_sequencer reset_quiet (
+        .CLK     (quiet_clk),
+        .RST_N   (quiet_rst_n),
+        .EN      (quiet_en),
+        .RANGE   (1'b0),
+        .CODE    (4'd15),
+        .PARK    (quiet_out[7]),
+        .BIAS_ON (quiet_out[6]),
+        .READY   (quiet_out[5]),
+        .RANGE_Q (quiet_out[4]),
+        .CODE_Q  (quiet_out[3:0])
+    );
+
+    wake_sequencer reset_short (
+        .CLK     (short_clk),
+        .RST_N   (short_rst_n),
+        .EN      (short_en),
+        .RANGE   (1'b0),
+        .CODE    (4'd15),
+        .PARK    (short_out[7]),
+        .BIAS_ON (short_out[6]),
+        .READY   (short_out[5]),
+        .RANGE_Q (short_out[4]),
+        .CODE_Q  (short_out[3:0])
+    );
+
+    initial begin
+        #(QUIET_START);
+        forever #25 quiet_clk = ~quiet_clk;
+    end
+
+    always #25 short_clk = ~short_clk;
+
+    initial begin
+        #15.3 quiet_rst_n = 1'b0;
+        #0.5  quiet_rst_n = 1'b1;
+        quiet_en = 1'b1;
+    end
+
+    initial begin
+        #180 short_rst_n = 1'b0;
+        #10  short_rst_n = 1'b1;
+        #300 short_en = 1'b1;
+    end
+
+    // Every output is sampled each ns from RST_N's rise plus the latency,
+    // and the first X or Z of each case is reported.
+    function automatic logic [7:0] reset_outputs(input bit short_case);
+        return short_case ? short_out : quiet_out;
+    endfunction
+
+    task automatic watch_reset(input bit short_case, input real release_time, input real ready_time);
+        string name;
+        real rise_time;
+        logic reported;
+        logic [7:0] out;
+        name = short_case ? "short" : "quiet";
+        rise_time = -1.0;
+        reported = 1'b0;
+        #(release_time + OUTPUT_LATENCY - $realtime);
+        while ($realtime < RESET_RUN) begin
+            out = reset_outputs(short_case);
+            if ((^out) === 1'bx && !reported) begin
+                fail($sformatf("%s reset: X or Z on an output: PARK %b BIAS_ON %b READY %b RANGE_Q %b CODE_Q %b",
+                               name, out[7], out[6], out[5], out[4], out[3:0]));
+                reported = 1'b1;
+            end
+            if (out[5] === 1'b1 && rise_time < 0.0)
+                rise_time = $realtime;
+            #1;
+        end
+        out = reset_outputs(short_case);
+        if (rise_time < ready_time || rise_time > ready_time + OUTPUT_LATENCY + 1.0)
+            fail($sformatf("%s reset: READY rose at %0.3f ns, expected at %0.1f ns", name, rise_time, ready_time));
+        if (out !== 8'b0110_1111)
+            fail($sformatf("%s reset: outputs are %b at the end, expected READY at code 15", name, out));
+    endtask
+
+    logic quiet_done = 1'b0, short_done = 1'b0;
+
+    initial begin
+        watch_reset(1'b0, QUIET_RELEASE, QUIET_READY);
+        quiet_done = 1'b1;
+    end
+
+    initial begin
+        watch_reset(1'b1, SHORT_RELEASE, SHORT_READY);
+        short_done = 1'b1;
+    end
+
     // RUN
     initial begin
         if (OUTPUT_LATENCY >= 5.0)
@@ -721,18 +957,22 @@ module wake_sequencer_tb;
         test_en_glitches();
         test_code_zero();
         test_code_changes();
+        test_range_changes();
         test_split_codes();
         test_stopped_clock();
         test_en_phases();
+        test_ready_phases();
         next_edges(5);
+        if (!(quiet_done && short_done))
+            fail("the reset cases did not finish");
         $display("failures = %0d", failures);
         $finish(0);
     end
 
     // A hung test still ends the run with its count.
     initial begin
-        #2ms;
-        fail("run did not finish within 2 ms of simulated time");
+        #20ms;
+        fail("run did not finish within 20 ms of simulated time");
         $display("failures = %0d", failures);
         $finish(0);
     end

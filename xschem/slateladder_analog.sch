@@ -15,9 +15,10 @@ C {ipin.sym} -500 10 0 0 {name=p8 lab=CODE_Q0}
 C {ipin.sym} -500 40 0 0 {name=p9 lab=CODE_Q1}
 C {ipin.sym} -500 70 0 0 {name=p10 lab=CODE_Q2}
 C {ipin.sym} -500 100 0 0 {name=p11 lab=CODE_Q3}
-C {iopin.sym} -500 130 0 0 {name=p12 lab=VDD}
-C {iopin.sym} -500 160 0 0 {name=p13 lab=VDDL}
-C {iopin.sym} -500 190 0 0 {name=p14 lab=VSS}
+C {ipin.sym} -500 130 0 0 {name=p15 lab=RANGE_Q}
+C {iopin.sym} -500 160 0 0 {name=p12 lab=VDD}
+C {iopin.sym} -500 190 0 0 {name=p13 lab=VDDL}
+C {iopin.sym} -500 220 0 0 {name=p14 lab=VSS}
 C {ladder_core_parasitic.sym} 0 0 0 0 {name=x_core}
 C {lab_pin.sym} -120 -50 0 0 {name=l_x_core_INP sig_type=std_logic lab=INP}
 C {lab_pin.sym} -120 -30 0 0 {name=l_x_core_INN sig_type=std_logic lab=INN}
@@ -38,11 +39,12 @@ C {lab_pin.sym} -120 350 0 0 {name=l_x_tail_CODE_Q0 sig_type=std_logic lab=CODE_
 C {lab_pin.sym} -120 370 0 0 {name=l_x_tail_CODE_Q1 sig_type=std_logic lab=CODE_Q1}
 C {lab_pin.sym} -120 390 0 0 {name=l_x_tail_CODE_Q2 sig_type=std_logic lab=CODE_Q2}
 C {lab_pin.sym} -120 410 0 0 {name=l_x_tail_CODE_Q3 sig_type=std_logic lab=CODE_Q3}
-C {lab_pin.sym} -120 430 0 0 {name=l_x_tail_BIAS_H sig_type=std_logic lab=BIAS_H}
-C {lab_pin.sym} -120 450 0 0 {name=l_x_tail_SLEEP_H sig_type=std_logic lab=SLEEP_H}
-C {lab_pin.sym} -120 470 0 0 {name=l_x_tail_VDDL sig_type=std_logic lab=VDDL}
-C {lab_pin.sym} -120 490 0 0 {name=l_x_tail_VDD sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -120 510 0 0 {name=l_x_tail_VSS sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -120 430 0 0 {name=l_x_tail_RANGE_Q sig_type=std_logic lab=RANGE_Q}
+C {lab_pin.sym} -120 450 0 0 {name=l_x_tail_BIAS_H sig_type=std_logic lab=BIAS_H}
+C {lab_pin.sym} -120 470 0 0 {name=l_x_tail_SLEEP_H sig_type=std_logic lab=SLEEP_H}
+C {lab_pin.sym} -120 490 0 0 {name=l_x_tail_VDDL sig_type=std_logic lab=VDDL}
+C {lab_pin.sym} -120 510 0 0 {name=l_x_tail_VDD sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -120 530 0 0 {name=l_x_tail_VSS sig_type=std_logic lab=VSS}
 C {park_switches.sym} 500 0 0 0 {name=x_park}
 C {lab_pin.sym} 620 -60 0 1 {name=l_x_park_XP sig_type=std_logic lab=XP}
 C {lab_pin.sym} 620 -40 0 1 {name=l_x_park_XN sig_type=std_logic lab=XN}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -130 100 130 {}
+B 4 -100 -130 100 150 {}
 B 5 -122.5 -112.5 -117.5 -107.5 {name=INP dir=in}
 L 4 -120 -110 -100 -110 {}
 T {INP} -95 -116 0 0 0.2 0.2 {}
@@ -41,14 +41,17 @@ T {CODE_Q2} -95 24 0 0 0.2 0.2 {}
 B 5 -122.5 47.5 -117.5 52.5 {name=CODE_Q3 dir=in}
 L 4 -120 50 -100 50 {}
 T {CODE_Q3} -95 44 0 0 0.2 0.2 {}
-B 5 -122.5 67.5 -117.5 72.5 {name=VDD dir=inout}
+B 5 -122.5 67.5 -117.5 72.5 {name=RANGE_Q dir=in}
 L 4 -120 70 -100 70 {}
-T {VDD} -95 64 0 0 0.2 0.2 {}
-B 5 -122.5 87.5 -117.5 92.5 {name=VDDL dir=inout}
+T {RANGE_Q} -95 64 0 0 0.2 0.2 {}
+B 5 -122.5 87.5 -117.5 92.5 {name=VDD dir=inout}
 L 4 -120 90 -100 90 {}
-T {VDDL} -95 84 0 0 0.2 0.2 {}
-B 5 -122.5 107.5 -117.5 112.5 {name=VSS dir=inout}
+T {VDD} -95 84 0 0 0.2 0.2 {}
+B 5 -122.5 107.5 -117.5 112.5 {name=VDDL dir=inout}
 L 4 -120 110 -100 110 {}
-T {VSS} -95 104 0 0 0.2 0.2 {}
+T {VDDL} -95 104 0 0 0.2 0.2 {}
+B 5 -122.5 127.5 -117.5 132.5 {name=VSS dir=inout}
+L 4 -120 130 -100 130 {}
+T {VSS} -95 124 0 0 0.2 0.2 {}
 T {@symname} -90 -155 0 0 0.3 0.3 {}
-T {@name} -90 135 0 0 0.25 0.25 {}
+T {@name} -90 155 0 0 0.25 0.25 {}

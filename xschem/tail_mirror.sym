@@ -7,12 +7,12 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -110 100 130 {}
+B 4 -100 -110 100 150 {}
 B 5 117.5 -92.5 122.5 -87.5 {name=OUTP dir=inout}
-L 4 100 -90 120 -90 {}
+L 4 120 -90 100 -90 {}
 T {OUTP} 95 -96 0 1 0.2 0.2 {}
 B 5 117.5 -72.5 122.5 -67.5 {name=OUTN dir=inout}
-L 4 100 -70 120 -70 {}
+L 4 120 -70 100 -70 {}
 T {OUTN} 95 -76 0 1 0.2 0.2 {}
 B 5 -122.5 -92.5 -117.5 -87.5 {name=IREF dir=in}
 L 4 -120 -90 -100 -90 {}
@@ -32,20 +32,23 @@ T {CODE_Q2} -95 -16 0 0 0.2 0.2 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=CODE_Q3 dir=in}
 L 4 -120 10 -100 10 {}
 T {CODE_Q3} -95 4 0 0 0.2 0.2 {}
-B 5 -122.5 27.5 -117.5 32.5 {name=BIAS_H dir=in}
+B 5 -122.5 27.5 -117.5 32.5 {name=RANGE_Q dir=in}
 L 4 -120 30 -100 30 {}
-T {BIAS_H} -95 24 0 0 0.2 0.2 {}
-B 5 -122.5 47.5 -117.5 52.5 {name=SLEEP_H dir=in}
+T {RANGE_Q} -95 24 0 0 0.2 0.2 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=BIAS_H dir=in}
 L 4 -120 50 -100 50 {}
-T {SLEEP_H} -95 44 0 0 0.2 0.2 {}
-B 5 -122.5 67.5 -117.5 72.5 {name=VDDL dir=inout}
+T {BIAS_H} -95 44 0 0 0.2 0.2 {}
+B 5 -122.5 67.5 -117.5 72.5 {name=SLEEP_H dir=in}
 L 4 -120 70 -100 70 {}
-T {VDDL} -95 64 0 0 0.2 0.2 {}
-B 5 -122.5 87.5 -117.5 92.5 {name=VDD dir=inout}
+T {SLEEP_H} -95 64 0 0 0.2 0.2 {}
+B 5 -122.5 87.5 -117.5 92.5 {name=VDDL dir=inout}
 L 4 -120 90 -100 90 {}
-T {VDD} -95 84 0 0 0.2 0.2 {}
-B 5 -122.5 107.5 -117.5 112.5 {name=VSS dir=inout}
+T {VDDL} -95 84 0 0 0.2 0.2 {}
+B 5 -122.5 107.5 -117.5 112.5 {name=VDD dir=inout}
 L 4 -120 110 -100 110 {}
-T {VSS} -95 104 0 0 0.2 0.2 {}
+T {VDD} -95 104 0 0 0.2 0.2 {}
+B 5 -122.5 127.5 -117.5 132.5 {name=VSS dir=inout}
+L 4 -120 130 -100 130 {}
+T {VSS} -95 124 0 0 0.2 0.2 {}
 T {@symname} -90 -135 0 0 0.3 0.3 {}
-T {@name} -90 135 0 0 0.25 0.25 {}
+T {@name} -90 155 0 0 0.25 0.25 {}

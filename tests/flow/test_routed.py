@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -199,3 +200,29 @@ def test_missing_driver_or_subcircuit_fails():
         wrapper_drivers(WRAPPER, "wake", ["OUT"])
     with pytest.raises(RoutedError, match="Q2"):
         wrapper_drivers(WRAPPER, "sequencer", ["OUT", "Q2"])
+
+
+# PROJECT PIN PLAN
+def wrapper_bits(text, vector):
+    """Port names by bit of one co-simulation vector, a bus spelt NAME[n]."""
+    bits = {}
+    for name, high, low in re.findall(rf"\.(\w+)\s*\(\s*{vector}\[(\d+)(?::(\d+))?\]\s*\)", text):
+        high = int(high)
+        low = high if low == "" else int(low)
+        for bit in range(low, high + 1):
+            bits[bit] = name if low == high else f"{name}[{bit - low}]"
+    return [bits[bit] for bit in sorted(bits)]
+
+
+def test_project_pins_follow_the_wrapper_vectors():
+    plan = pin_plan((ROOT / "flow" / "pins.tcl").read_text())
+    wrapper = (ROOT / "rtl" / "wake_sequencer_cosim.sv").read_text()
+    assert plan["west"] == wrapper_bits(wrapper, "IN")
+    assert plan["east"] == wrapper_bits(wrapper, "OUT")
+    assert len(plan["west"]) == len(plan["east"]) == 8
+
+
+def test_wrapper_bits_read_buses_and_single_bits():
+    text = ".A (IN[2]),\n.B (IN[1:0]),\n.Y (OUT[0])"
+    assert wrapper_bits(text, "IN") == ["B[0]", "B[1]", "A"]
+    assert wrapper_bits(text, "OUT") == ["Y"]

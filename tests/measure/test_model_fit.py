@@ -1,4 +1,7 @@
 import math
+import re
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,6 +11,7 @@ from measure import MeasureError
 from measure import model_fit
 
 THERMAL = 0.025852
+ROOT = Path(__file__).resolve().parents[2]
 
 CORE = """* ladder_core, extracted
 .subckt ladder_core INP INN XP XN YP YN OUTP OUTN VDD VSS
@@ -188,3 +192,151 @@ def test_card_refuses_other_models_and_missing_parameters():
         model_fit.read_card("* nothing here\n")
     with pytest.raises(MeasureError):
         model_fit.drift_pct({"vt1": 0.4}, {"vt1": 0.4, "c_xx": 1e-12})
+
+
+# TEMPERATURE
+
+def test_temperature_law_recovers_a_power_and_a_slope():
+    temperatures = (-40.0, 27.0, 85.0)
+    kelvin = np.array(temperatures) + 273.15
+    assert model_fit.temperature_law(temperatures, 3e-6 * (kelvin / 300) ** 1.7, "power") == pytest.approx(1.7)
+    assert model_fit.temperature_law(temperatures, 0.5 - 1.2e-3 * (kelvin - 300), "linear") == \
+        pytest.approx(-1.2e-3)
+    falling = model_fit.temperature_law(temperatures[::-1], 3e-6 * (kelvin[::-1] / 300) ** -0.8, "power")
+    assert falling == pytest.approx(-0.8)
+
+
+def test_temperature_law_refuses_one_temperature_and_bad_values():
+    with pytest.raises(MeasureError):
+        model_fit.temperature_law((27.0,), (1e-6,), "power")
+    with pytest.raises(MeasureError):
+        model_fit.temperature_law((27.0, 27.0), (1e-6, 2e-6), "linear")
+    with pytest.raises(MeasureError):
+        model_fit.temperature_law((-40.0, 85.0), (1e-6, -2e-6), "power")
+    with pytest.raises(MeasureError):
+        model_fit.temperature_law((-40.0, 85.0), (0.4, math.nan), "linear")
+
+
+def test_header_at_changes_only_the_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".include models.spice\n.temp 27\n.param vdd=3.3\n")
+    copy = model_fit.header_at(tmp_path, header, -40.0)
+    assert copy.read_text() == ".include models.spice\n.temp -40\n.param vdd=3.3\n"
+    header.write_text(".include models.spice\n.param vdd=3.3\n")
+    with pytest.raises(MeasureError):
+        model_fit.header_at(tmp_path, header, -40.0)
+    header.write_text(".temp 27\n.temp 85\n")
+    with pytest.raises(MeasureError):
+        model_fit.header_at(tmp_path, header, -40.0)
+
+
+def test_device_fit_recovers_both_ranges():
+    slope, specific, threshold, weak_slope = 1.35, 20e-6, 0.45, 1.42
+    currents = {"15": 30e-6, "1": 2e-6, "15l": 0.25e-6, "1l": 0.017e-6}
+    points = {}
+    for number in (1, 2, 3):
+        for tag, current in currents.items():
+            n = weak_slope if tag.endswith("l") else slope
+            points[tag, number] = {
+                "gm": model_fit.ekv_gm(current, n, specific, THERMAL),
+                "vgs": threshold + number * 0.01 + model_fit.ekv_overdrive(current, n, specific, THERMAL)}
+    found = model_fit.device_fit(points, currents, THERMAL)
+    for number in (1, 2, 3):
+        assert found[number]["n"] == pytest.approx(slope, rel=1e-6)
+        assert found[number]["is"] == pytest.approx(specific, rel=1e-6)
+        assert found[number]["vt"] == pytest.approx(threshold + number * 0.01, abs=1e-9)
+        assert found[number]["n_low"] == pytest.approx(weak_slope, rel=1e-6)
+        assert found[number]["vt_low"] == pytest.approx(threshold + number * 0.01, abs=1e-9)
+
+
+# THE MODULE AGAINST ITS CARD
+# With every gds at zero the model's DC output is the input less the three EKV gate-source voltages at
+# the tail current, so a card can be checked against the same equations in Python.
+
+BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
+CARD = {"tnom": -40.0, "i_floor": 1e-9, "i_bit0": 2e-6, "i_bit1": 4e-6, "i_bit2": 8e-6, "i_bit3": 16e-6,
+        "i_ref": 30e-6, "i_bit0_low": 16e-9, "i_bit1_low": 32e-9, "i_bit2_low": 64e-9, "i_bit3_low": 128e-9,
+        "i_ref_low": 240e-9, "tail_tc": 2e-4, "tail_tc_low": -3e-4,
+        "n1": 1.40, "is1": 70e-6, "vt1": 0.55, "n1_low": 1.45, "vt1_low": 0.56, "is_texp1": 1.9, "vt_tc1": -0.4e-3,
+        "n2": 1.42, "is2": 80e-6, "vt2": 0.54, "n2_low": 1.47, "vt2_low": 0.55, "is_texp2": 1.6, "vt_tc2": -0.6e-3,
+        "n3": 1.43, "is3": 85e-6, "vt3": 0.53, "n3_low": 1.48, "vt3_low": 0.54, "is_texp3": 1.5, "vt_tc3": -0.8e-3,
+        "n_texp1": -0.09, "n_texp2": -0.08, "n_texp3": -0.07, "n_low_texp1": -0.04, "n_low_texp2": -0.05,
+        "n_low_texp3": -0.06, "gds1": 0, "gds2": 0, "gds3": 0, "gds1_low": 0, "gds2_low": 0, "gds3_low": 0}
+INPUT_CM = 2.8
+
+MODULE_DECK = """model card against its equations
+.include {card}
+vdd vdd 0 3.3
+vin in 0 {input_cm}
+vpark park 0 0
+vbias bias 0 1.8
+vrange range 0 {range}
+vq q 0 1.8
+nmodel in in outp outn park bias range q q q q vdd 0 card_under_test
+.control
+pre_osdi {osdi}
+set num_threads=1
+option temp={temperature}
+op
+print v(outp) v(outn)
+.endc
+.end
+"""
+
+
+def expected_output(card, temperature, low):
+    kelvin, nominal = temperature + 273.15, card["tnom"] + 273.15
+    thermal = BOLTZMANN_OVER_CHARGE * kelvin
+    suffix = "_low" if low else ""
+    current = sum(card[f"i_bit{bit}{suffix}"] for bit in range(4)) * (1 + card["tail_tc" + suffix] * (kelvin - nominal))
+    current += card["i_floor"]
+    output = INPUT_CM
+    for number in (1, 2, 3):
+        specific = card[f"is{number}"] * (kelvin / nominal) ** card[f"is_texp{number}"]
+        threshold = card[f"vt{number}{suffix}"] + card[f"vt_tc{number}"] * (kelvin - nominal)
+        slope = card[f"n{number}{suffix}"] * (kelvin / nominal) ** card[f"n{'_low' if low else ''}_texp{number}"]
+        output -= threshold + model_fit.ekv_overdrive(current, slope, specific, thermal)
+    return output
+
+
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("osdi")
+    target = folder / "slateladder.osdi"
+    done = subprocess.run(["openvaf", str(ROOT / "model/slateladder.va"), "-o", str(target)], capture_output=True,
+                          text=True, timeout=120)
+    assert done.returncode == 0 and target.is_file(), done.stdout + done.stderr
+    return target
+
+
+def module_output(tmp_path, osdi, card, temperature, low):
+    card_file = tmp_path / "test.card"
+    card_file.write_text(model_fit.card_text(card, "card_under_test"))
+    deck = tmp_path / "module.sp"
+    deck.write_text(MODULE_DECK.format(card=card_file, input_cm=INPUT_CM, range=1.8 * low, osdi=osdi,
+                                       temperature=temperature))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    values = dict(re.findall(r"^v\((outp|outn)\)\s*=\s*(\S+)", done.stdout, re.MULTILINE))
+    assert done.returncode == 0 and len(values) == 2, done.stdout[-1500:] + done.stderr[-1500:]
+    assert float(values["outp"]) == pytest.approx(float(values["outn"]), abs=1e-9)
+    return float(values["outp"])
+
+
+@pytest.mark.parametrize("low", [0, 1])
+def test_card_at_its_own_tnom_reproduces_its_fit(tmp_path, osdi, low):
+    at_tnom = module_output(tmp_path, osdi, CARD, CARD["tnom"], low)
+    assert at_tnom == pytest.approx(expected_output(CARD, CARD["tnom"], low), abs=1e-5)
+    # The exponents must not act at tnom: a card without them gives the same output there.
+    still = dict(CARD, tail_tc=0, tail_tc_low=0, is_texp1=0, is_texp2=0, is_texp3=0, vt_tc1=0, vt_tc2=0, vt_tc3=0,
+                 n_texp1=0, n_texp2=0, n_texp3=0, n_low_texp1=0, n_low_texp2=0, n_low_texp3=0)
+    assert module_output(tmp_path, osdi, still, CARD["tnom"], low) == pytest.approx(at_tnom, abs=1e-6)
+
+
+@pytest.mark.parametrize("low", [0, 1])
+def test_card_scales_from_tnom(tmp_path, osdi, low):
+    hot = module_output(tmp_path, osdi, CARD, 85.0, low)
+    assert hot == pytest.approx(expected_output(CARD, 85.0, low), abs=1e-5)
+    # against a scaling from 27 C, or with the threshold slope's sign swapped
+    assert abs(hot - expected_output(dict(CARD, tnom=27.0), 85.0, low)) > 5e-3
+    flipped = dict(CARD, vt_tc1=-CARD["vt_tc1"], vt_tc2=-CARD["vt_tc2"], vt_tc3=-CARD["vt_tc3"])
+    assert abs(hot - expected_output(flipped, 85.0, low)) > 5e-3
