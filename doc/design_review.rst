@@ -7,7 +7,9 @@ first whole circuit, in which its netlists were read and run at the corners name
 from a review of the drawn core, and R23 to R28 from a review of the plan for the model, the
 sequencer's flow and the top level, which synthesised the sequencer and ran its bench on the result.
 R29 to R36 come from a review of the model and the routed sequencer, in which both were run at the
-corners named. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+corners named. R37 to R39 come from a review of the sequencer's reset and power, which ran the RTL,
+the routed netlist and its transistors, and R40 to R46 from a review of the plan for the low range,
+by reading and hand calculation. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 "Exists" says whether that test or run is in the project now.
 
 .. list-table::
@@ -262,18 +264,23 @@ corners named. Each row gives the failing case, its severity, the fix or the rea
        15 is 6.10 MHz at -40 C and 3.95 MHz at 85 C against 5.35 and 4.19 MHz on the transistors, and
        at ss_cold it reads 31% high.
      - serious
-     - Not fixed yet. Temperature exponents of each device's specific current and threshold, fitted
-       at two or more temperatures, with cards for the ss and ff processes, belong to the model work
-       that follows the assembly of the macro.
-     - none yet; the model row compares the card fitted at each corner, not the committed card
-     - no
+     - Each device's specific current, threshold and slope factor, and the tail current, carry a
+       temperature exponent, fitted from block simulations of the tail and of the core on ideal tails
+       at -40, 27 and 85 C of one process. One card for each process (tt, ss, ff), written by
+       ``make model-card`` and covering both ranges.
+     - model bench (card_error_pct and card_error_low_pct, the committed card of the corner's process
+       against the transistors, held to 5% by the rows model_card and model_card_low at every corner);
+       ``make code-sweep`` at -40, 0, 27, 60 and 85 C, recorded in the model notes
+     - yes
    * - R30
      - The model's only noise source is the followers', so it gives 38 uVrms at tt against 47.8 uVrms
        on the transistors.
      - moderate
-     - Not fixed yet. The tail mirror's output noise joins the model in the same model work as R29.
-     - none yet; the datasheet's noise rows come from the transistors
-     - no
+     - The tail's output noise, fitted from .noise of the tail block at code 15 in each range, joins
+       the model, and the followers' own noise sits on M1, M2 and M3.
+     - model bench (noise_error_pct against the noise bench's definition, held to 10% by the row
+       model_noise at every corner)
+     - yes
    * - R31
      - With CLK at 20 MHz and EN low, the routed sequencer's 29 flip-flops and clock tree drew 17.6 uA
        from VDDL at tt as the kit's transistors, against 0.30 uA given as the current asleep.
@@ -316,9 +323,10 @@ corners named. Each row gives the failing case, its severity, the fix or the rea
      - Temperature exponents scaled from a fixed 27 C would apply the temperature twice to cards
        fitted at -40 or 85 C.
      - serious
-     - Not fixed yet. Every card records its fit temperature in the same model work as R29.
-     - none yet
-     - no
+     - Every card records its fit temperature (tnom), and the module scales from it.
+     - tests of the model fit (a card evaluated at its own tnom reproduces its fit in both ranges, and
+       one at 85 C scales from tnom, not from 27 C); model bench rows model_card and model_card_low
+     - yes
    * - R36
      - The routed block drives its outputs through clkdlybuf4s15_1 cells while the co-simulation
        wrapper uses buf_2, so the stress row judges drivers that aren't in the layout.
@@ -328,3 +336,84 @@ corners named. Each row gives the failing case, its severity, the fix or the rea
        against the wrapper.
      - flow bench (checks the routed output drivers); stress bench
      - yes
+   * - R37
+     - EN low from power-up and a reset before any clock edge, or a 10 ns reset inside one high phase
+       of CLK at gate level, left PARK, BIAS_ON and READY unknown, because the state register was
+       cleared only on an edge of RST_N and EN together and the kit's clock gate has no clear.
+     - moderate
+     - awake_n, the state register's clear, is written so that a clear low from power-up holds in
+       simulation, and the clock gate is a latch that RST_N clears (dlrtn_1) with an AND, so its
+       enable is known through any reset.
+     - sequencer bench and the gate-level bench in the flow bench, both with the two resets of the
+       failing case, checked for X and Z on every output every 1 ns to 3.49 us
+     - yes
+   * - R38
+     - The power row leaves out the routed sequencer, which drew 19.5 uA from VDDL awake with the clock
+       running, because the clock gate stayed open in READY.
+     - moderate
+     - The clock gate also closes in READY once the code pipeline has settled, and the clock tree is
+       built on the gated clock alone. The datasheet adds the sequencer's current in READY to the wake
+       bench's power in both ranges.
+     - awake bench (the routed sequencer as kit transistors, current from VDDL over whole clock
+       periods in READY, held to 1 uA at tt by the row awake_current); Icarus and gate-level benches
+       with CODE, RANGE and EN events in READY at every phase of CLK
+     - yes
+   * - R39
+     - At a 1 ns step the routed sequencer as transistors skipped counts and never reached READY.
+     - minor
+     - The awake deck runs at a 0.2 ns step and gives its figure only if PARK and READY fall on the
+       RTL's edges. The sleep deck keeps its 1 ns step, which its comment explains.
+     - awake bench (edge checks); sleep bench
+     - yes
+   * - R40
+     - A series switch in the low-range shunt would drop about 15 mV and move the split from 1/100 to
+       1/64 at tt.
+     - serious
+     - The shunt's drains sit on VBN for good, and its gates are switched between VBN and VSS by a
+       pair driven from RANGE_Q, with a pull-down on SLEEP_H.
+     - tail bench (low-range currents); ac rows low_f3db, low_f3db_ratio at every corner; planted
+       fault shunt_gate_inverted
+     - yes
+   * - R41
+     - A low-range power row with the routed sequencer as transistors would take about 2,400 s.
+     - serious
+     - The low-range power row takes the co-simulated wake bench, and the sequencer's current in READY
+       is measured once, in the 5 MHz range, by the awake bench.
+     - rows power_low (wake bench at range=1, tt) and awake_current
+     - yes
+   * - R42
+     - The cascode bias follows VBN down to about 20 nA in the low range, so VCAS would settle in
+       about 6 us against the 4-cycle BIAS state.
+     - moderate
+     - A bias sink mirrored from the shunt's gate is switched in with the shunt and keeps the bias near
+       its 5 MHz value.
+     - tail bench (unit VDS and VCAS in the low range, run at ss_cold); wake_low row
+     - yes
+   * - R43
+     - The plan's 70 kHz target put the fast crossing at 102 kHz.
+     - moderate
+     - The shunt targets about 61 kHz at code 15 and tt.
+     - ac rows at every corner; ``make crossings`` in both ranges, recorded in the corner crossings
+       notes
+     - yes
+   * - R44
+     - RANGE_Q without damping could kick to about 1.97 V at ff_hot, and the stress sequence never
+       toggled RANGE.
+     - moderate
+     - RANGE_Q and its inverse carry the code lines' MOS capacitors, and a second stress sequence
+       steps RANGE asleep, wakes in the low range and steps to the 5 MHz range.
+     - stress_range bench, held to 1.95 V by the row stress_range at every corner
+     - yes
+   * - R45
+     - A low-range wake-up run to three times its READY time would cost about 630 s a corner.
+     - minor
+     - The low-range wake-up stops 15 us after READY and runs at a 5 ns step bound.
+     - wake bench at range=1 (rows wake_low and power_low)
+     - yes
+   * - R46
+     - The plan estimated the low range's HD3 penalty at 4 dB, against 7.4 dB by the square law.
+     - minor
+     - The estimate is corrected. The low range still keeps a wide margin to -45 dBc.
+     - hd3 bench at range=1 (row low_hd3) at every corner
+     - yes
+

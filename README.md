@@ -6,18 +6,20 @@ follower is stacked on a floating active inductor (the cross-coupled pairs M2 an
 one tail current flows through all three. A feedforward capacitor C4 places the stopband zero. A 4-bit
 binary-weighted tail mirror tunes every pole and the zero together, to about 5 MHz at code 15. A
 power-down mode parks the core at VDD, and a clocked wake-up sequencer brings it back and asserts
-READY once the output has settled.
+READY once the output has settled. A static pin RANGE selects a second reference-current range for
+sub-100 kHz readout, in which a shunt diode beside the tail's reference takes 528/533 of IREF, so
+every pole and the zero move down together to about 60 kHz at code 15.
 
 ```
                 VDD (3.3 V)                             VDDL (1.8 V)
                  |                                        |
- INP/INN --[M1 source followers]-- X             CLK, RST_N, EN, CODE[3:0]
+ INP/INN --[M1 source followers]-- X       CLK, RST_N, EN, RANGE, CODE[3:0]
                  |    C1 across X, C4 from X to Z         |
               [M2 cross pair]-- Y, C2 across Y      wake_sequencer
-                 |                                        |  PARK, BIAS_ON, READY, CODE_Q[3:0]
+                 |                                        |  PARK, BIAS_ON, READY, RANGE_Q, CODE_Q[3:0]
               [M3 cross pair]-- Z = OUTP/OUTN, C3         |
                  |                                  level_shifter x2 (PARK, BIAS_ON)
-              tail_mirror <-- IREF, CODE_Q[3:0]           |
+              tail_mirror <-- IREF, RANGE_Q, CODE_Q[3:0]  |
                  |                                  park_switches (X, Y, Z to VDD, VCAS clamp,
                 VSS                                                VDDL sense)
 ```
@@ -25,67 +27,122 @@ READY once the output has settled.
 ## Results
 
 The datasheet, doc/datasheet.md, gives the macro's pins, operating conditions, characteristics,
-curves and timing. The figures below come from one `.ci/run` on a clean clone of commit e15ffb9
-(2026-12-23), in which all five configurations in signoff/ ended in SIGNOFF PASS. In every row the
+curves and timing. The figures below come from `signoff run signoff/slateladder.toml` on commit
+ff7e13b (2026-12-24), in which every row passed but the low range's wake-up, its power and the range
+stress, which timed out at signoff's 30 minutes on a machine shared with other runs. Those three rows
+come from the `.ci/run` on a clean clone of commit 8052f42, which gives them an hour and bounds the
+range stress at 5 ns, and whose circuits and other benches are those of ff7e13b. That run's four planted faults were all caught. In every row the
 four analog cells (ladder_core, tail_mirror, park_switches and level_shifter) are simulated from
 their drawn layouts, extracted by Magic with capacitance only, with the p-well junctions of
 ladder_core_parasitic around the core. The sequencer is co-simulated in d_cosim from its RTL, apart
-from the current asleep, where the routed sequencer runs as the kit's transistors. signoff still
-marks most rows "met on the schematic", because their benches hold kit standard cells (the buffers
-that stand for the chip's logic, and the routed sequencer's cells), which it simulates from the
-kit's SPICE netlists. Mismatch rows give the worst of 20 fixed-seed samples.
+from the current asleep and the current in READY, where the routed sequencer runs as the kit's
+transistors. signoff still marks most rows "met on the schematic", because their benches hold kit
+standard cells (the buffers that stand for the chip's logic, and the routed sequencer's cells),
+which it simulates from the kit's SPICE netlists. Mismatch rows give the worst of 20 fixed-seed
+samples.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | f-3dB at code 15 | 3.5 to 6.5 MHz | extracted | 4.69 MHz | 4.72 MHz | 4.76 MHz |
-| f-3dB at code 15 over code 1 | at least 3 | extracted | 12.0 | 11.4 | 12.5 |
+| f-3dB at code 15 over code 1 | at least 3 | extracted | 12 | 11.4 | 12.5 |
 | attenuation at 4 times f-3dB | at least 20 dB | extracted | 30.2 dB | 30.1 dB | 30.2 dB |
-| differential PSRR, DC to 1 MHz, worst of 20 | at least 35 dB | extracted | 87.4 dB | 87.6 dB | 86.8 dB |
+| differential PSRR, DC to 1 MHz, worst of 20 | at least 35 dB | extracted | 90 dB | 90.2 dB | 89.7 dB |
 | HD3, 200 mVpp at f-3dB/10 | at most -45 dBc (stretch -50) | extracted | -82.2 dBc | -82.6 dBc | -78.2 dBc |
 | wake-up, EN to READY and output within 1% | at most 3 us | extracted, sequencer | 1.54 us | 1.54 us | 1.54 us |
-| largest 1.8 V terminal voltage | at most 1.95 V | extracted, sequencer | 1.85 V | 1.78 V | 1.92 V |
-| power at code 15 | at most 0.7 mW (tt) | extracted | 0.222 mW | | |
-| current asleep, whole macro, CLK running, IREF excluded | at most 1 uA | extracted, routed sequencer as transistors | 0.217 uA | 0.176 uA | 0.266 uA |
+| largest 1.8 V terminal voltage, code steps | at most 1.95 V | extracted, sequencer | 1.85 V | 1.78 V | 1.92 V |
+| largest 1.8 V terminal voltage, range steps (project row) | at most 1.95 V | extracted, sequencer | 1.84 V | 1.78 V | 1.92 V |
+| power at code 15, sequencer co-simulated | at most 0.7 mW (tt) | extracted | 0.222 mW | | |
+| current asleep, whole macro, CLK running, IREF excluded | at most 1 uA | extracted, routed sequencer as transistors | 0.184 uA | 0.172 uA | 0.266 uA |
+| routed sequencer's current from VDDL in READY (project row) | at most 1 uA (tt) | routed sequencer as transistors | 0.158 uA | | |
 | VDDL at which the VDDL sense releases | 0.6 to 1.5 V | extracted | 1.16 V | 1.22 V | 1.11 V |
 | 0.5 MHz over 21 MHz after READY | at least 20 dB | extracted, sequencer | 30.4 dB | 30.5 dB | 30.4 dB |
-| step overshoot, worst of 20 | at most 25% | extracted | 9.9% | 10.0% | 9.8% |
-| output error at READY, code 1 | at most 1% | extracted, sequencer | 0.36% | 0.68% | 0.06% |
+| step overshoot, worst of 20 | at most 25% | extracted | 9.9% | 9.97% | 9.79% |
+| output error at READY, code 1 | at most 1% | extracted, sequencer | 0.36% | 0.69% | 0.063% |
 | input-referred noise, 1 kHz to f-3dB (stretch, estimated from .noise) | at most 80 uVrms (tt) | extracted | 47.8 uV at 27 C, 53.1 uV at 85 C | | |
-| model f-3dB against the transistors, code 15 | at most 5% | model, extracted | 0.62% | 0.75% | 0.53% |
+| model f-3dB against the transistors, code 15 | at most 5% | model, extracted | 0.36% | 0.52% | 0.24% |
 | model f-3dB at code 15 over code 1 | at least 3 | model | 12.1 | 11.5 | 12.6 |
 | sequencer bench failures (Icarus and around the model) | 0 | RTL, model | 0 | | |
 | routed sequencer bench failures, unit delays | 0 | gate level | 0 | | |
-| sequencer setup and hold slack, slow and fast, 5% derate | at least 0 ns | routed | 37.7 ns, 0.15 ns | | |
+| sequencer setup and hold slack, slow and fast, 5% derate | at least 0 ns | routed | 20.2 ns, 0.11 ns | | |
 | routing, DRC and antenna violations of the sequencer | 0 | routed | 0 | | |
 
-Each drawn block also has a configuration of its own with one row on that block alone, run in the
-same CI:
+The low range has project rows of its own in signoff/slateladder.toml, on the same decks with
+`range = 1`:
+
+| Row | Limit | Source | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| f-3dB at code 15 | 40 to 100 kHz | extracted | 60 kHz | 64.3 kHz | 58.7 kHz |
+| f-3dB at code 15 over code 1 | at least 3 | extracted | 14 | 13.7 | 14.2 |
+| attenuation at 4 times f-3dB | at least 20 dB | extracted | 29.9 dB | 29.9 dB | 29.8 dB |
+| differential PSRR, DC to 1 MHz, worst of 20 | at least 35 dB | extracted | 72.2 dB | 72.4 dB | 71.8 dB |
+| HD3, 200 mVpp at f-3dB/10 | at most -45 dBc | extracted | -73.1 dBc | -75 dBc | -61.2 dBc |
+| wake-up, EN to READY and output within 1%, code 15 | at most 200 us | extracted, sequencer | 117.8 us | 117.8 us | 117.8 us |
+| input-referred noise, 1 kHz to f-3dB (.noise) | at most 80 uVrms (tt) | extracted | 41.2 uV at 27 C, 45.5 uV at 85 C | | |
+| power at code 15, sequencer co-simulated | at most 35 uW (tt) | extracted | 25 uW | | |
+| model card against the transistors, code 15 | at most 5% | model, extracted | 0.57% | 0.85% | 0.4% |
+| model output error at READY, code 1 | at most 1% | model, sequencer | 0.073% | 0.12% | 0.02% |
+
+The model's other project rows hold the committed card of each process against the transistors in
+the 5 MHz range (0.36%, 0.52% and 0.24%, at most 5%) and its input-referred noise
+against the noise bench's sum (3.2%, 3.6% and 2.9%, at most 10%).
+
+Each drawn block also has a configuration of its own with one row on that block alone. The figures
+of ladder_core, park_switches and level_shifter come from the `.ci/run` of 8052f42, where each ended
+in SIGNOFF PASS, and those of tail_mirror from its own `signoff run` on commit d0bbaea, the drawn
+tail as merged, which ended in SIGNOFF PASS:
 
 | Configuration | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| ladder_core | f-3dB at code 15 | 3.5 to 6.5 MHz | 4.69 MHz | 4.73 MHz | 4.76 MHz |
-| tail_mirror | tail compliance at code 15 | at most 0.45 V | 0.329 V | 0.261 V | 0.394 V |
-| park_switches | drop of the parked nodes with the tail flowing | at most 100 mV | 52.0 mV | 46.6 mV | 54.5 mV |
-| level_shifter | PARK release delay | at most 10 ns | 3.27 ns | 3.52 ns | 3.00 ns |
+| ladder_core | f-3dB at code 15 | 3.5 to 6.5 MHz | 4.69 MHz | 4.72 MHz | 4.76 MHz |
+| tail_mirror | tail compliance at code 15 | at most 0.45 V | 0.328 V | 0.261 V | 0.394 V |
+| park_switches | drop of the parked nodes with the tail flowing | at most 100 mV | 52 mV | 46.6 mV | 54.5 mV |
+| level_shifter | PARK release delay | at most 10 ns | 3.27 ns | 3.52 ns | 3 ns |
 
-Power is taken from every supply of the wake bench over the last microsecond, the reference current
-and the logic's buffers included. Asleep, IREF keeps flowing into the reference diode, so VBN is
-already settled at wake-up. The current asleep comes from the sleep bench, which holds the analog
-level and the routed sequencer as the kit's transistors (written from the routed block by OpenROAD's
-write_cdl), with CLK at 20 MHz, RST_N high, EN low and CODE 15. It is the macro's own current from
-VDD and VDDL, averaged over 20 whole clock periods. With CLK stopped it is 0.030, 0.015 and 0.093 uA.
-Most of the running figure is the clock gate's own clock pin (0.16 to 0.19 uA), and the analog part
-(sleep_ua of the wake bench) is 0.027, 0.013 and 0.068 uA, nearly all of it the VDDL sense. The noise
-figure integrates the input-referred density: each device's output noise density is divided by the
-gain at its own frequency before it is integrated.
+Power is taken from every supply of the wake bench, the reference current and the logic's buffers
+included, over the last microsecond in the 5 MHz range and the last 5 us in the low range, where it
+is 23.9 uW at ss_cold and 26.4 uW at ff_hot. The wake bench's sequencer is co-simulated and draws
+nothing, so the routed sequencer's own current in READY, measured by the awake bench with the
+routed block as the kit's transistors at tt (0.158 uA from VDDL, 0.28 uW), is added to it
+in the datasheet: 0.2224 mW in the 5 MHz range and 25.3 uW in the low range at tt. Asleep,
+IREF keeps flowing into the reference diode, so VBN is already settled at wake-up. The current
+asleep comes from the sleep bench, which holds the analog level and the routed sequencer as the
+kit's transistors (written from the routed block by OpenROAD's write_cdl), with CLK at 20 MHz,
+RST_N high, EN low and CODE 15. It is the macro's own current from VDD and VDDL, averaged over 20
+whole clock periods. With CLK stopped it is 0.031, 0.016 and 0.1 uA, and the analog part
+(sleep_ua of the wake bench) is 0.027, 0.013 and 0.068 uA, nearly all of it the VDDL sense. The
+noise figure integrates the input-referred density: each device's output noise density is divided
+by the gain at its own frequency before it is integrated.
 
-The output common mode at code 15 (output_cm_v of the wake bench) is 1.22 V at tt, 0.86 V at
-ss_cold and 1.55 V at ff_hot. At the five corner crossings outside CI (`make crossings`, recorded in
-doc/crossings.md) f-3dB at code 15 with every analog cell extracted lies between 3.71 MHz (ss,
-85 C, high C) and 6.09 MHz (ff, -40 C, low C), inside the 3.64 to 6.24 MHz that keeps 4% margin at
-both ends. `make mismatch` runs psrr and step at tt with 200 samples and records them in
-doc/mismatch.md. With every analog cell drawn, PSRR is 86.8 dB at worst and the overshoot 9.88 to
-9.90%.
+The output common mode at code 15 (output_cm_v of the wake bench) is 1.22 V at tt, 0.856 V at
+ss_cold and 1.55 V at ff_hot in the 5 MHz range, and 1.79, 1.33 and 2.21 V in the low range. At
+the five corner crossings outside CI (`make crossings`, recorded in doc/crossings.md, whose ac
+section was rerun in both ranges on the cells of commit ff7e13b) f-3dB at code 15 with every analog cell
+extracted lies between 3.71 MHz (ss, 85 C, high C) and 6.09 MHz (ff, -40 C, low C) in the 5 MHz
+range, and between 46.1 and 82.6 kHz at the same crossings in the low range. `make mismatch` runs
+psrr and step at tt with 200 samples and records them in doc/mismatch.md; it was not rerun with the
+low-range shunt, so its PSRR of 86.8 dB at worst and overshoot of 9.88 to 9.90% predate it.
+
+The low-range wake-up at code 1 on the transistors (`make startup-low`, outside CI, tt) is recorded
+in doc/design_notes.md.
+
+## Low range
+
+In the low range the shunt, 528 fingers of the reference's own size (w = 1 um, l = 2 um), sits beside
+the reference with its drains on VBN for good. Its gates are switched between VBN and VSS by a pair
+driven from RANGE_Q, with a pull-down on SLEEP_H, so no DC current flows through a switch, and the
+reference keeps 5/533 of IREF. The mirror units, the code switches and the array are those of the
+5 MHz range, so the binary weighting, the P-to-N matching and the code's effect carry over. A bias
+sink mirrored from the shunt's gate is switched in with it and keeps the cascode bias near its
+5 MHz value, so the 4-cycle BIAS state serves both ranges. RANGE_Q and its inverse carry the code
+lines' MOS capacitors. The tail runs in weak inversion in the low range, so its cut-off falls about
+as 1/T at a fixed IREF. The sequencer synchronises RANGE with CODE as one 5-bit vector, a change of
+RANGE while awake acts as a code load, and its settle table holds 16 counts for each range.
+
+Every small-signal bench takes the range as a parameter (`range`, 0 or 1), and the rows of the low
+range run the same decks with `at = {range = 1}`. The low-range wake-up at code 15 stops 15 us after
+READY, and a second stress sequence (stress_range) steps RANGE asleep, wakes in the low range and
+steps back to the 5 MHz range. The wake-up at code 1 in the low range runs on the model in CI, at
+every corner with its own card, and on the transistors at tt by `make startup-low`.
 
 ## Model
 
@@ -96,7 +153,14 @@ block simulations at its own corner (tail currents, operating points and capacit
 extracted core, .noise and a short transient for the cubic term) and compares its f-3dB at code 15
 with the whole circuit on transistors. `make code-sweep` and `make spectra` run the model at every
 code and over amplitude, and record the results in doc/model.md. `make model-card` rewrites the
-typical card model/slateladder_tt.card that the sequencer bench uses.
+three cards, model/slateladder_tt.card, slateladder_ss.card and slateladder_ff.card, each fitted at
+its own corner (tt, ss_cold, ff_hot) from block simulations of the drawn cells in both ranges. Each
+card records its fit temperature (tnom), and the module scales every device's specific current,
+threshold and slope factor, and the tail current, from it by exponents fitted at -40, 27 and 85 C.
+The model bench also compares the committed card of its corner's process with the transistors in
+both ranges, compares the model's input-referred noise (the followers' and the tail's) with the
+noise bench's sum, and runs the low range's wake-up at code 1 around the co-simulated sequencer.
+The model's ports are `inp inn outp outn park bias_on range_q code_q3 code_q2 code_q1 code_q0 vdd vss`.
 
 ## Layout
 
@@ -111,7 +175,7 @@ in KLayout's deck or Magic's full rules and an LVS match. The PNGs are rendered 
 | Cell | Size | Area | Planted fault |
 |---|---|---|---|
 | ladder_core | 395 x 68.5 um | 27,066 um² | shared_pwell (caught by LVS) |
-| tail_mirror | 101.4 x 24.2 um | 2,455 um² | tail_gate_wrong_bit (caught by LVS) |
+| tail_mirror | 102.4 x 73.3 um | 7,491 um² | tail_gate_wrong_bit (caught by LVS), shunt_gate_inverted (caught by the row low_f3db) |
 | park_switches | 47.2 x 36.6 um | 1,764 um² | |
 | level_shifter | 11.2 x 17.3 um, used twice | 193 um² | |
 
@@ -136,7 +200,12 @@ P and N alike, has the array's centroid. The bits are spread over the positions 
 and the two drains run as straight metal3 tracks over the rows. Above the array, the thick-oxide
 band holds the two cascodes, mirrored about the array's axis, with the cascode bias on one side and
 the VCAS diode and sleep pull-downs on the other. The thin-oxide band on top holds the code switches
-with their inverters and MOS capacitors, with VSS and VDDL tracks between the code lines.
+with their inverters and MOS capacitors, with VSS and VDDL tracks between the code lines. The
+low-range shunt's 528 fingers, of the same unit size, lie in six rows of 44 below the array and six
+above it, all centred on its axis, so the shunt's centroid falls on the reference's. Only the channel
+length and the finger are matched to the reference; the shunt's fingers are not interleaved with it.
+A thin-oxide strip holds the RANGE_Q inverter, its MOS capacitors, the shunt's gate pair and the
+low-range bias sink.
 
 ![park_switches layout](doc/park_switches_layout.png)
 
@@ -152,12 +221,13 @@ also mirrored, and keeps its thin-oxide input inverter on VDDL clear of the thic
 
 The sequencer is routed by the stock OpenROAD flow of ORFS on sky130_fd_sc_hd. `make flow` (part of
 `make all`) builds it in build/flow and writes it as kit cells by write_cdl, and the flow bench
-(flow/check_flow.py) times and checks the result. It has 209 cells on a fixed 69.92 x 70.72 um die
-with 4,384 um² of core, and a kit clock gate at the root of its clock tree stops every flip-flop
-while EN is low. Its supplies are named VDDL and VSS. The seven outputs leave in bit order on the
-east edge (CODE_Q0 to CODE_Q3, READY, BIAS_ON, PARK from the bottom) and the seven inputs on the
-west edge, in metal3 every 6.8 um from y = 14.62 um, and the outputs are driven by buf_2 cells, as
-in the co-simulation wrapper. The flow bench fails on a pin off its place, a supply of another
+(flow/check_flow.py) times and checks the result. It has 312 cells on a fixed 69.92 x 70.72 um die
+with 4,384 um² of core. A clock gate at the root of its clock tree, a kit latch (dlrtn_1) that RST_N
+clears and an and2_1, stops every flip-flop while EN is low and in READY, once the code pipeline has
+settled, and the clock tree is built on the gated clock alone. Its supplies are named VDDL and VSS.
+The eight outputs leave in the order of the co-simulation vectors on the east edge and the eight
+inputs on the west edge, in metal3 every 6.8 um, with RANGE and RANGE_Q at y = 41.82 um, and the
+outputs are driven by buf_2 cells, as in the co-simulation wrapper. The flow bench fails on a pin off its place, a supply of another
 name or another output cell. The routed netlist passes the self-checking bench in Icarus with the
 kit's cell models and unit delays.
 
@@ -178,7 +248,8 @@ On a fresh machine, two commands do all the set-up:
 | `make setup test` | installs the Python packages and runs the tests: the measurement package's tests and the sequencer's self-checking bench |
 
 While designing, one bench is run at one corner with
-`signoff sim signoff/slateladder.toml BENCH --corner tt`. These targets run outside CI and record
+`signoff sim signoff/slateladder.toml BENCH --corner tt`, after `. build/venv/bin/activate`, and in the
+low range with `--at range=1`. These targets run outside CI and record
 their results:
 
 | Target | Records |
@@ -187,7 +258,8 @@ their results:
 | `make mismatch` | 200 mismatch samples of psrr and step, in doc/mismatch.md |
 | `make code-sweep` | the model at every code and corner, and its wake-up settling, in doc/model.md |
 | `make spectra` | the model's long spectra at code 15, in doc/model.md |
-| `make model-card` | the typical model card, model/slateladder_tt.card |
+| `make model-card` | the model cards of the tt, ss and ff processes, model/slateladder_*.card |
+| `make startup-low` | the wake-up at code 1 in the low range on the drawn cells at tt, recorded in doc/design_notes.md |
 | `make datasheet-plots` | the datasheet's curves, in doc/datasheet/ (after `make spectra`) |
 
 ## Layout of the project
@@ -214,15 +286,19 @@ their results:
 | OUTP, OUTN | out | 3.3 V analog | load 1 pF per side; held at VDD in power-down |
 | IREF | in | 3.3 V analog | 5 uA sunk from a source on VDD, also asleep |
 | CODE[3:0] | in | 1.8 V | static; 15 is the top code |
+| RANGE | in | 1.8 V | static; low for the 5 MHz range, high for the low range |
 | CLK | in | 1.8 V | 20 MHz |
 | RST_N, EN | in | 1.8 V | asynchronous |
 | READY | out | 1.8 V | output settled to 1% |
 | VDD, VDDL, VSS | supply | | 3.3 V, 1.8 V, ground |
 
 These are the ports of the top level, xschem/slateladder.sch, which holds the analog level
-slateladder_analog and the sequencer. PARK, BIAS_ON and CODE_Q[3:0] are inner nets, and the
+slateladder_analog and the sequencer. PARK, BIAS_ON, RANGE_Q and CODE_Q[3:0] are inner nets, and the
 sequencer with its output buffers runs on the macro's VDDL. The small-signal and model benches use
 slateladder_analog, whose control pins they hold at their awake levels. The wake, startup, stress and
 system benches use slateladder.
 
-The Python packages come from PyPI and are pinned in requirements.txt.
+The Python packages come from PyPI and are pinned in requirements.txt. `make setup` installs them into a
+virtual environment under build/venv, made with the system's site packages visible, so it also works
+where python3 is externally managed (PEP 668). Every make target, and the benches' own python3
+commands under signoff, take that environment first on PATH; `.ci/run` does the same.

@@ -1,7 +1,8 @@
 # Corner crossings
 
 This file is written by `make crossings` (benches/crossings.py), which runs each block's shortest
-bench once with `signoff sim benches/crossings.toml BENCH --corner CORNER`, with ladder_core,
+bench once with `signoff sim benches/crossings.toml BENCH --corner CORNER`, the ac bench once in each
+range (`--at range=0` and `--at range=1`), with ladder_core,
 tail_mirror, park_switches and level_shifter extracted from their layouts. The crossings are not CI corners, so
 the figures are recorded here and judged by hand against the specification. A bench that failed to
 run is listed with its message. `python3 benches/crossings.py --bench NAME` reruns one bench and
@@ -20,11 +21,16 @@ keeps the other sections as they were recorded.
 
 | Corner | Figures |
 |---|---|
-| ss_hot_high_c | f15=3.7075e+06, f1=2.9887e+05, top15=-0.58346, g4=-30.674, f3db_mhz=3.7075, f3db_code1_mhz=0.29887, f3db_ratio=12.405, atten_4x_db=30.054, peaking_db=0.036093, dc_gain_db=-0.61956 |
-| ff_cold_low_c | f15=6.0907e+06, f1=5.2987e+05, top15=-0.59301, g4=-30.882, f3db_mhz=6.0907, f3db_code1_mhz=0.52987, f3db_ratio=11.495, atten_4x_db=30.268, peaking_db=0.021374, dc_gain_db=-0.61439 |
-| ff_hot_low_vdd | f15=4.7583e+06, f1=3.8015e+05, top15=-0.64506, g4=-30.856, f3db_mhz=4.7583, f3db_code1_mhz=0.38015, f3db_ratio=12.517, atten_4x_db=30.194, peaking_db=0.017896, dc_gain_db=-0.66296 |
-| tt_high_c | f15=4.1845e+06, f1=3.4753e+05, top15=-0.5735, g4=-30.662, f3db_mhz=4.1845, f3db_code1_mhz=0.34753, f3db_ratio=12.041, atten_4x_db=30.052, peaking_db=0.037222, dc_gain_db=-0.61072 |
-| tt_low_c | f15=5.3037e+06, f1=4.4035e+05, top15=-0.59032, g4=-30.881, f3db_mhz=5.3037, f3db_code1_mhz=0.44035, f3db_ratio=12.044, atten_4x_db=30.27, peaking_db=0.020402, dc_gain_db=-0.61072 |
+| ss_hot_high_c, range 0 | f15=3.7068e+06, f1=2.9881e+05, top15=-0.58348, g4=-30.674, f3db_mhz=3.7068, f3db_khz=3706.8, f3db_code1_mhz=0.29881, f3db_ratio=12.405, atten_4x_db=30.054, peaking_db=0.036088, dc_gain_db=-0.61957 |
+| ss_hot_high_c, range 1 | f15=46059, f1=3266, top15=-0.80046, g4=-30.55, f3db_mhz=0.046059, f3db_khz=46.059, f3db_code1_mhz=0.003266, f3db_ratio=14.103, atten_4x_db=29.727, peaking_db=0.022159, dc_gain_db=-0.82262 |
+| ff_cold_low_c, range 0 | f15=6.0902e+06, f1=5.2983e+05, top15=-0.59302, g4=-30.882, f3db_mhz=6.0902, f3db_khz=6090.2, f3db_code1_mhz=0.52983, f3db_ratio=11.495, atten_4x_db=30.268, peaking_db=0.021369, dc_gain_db=-0.61439 |
+| ff_cold_low_c, range 1 | f15=82600, f1=6009.7, top15=-0.65992, g4=-30.726, f3db_mhz=0.0826, f3db_khz=82.6, f3db_code1_mhz=0.0060097, f3db_ratio=13.744, atten_4x_db=30.053, peaking_db=0.013596, dc_gain_db=-0.67352 |
+| ff_hot_low_vdd, range 0 | f15=4.7569e+06, f1=3.8002e+05, top15=-0.64509, g4=-30.857, f3db_mhz=4.7569, f3db_khz=4756.9, f3db_code1_mhz=0.38002, f3db_ratio=12.517, atten_4x_db=30.194, peaking_db=0.01789, dc_gain_db=-0.66298 |
+| ff_hot_low_vdd, range 1 | f15=58547, f1=4123.6, top15=-0.90863, g4=-30.74, f3db_mhz=0.058547, f3db_khz=58.547, f3db_code1_mhz=0.0041236, f3db_ratio=14.198, atten_4x_db=29.825, peaking_db=0.0062432, dc_gain_db=-0.91487 |
+| tt_high_c, range 0 | f15=4.1841e+06, f1=3.475e+05, top15=-0.57351, g4=-30.662, f3db_mhz=4.1841, f3db_khz=4184.1, f3db_code1_mhz=0.3475, f3db_ratio=12.041, atten_4x_db=30.052, peaking_db=0.037218, dc_gain_db=-0.61073 |
+| tt_high_c, range 1 | f15=53497, f1=3822.7, top15=-0.72242, g4=-30.547, f3db_mhz=0.053497, f3db_khz=53.497, f3db_code1_mhz=0.0038227, f3db_ratio=13.995, atten_4x_db=29.799, peaking_db=0.025644, dc_gain_db=-0.74806 |
+| tt_low_c, range 0 | f15=5.3032e+06, f1=4.4031e+05, top15=-0.59033, g4=-30.881, f3db_mhz=5.3032, f3db_khz=5303.2, f3db_code1_mhz=0.44031, f3db_ratio=12.044, atten_4x_db=30.27, peaking_db=0.020397, dc_gain_db=-0.61073 |
+| tt_low_c, range 1 | f15=67804, f1=4844, top15=-0.73711, g4=-30.762, f3db_mhz=0.067804, f3db_khz=67.804, f3db_code1_mhz=0.004844, f3db_ratio=13.998, atten_4x_db=30.014, peaking_db=0.01095, dc_gain_db=-0.74806 |
 
 ## level_shifter
 

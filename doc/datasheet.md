@@ -4,6 +4,8 @@ slateladder is a third-order Chebyshev-II low-pass filter for the anti-alias sta
 sensor-readout channel. Each side is one branch of transistors: a source follower drives a floating
 active inductor made of two cross-coupled pairs, and one tail current flows through all three. A
 4-bit tail code tunes every pole and the stopband zero together, up to about 4.7 MHz at code 15. A
+second reference-current range, chosen by the static pin RANGE, moves every pole and the zero down
+by a factor of about 78, to about 60 kHz at code 15, for sub-100 kHz readout. A
 clocked sequencer parks the core at VDD in power-down and brings it back in a fixed number of clock
 cycles, and READY tells the chip when the output has settled.
 
@@ -11,26 +13,28 @@ cycles, and READY tells the chip when the output has settled.
 
 - Third-order inverse Chebyshev response with 30 dB stopband and a notch near 2.5 times f-3dB
 - f-3dB of 4.69 MHz at code 15 (tt), tuned over 0.39 to 4.69 MHz by a 4-bit binary tail code
+- A low range for sub-100 kHz readout, 60.0 kHz at code 15 and 4.29 kHz at code 1 (tt), from the same IREF
 - 0.22 mW at code 15 from 3.3 V and 1.8 V, with the reference current
-- Differential PSRR above 86 dB from DC to 1 MHz, worst of 20 mismatch samples
+- Differential PSRR above 89 dB (71 dB in the low range) from DC to 1 MHz, worst of 20 mismatch samples
 - HD3 of -78 dBc or better at 200 mVpp differential and f-3dB/10
 - Power-down with every core node parked at VDD, and wake-up to READY in 1.54 us at code 15
 - Parks itself while the 1.8 V supply is absent
 - 0.27 uA at most asleep with the clock running, the sequencer included
-- Every analog cell drawn: core of 27,066 um² with every capacitor built from one MIM unit, and 4,605 um² for the tail, the park switches and two level shifters
+- Every analog cell drawn: core of 27,066 um² with every capacitor built from one MIM unit, and 9,641 um² for the tail with its low-range shunt, the park switches and two level shifters
 
 ## Block diagram
 
 ```
             VDD (3.3 V)                           VDDL (1.8 V)
              |                                      |
- INP/INN --[M1 followers]-- X              CLK, RST_N, EN, CODE[3:0]
+ INP/INN --[M1 followers]-- X          CLK, RST_N, EN, RANGE, CODE[3:0]
              |   C1 across X, C4 X to Z             |
           [M2 cross pair]-- Y, C2 across Y      wake_sequencer --> READY
-             |                                      | PARK, BIAS_ON, CODE_Q[3:0]
+             |                              PARK, BIAS_ON, RANGE_Q, CODE_Q[3:0]
           [M3 cross pair]-- Z = OUTP/OUTN, C3   level shifters (3.3 V)
              |                                      |
-          tail_mirror <-- IREF, CODE_Q[3:0]     park switches, VDDL sense
+          tail_mirror <-- IREF, RANGE_Q,        park switches, VDDL sense
+             |            CODE_Q[3:0]
              |
             VSS
 ```
@@ -43,9 +47,10 @@ cycles, and READY tells the chip when the output has settled.
 | OUTP, OUTN | out | 3.3 V analog | differential output, held at VDD in power-down |
 | IREF | in | 3.3 V analog | reference current of 5 uA, sunk into the macro from a source on VDD |
 | CLK | in | 1.8 V | 20 MHz clock of the sequencer |
-| RST_N | in | 1.8 V | asynchronous reset, active low |
+| RST_N | in | 1.8 V | asynchronous reset, active low, of any length |
 | EN | in | 1.8 V | enable, asynchronous |
 | CODE[3:0] | in | 1.8 V | tail code, 15 is the top code and 0 is power-down |
+| RANGE | in | 1.8 V | static range select, low for the 5 MHz range and high for the low range |
 | READY | out | 1.8 V | high while the output is settled to 1% |
 | VDD | supply | | 3.3 V filter supply |
 | VDDL | supply | | 1.8 V logic supply |
@@ -82,33 +87,57 @@ Unless noted, code 15, the conditions above, and the three sign-off corners tt (
 low R and C). Typ is tt, and min and max are taken over the three corners. "Extracted" means that
 ladder_core, tail_mirror, park_switches and level_shifter are simulated from their drawn layouts
 with capacitance extracted by Magic. Every figure comes from `signoff run signoff/slateladder.toml`
-in the `.ci/run` on a clean clone of commit e15ffb9 unless its source names another run.
+on commit ff7e13b unless its source names another run, apart from the low range's wake-up, output
+common mode and power, which come from the `.ci/run` on a clean clone of commit 8052f42 (the same
+circuits, with an hour for the low range's wake-up).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | f-3dB | code 15 | 4.69 | 4.69 | 4.76 | MHz | extracted |
 | f-3dB at the corner crossings | code 15, five crossings outside CI | 3.71 | | 6.09 | MHz | extracted, `make crossings` |
-| f-3dB | code 1 | 0.381 | 0.390 | 0.414 | MHz | extracted |
-| f-3dB ratio, code 15 over code 1 | | 11.4 | 12.0 | 12.5 | | extracted |
-| Notch frequency | code 15 | 11.8 | 11.8 | 12.0 | MHz | extracted, model bench |
+| f-3dB | code 1 | 0.38 | 0.39 | 0.414 | MHz | extracted |
+| f-3dB ratio, code 15 over code 1 | | 11.4 | 12 | 12.5 | | extracted |
+| Notch frequency | code 15 | 11.8 | 11.8 | 12 | MHz | extracted, model bench |
 | Attenuation at 4 times f-3dB | code 15 | 30.1 | 30.2 | 30.2 | dB | extracted |
-| Step overshoot | 20 mV step, worst of 20 mismatch samples | 9.8 | 9.9 | 10.0 | % | extracted |
+| Step overshoot | 20 mV step, worst of 20 mismatch samples | 9.79 | 9.9 | 9.97 | % | extracted |
 | DC gain | differential | -0.66 | -0.61 | -0.59 | dB | extracted |
-| Output common mode | 100 mV differential input | 0.86 | 1.22 | 1.55 | V | extracted (wake bench) |
-| Differential PSRR | DC to 1 MHz, worst of 20 mismatch samples | 86.8 | 87.4 | | dB | extracted |
+| Output common mode | 100 mV differential input | 0.856 | 1.22 | 1.55 | V | extracted (wake bench) |
+| Differential PSRR | DC to 1 MHz, worst of 20 mismatch samples | 89.7 | 90 | | dB | extracted |
 | HD3 | 200 mVpp differential at f-3dB/10 | -82.6 | -82.2 | -78.2 | dBc | extracted |
-| HD3 | 800 mVpp differential at f-3dB/10 | | -56.3 | | dBc | model (long spectra, tt) |
+| HD3 | 800 mVpp differential at f-3dB/10 | | -56.3 | | dBc | model (long spectra, tt, in the model notes) |
 | Input-referred noise | 1 kHz to f-3dB, tt, 27 C | | 47.8 | | uVrms | extracted, estimated from .noise |
 | Input-referred noise | 1 kHz to f-3dB, tt, 85 C | | 53.1 | | uVrms | extracted, estimated from .noise |
-| Power | code 15, all supplies and IREF | | 0.222 | | mW | extracted (wake bench) |
+| Power | code 15, all supplies and IREF, sequencer co-simulated | | 0.2221 | | mW | extracted (wake bench) |
+| Power with the sequencer | the above plus the routed sequencer's current in READY from VDDL | | 0.2224 | | mW | extracted (wake bench) and routed sequencer as transistors (awake bench) |
 | Wake-up time | EN to READY and output within 1%, code 15 | 1.54 | 1.54 | 1.54 | us | extracted with the sequencer |
-| Output error when READY rises | code 1 | 0.06 | 0.36 | 0.68 | % | extracted with the sequencer |
+| Output error when READY rises | code 1 | 0.063 | 0.36 | 0.69 | % | extracted with the sequencer |
 | Time to READY | EN to READY, code 1 | 7.34 | 7.34 | 7.34 | us | extracted with the sequencer |
-| Current asleep, CLK running | whole macro from VDD and VDDL, EN low, CLK at 20 MHz, IREF excluded | 0.176 | 0.217 | 0.266 | uA | extracted, routed sequencer as transistors (sleep bench) |
-| Current asleep, CLK stopped | the same with CLK held low | 0.015 | 0.030 | 0.093 | uA | extracted, routed sequencer as transistors (sleep bench) |
+| Current asleep, CLK running | whole macro from VDD and VDDL, EN low, CLK at 20 MHz, IREF excluded | 0.172 | 0.184 | 0.266 | uA | extracted, routed sequencer as transistors (sleep bench) |
+| Current asleep, CLK stopped | the same with CLK held low | 0.016 | 0.031 | 0.1 | uA | extracted, routed sequencer as transistors (sleep bench) |
 | Current asleep, analog part | VDD and VDDL of the analog level alone | 0.013 | 0.027 | 0.068 | uA | extracted (wake bench) |
+| Sequencer current in READY | VDDL, CLK at 20 MHz, code 15, 5 MHz range | | 0.158 | | uA | routed sequencer as transistors (awake bench) |
 | VDDL sense release | VDDL rising slowly | 1.11 | 1.16 | 1.22 | V | extracted (park_switches bench) |
-| Model f-3dB against the extracted core | code 15 | 0.53 | 0.62 | 0.75 | % | model bench |
+| Model f-3dB against the extracted core | code 15, card of the corner's process | 0.24 | 0.36 | 0.52 | % | model bench |
+
+In the low range (RANGE high):
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| f-3dB | code 15 | 58.7 | 60 | 64.3 | kHz | extracted |
+| f-3dB at the corner crossings | code 15, five crossings outside CI | 46.1 | | 82.6 | kHz | extracted, `make crossings` |
+| f-3dB | code 1 | 0.00413 | 0.00429 | 0.00469 | MHz | extracted |
+| f-3dB ratio, code 15 over code 1 | | 13.7 | 14 | 14.2 | | extracted |
+| Attenuation at 4 times f-3dB | code 15 | 29.8 | 29.9 | 29.9 | dB | extracted |
+| Output common mode | 100 mV differential input | 1.33 | 1.79 | 2.21 | V | extracted (wake bench) |
+| Differential PSRR | DC to 1 MHz, worst of 20 mismatch samples | 71.8 | 72.2 | | dB | extracted |
+| HD3 | 200 mVpp differential at f-3dB/10 | -75 | -73.1 | -61.2 | dBc | extracted |
+| Input-referred noise | 1 kHz to f-3dB, tt, 27 C | | 41.2 | | uVrms | extracted, estimated from .noise |
+| Input-referred noise | 1 kHz to f-3dB, tt, 85 C | | 45.5 | | uVrms | extracted, estimated from .noise |
+| Power | code 15, all supplies and IREF, sequencer co-simulated | | 25 | | uW | extracted (wake bench) |
+| Power with the sequencer | the above plus the routed sequencer's current in READY | | 25.3 | | uW | extracted (wake bench) and routed sequencer as transistors (awake bench, 5 MHz range) |
+| Wake-up time | EN to READY and output within 1%, code 15 | 117.8 | 117.8 | 117.8 | us | extracted with the sequencer |
+| Output error when READY rises | code 1 | 0.02 | 0.073 | 0.12 | % | model with the sequencer (model bench) |
+| Model f-3dB against the extracted core | code 15, card of the corner's process | 0.4 | 0.57 | 0.85 | % | model bench |
 
 The current asleep is measured on the whole macro, the routed sequencer written as the kit's
 transistors, in a transient averaged over 20 whole clock periods. With CLK running, most of it is
@@ -119,11 +148,16 @@ that stops CLK while the macro sleeps draws the lower figure.
 
 All curves are at tt and come from `make datasheet-plots` (benches/datasheet_plots.py), which runs
 the curves bench of benches/datasheet.toml and the noise bench, and reads the table of `make spectra`.
-They were drawn on the cells of commit e15ffb9, with every analog cell extracted.
+The curves bench runs once in each range. They were drawn on the cells of commit 2ea3245, with every
+analog cell extracted, the response and f-3dB curves with the refitted model cards.
 
 ![Response at codes 1, 4, 8 and 15](datasheet/response.png)
 
 ![f-3dB against code](datasheet/f3db_code.png)
+
+![Response at codes 1, 4, 8 and 15, low range](datasheet/response_low.png)
+
+![f-3dB against code, low range](datasheet/f3db_code_low.png)
 
 ![HD3 and HD5 against amplitude, model](datasheet/distortion.png)
 
@@ -134,33 +168,41 @@ They were drawn on the cells of commit e15ffb9, with every analog cell extracted
 ![Wake-up at code 15](datasheet/wake.png)
 
 The PSRR curve is for nominal devices. The specification's figure is the worst of 20 mismatch
-samples, which is about 89 dB and given in the table above.
+samples, which is 89.7 dB at worst and given in the table above.
 
 ## Power-down and wake-up
 
-The sequencer runs from CLK on VDDL. EN passes two flip-flops, and a new CODE is accepted after two
-equal synchronised samples. EN low, RST_N low or CODE 0 force the SLEEP outputs at once, whatever
-the clock does. While EN is low a clock gate stops every flip-flop, once any change of CODE
-has passed through to CODE_Q, so CLK may keep running while the macro sleeps.
+The sequencer runs from CLK on VDDL. EN passes two flip-flops, and RANGE and CODE are synchronised
+as one 5-bit vector, which is accepted after two equal samples and drives RANGE_Q and CODE_Q. EN
+low, RST_N low or CODE 0 force the SLEEP outputs at once, whatever the clock does. While EN is low,
+and in READY, a clock gate stops every flip-flop once any change of RANGE or CODE has passed through
+to RANGE_Q and CODE_Q, so CLK may keep running. The gate's latch is cleared by RST_N, so every output
+is known after a reset of any length, with or without clock edges during it.
 
 | State | PARK | BIAS_ON | READY | Leaves when |
 |---|---|---|---|---|
 | SLEEP | 1 | 0 | 0 | EN high and CODE_Q not 0 |
 | BIAS | 1 | 1 | 0 | after 4 cycles, while the cascode bias settles with the core parked |
 | SETTLE | 0 | 1 | 0 | after the settle count of CODE_Q |
-| READY | 0 | 1 | 1 | a new CODE: READY falls on the edge that loads it, then SETTLE again |
+| READY | 0 | 1 | 1 | a new CODE or RANGE: READY falls on the edge that loads it, then SETTLE again |
 
 | CODE_Q | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| SETTLE cycles | 140 | 100 | 80 | 64 | 56 | 48 | 44 | 40 | 36 | 32 | 30 | 28 | 26 | 25 | 24 |
+| SETTLE cycles, 5 MHz range | 140 | 100 | 80 | 64 | 56 | 48 | 44 | 40 | 36 | 32 | 30 | 28 | 26 | 25 | 24 |
+| SETTLE cycles, low range | 13670 | 9770 | 7820 | 6250 | 5470 | 4690 | 4300 | 3910 | 3520 | 3130 | 2930 | 2740 | 2540 | 2450 | 2350 |
+
+The low range's counts are those of the 5 MHz range times 97.6, the ratio of the settling times at
+code 15 in the two ranges on the wake bench at tt, rounded up to 10 cycles.
 
 At code 15 READY rises 1.54 us after EN, with the output already within 1% of its final value
 0.82 us after EN (wake bench at tt). At code 1 READY rises 7.34 us after EN, when the output is
-within 0.36% of its final value (startup bench at tt). In power-down, X, Y and Z of both sides sit at VDD, so every core
+within 0.36% of its final value (startup bench at tt). In the low range READY rises 117.8 us after EN at
+code 15, with the output within 1% after 36.8 us (wake bench at tt), and the model with the
+sequencer is within 0.073% of its final value when READY rises at code 1 (model bench at tt). In power-down, X, Y and Z of both sides sit at VDD, so every core
 device sees at most 0.5 V plus the signal. While VDDL is absent the VDDL sense parks the core and
 clamps the bias, whatever the level shifters hold.
 
-A change of CODE while READY is high restarts SETTLE for the new code. The output then slews to the
+A change of CODE or RANGE while READY is high restarts SETTLE for the new code and range. The output then slews to the
 new operating point at the new tail current, and READY rises again when the count has run out. The
 sequencer bench checks these cases around the model at every code (section on verification).
 
@@ -172,7 +214,7 @@ which DRC is clean in KLayout's deck and in Magic's full rules and LVS matches.
 | Cell | Size | Area | Matching |
 |---|---|---|---|
 | ladder_core | 395 x 68.5 um | 27,066 um² | ABBA columns of M2 and M3, mirrored M1, antiparallel capacitor halves, C4 quad |
-| tail_mirror | 101.4 x 24.2 um | 2,455 um² | unit-finger array, every unit on the array's centroid, reference at the centre, end dummies |
+| tail_mirror | 102.4 x 73.3 um | 7,491 um² | unit-finger array, every unit on the array's centroid, reference at the centre, end dummies; shunt rows centred on the array's axis |
 | park_switches | 47.2 x 36.6 um | 1,764 um² | P and N switches mirrored about one axis in one n-well |
 | level_shifter | 11.2 x 17.3 um | 193 um² | pull-ups and pull-downs each a mirrored pair; used twice |
 
@@ -188,17 +230,18 @@ quad.
 The tail's mirror units and reference are fingers of one size (w = 1 um, l = 2 um) in two rows. The
 two fingers of each unit sit at mirrored places about the array's centre, so every bit of both sides
 shares the array's centroid. The thick-oxide cascodes are mirrored about the same axis above the
-array, and the thin-oxide code switches lie in a band of their own.
+array, and the thin-oxide code switches lie in a band of their own. The low range's shunt, 528 fingers of the same
+size, lies in six rows below the array and six above it, centred on the array's axis.
 
 ![park_switches layout](park_switches_layout.png)
 
 ![level_shifter layout](level_shifter_layout.png)
 
 The sequencer is routed by the stock OpenROAD flow on sky130_fd_sc_hd (`make flow`, checked by
-flow/check_flow.py). It has 209 cells on a 69.92 x 70.72 um die with 4,384 um² of core, a kit clock
+flow/check_flow.py). It has 312 cells on a 69.92 x 70.72 um die with 4,384 um² of core, a clock
 gate at the root of its clock tree, and supplies named VDDL and VSS. Its outputs leave in bit order
 on the east edge and its inputs on the west edge, in metal3 every 6.8 um. At 20 MHz with a 5% derate
-it has 37.7 ns of setup slack and 0.15 ns of hold slack, the worst of the slow (ss, -40 C, 1.60 V)
+it has 20.2 ns of setup slack and 0.11 ns of hold slack, the worst of the slow (ss, -40 C, 1.60 V)
 and fast (ff, -40 C, 1.95 V) Liberty corners, each timed alone on the extracted parasitics of the
 routed layout, with no routing, DRC or antenna violation.
 
@@ -211,13 +254,18 @@ routed layout, with no routing, DRC or antenna violation.
 - **Input.** Hold the input common mode at VDD - 0.5 V, also in power-down, because the followers'
   gates see it when the core is parked. The response is specified with 1 kOhm source impedance per
   side, which is part of the first pole.
-- **Output.** The output common mode moves with corner from 0.86 to 1.55 V, so the next stage must
+- **Output.** The output common mode moves with corner from 0.86 to 1.55 V (1.33 to 2.21 V in the
+  low range), so the next stage must
   accept that range. The load of 1 pF per side is part of C3, and a larger load lowers f-3dB and the
   notch.
 - **Clock and codes.** The settle table is counted in cycles of a 20 MHz clock. A slower clock only
   lengthens the wake-up. A faster one shortens SETTLE below the settling of the output. A new CODE is
   taken after two equal samples, so a change caught between its bits never reaches the tail. Treat
   READY as valid only while EN is high.
+- **Range.** RANGE is static, like CODE. A change while awake acts as a code load, so READY falls
+  and SETTLE runs the new range's count. In the low range the tail runs in weak inversion, so f-3dB
+  falls about as 1/T at a fixed IREF, where the 5 MHz range is nearly flat over temperature, and its
+  wake-up takes about 118 us at code 15 and 685 us at code 1.
 - **Supplies.** VDD may rise before VDDL. The macro stays parked until VDDL is present and RST_N has
   been released.
 
@@ -234,7 +282,11 @@ routed layout, with no routing, DRC or antenna violation.
 | The same bench around the Verilog-A model in ngspice, wake-up at every code, code changes and EN drops | sequencer bench | 0 failures in 21 READY stretches |
 | The same bench on the routed netlist with unit delays | flow bench | 0 failures |
 | Pin places, supply names and output cells of the routed sequencer | flow bench | 0 off place, 0 wrong names, 0 wrong cells |
-| Model against the extracted core at every code, tt | `make code-sweep` | f-3dB within 0.7% |
-| Model wake-up settling against the transistors, codes 1 and 15 | `make code-sweep` | within 1.5 to 2.6% |
-| Planted faults (two in circuits, two in layouts, one in the logic) | the `signoff run`s | five of five caught |
+| Model against the extracted core at every code, tt, 5 MHz range | `make code-sweep` on commit e15ffb9, before the low range (not rerun) | f-3dB within 0.7% |
+| Model wake-up settling against the transistors, codes 1 and 15, 5 MHz range | `make code-sweep` on commit e15ffb9, before the low range (not rerun) | within 1.5 to 2.6% |
+| Model against the extracted core at every code, tt, both ranges | the datasheet's curves bench on commit 2ea3245's cells | f-3dB within 0.4% (5 MHz range) and 1.8% (low range) |
+| Planted faults (three in circuits, two in layouts, one in the logic) | the `signoff run`s | six of six caught |
+| Resets of 0.5 ns before any clock edge and of 10 ns inside a high phase of CLK, EN low from power-up | sequencer and flow benches | no X or Z on any output |
+| CODE and RANGE changes in READY with the clock gate closed, at every 1 ns offset over a clock period | sequencer and flow benches | 0 failures |
+| Typical card against the extracted core at -40, 0, 27, 60 and 85 C, codes 1 and 15, both ranges | `make code-sweep` (temperature sweep) | within 3.2% |
 | EN edges at every offset from a CLK edge, 0 to 49 ns in 1 ns steps, on the RTL and the routed netlist | sequencer and flow benches | 0 failures |

@@ -275,9 +275,11 @@ These failures were shown by the measurement package's tests.
 
 ## Clock gate
 
-A kit latch clock gate (dlclkp_1) at the root of the tree stops every flip-flop while asleep. Its
-enable is awake_n (RST_N and EN) or code_busy, which is true while CODE differs from code_meta or any
-stage of the code pipeline differs from the next. EN and CODE are asynchronous, so the gate can open
+A latch clock gate at the root of the tree stops every flip-flop while asleep and in READY. It is the
+kit's dlrtn_1 latch, transparent while CLK is low and cleared by RST_N, and an and2_1, because the
+kit's dlclkp_1 has no clear (R37). Its enable is awake_n (RST_N and EN) outside READY, or code_busy,
+which is true while {RANGE, CODE} differs from code_meta or any stage of the code pipeline differs
+from the next. The clock tree is built on the gated clock alone. EN and CODE are asynchronous, so the gate can open
 or close close to a clock edge and pass a shortened pulse. That pulse can't corrupt a register:
 
 - With EN or RST_N low, the EN synchroniser and the state and count registers are held in their
@@ -291,8 +293,99 @@ or close close to a clock edge and pass a shortened pulse. That pulse can't corr
   and code_meta, the synchronisers' first stages, which are built for it. A disturbed pipeline stage
   would make code_busy true and reopen the gate on the next low phase of CLK.
 
-The Icarus bench and the gate-level bench move EN's rise and fall, a CODE change asleep and a
-one-period EN pulse over every offset from 0 to 49 ns after a rising CLK edge in 1 ns steps, offset 0
-in the edge's own time step, and count gated clock edges asleep. A gate forced open gave 200
+In READY every register also holds, so the same argument applies there, with a change of CODE or
+RANGE reopening the gate through code_busy and EN's fall clearing the state as before. The Icarus
+bench and the gate-level bench move EN's rise and fall, a CODE change asleep and a one-period EN
+pulse over every offset from 0 to 49 ns after a rising CLK edge in 1 ns steps, offset 0 in the
+edge's own time step, and count gated clock edges asleep. They also change CODE and then RANGE in
+READY with the gate closed at every 1 ns offset over a clock period, and check that the gate is
+closed in READY before each EN fall. A gate forced open gave 200
 failures, an enable of awake_n alone 148 and code_busy alone 393 (runs of the Icarus bench on patched
 copies). The correct design gives 0.
+
+## Low range, reset and awake current
+
+- **The kit's clock gate held X through a short reset.** dlclkp_1 has no clear, so its latch held X
+  from power-up through a reset inside one high phase of CLK, and the registers kept the X at gate
+  level (R37). The gate is now a dlrtn_1 latch cleared by RST_N and an and2_1. (Run: the gate-level
+  bench in the flow bench.)
+- **A register cleared by RST_N and EN stayed X in Icarus.** With EN low from power-up the combined
+  clear never has an edge, and Yosys with slang refuses two asynchronous clears. awake_n is written as
+  always_comb, which runs once at time 0 after the registers wait on it. (Run: the sequencer bench.)
+- **Buffers on the clock root toggled with the gate closed.** With a separate latch and AND, CTS split
+  CLK into two trees and balanced them with eight clkbuf_16 on the ungated side, and the sequencer drew
+  15.5 uA in READY. The tree is built on the gated clock alone, and READY draws 0.158 uA. (Run: the
+  awake bench at tt, schematic analog cells.)
+- **The new latch lost its state at a 0.25 ns step.** Clocked from the sharp bench CLK, the dlrtn_1
+  latch lost its state on each rising edge at a 0.25 ns maximum step, so PARK never fell. It holds at
+  0.2 and 0.1 ns. The awake deck runs at 0.2 ns and gives a figure only if PARK and READY fall on the
+  RTL's edges. (Run: the awake bench at tt.)
+- **The range stress at the code run's step was over budget.** The code-step stress run takes 9.2 s of
+  CPU per simulated microsecond at its 0.2 ns bound, so a low-range wake-up of about 120 us in the same
+  run would have taken over 1,200 s. The range sequence is a bench of its own (stress_range), which
+  converges at a 1 ns bound and took 424 s at tt. (Run: the stress_range bench at tt.)
+- **The low-range wake-up at a 1 ns step was over budget.** READY at code 15 comes 118 us after EN,
+  so the run to 15 us after READY would take about 630 s at 1 ns. At a 5 ns bound it took 297 s, and
+  the differential settling time, 45.10 us from EN, agrees with the 44.76 us from PARK's fall (about
+  0.3 us after EN) of a run at 1 ns. (Runs: the wake bench at range=1, tt, schematic cells, 5 ns and
+  1 ns bounds.)
+- **The benches failed on a fresh machine without the Python packages.** python3 there had no
+  spicelib, and the system's python3 may be externally managed, where pip refuses to install. make
+  setup now builds build/venv, and make and .ci/run put its bin/ first on PATH. (Run: make setup with
+  an externally managed python3 3.13, then make pytest.)
+- **A shunt of wide fingers moved the split with process.** Fingers of 5.25 um sit in another width
+  bin of the kit's model than the reference's 1 um fingers, so the low range's crossings spread from
+  40.1 to 99.2 kHz. The shunt is 528 fingers of the reference's own size, and the crossings lie
+  between 46.1 and 82.6 kHz. (Runs: the ac bench at the five crossings, range=1, extracted.)
+- **One multi-finger instance simulated unlike the drawn fingers.** A single nf = 44 instance in the
+  netlist gave 43.0 and 95.0 kHz at the two extreme crossings against 46.9 and 84.4 kHz with the
+  fingers drawn. Each shunt row is listed finger by finger, as drawn. (Runs: the ac bench at the
+  crossings, schematic against extracted.)
+- **The bias enable gave NaN noise in the low range.** The kit gave the fully-on thick-oxide xbiasen
+  at l = 0.5 negative channel noise with the low range's bias, so the noise sum failed. At l = 2 its
+  noise stays positive, and its drop under the cascode is a few mV. (Run: the noise bench at range=1,
+  tt.)
+- **The tail bench outgrew its budget with the shunt.** Its compliance sweep falls back on gmin
+  stepping at every point, and each iteration costs about 7 ms with the shunt, so a corner took 10
+  to 15 minutes. The sweep takes 10 mV steps, which moved the compliance by at most 0.15 mV, and the
+  long transient a 2 ns step, which moved code_up_settle_ns by about 1%. (Run: signoff run of the
+  tail configuration, about 260 s a corner.)
+- **Two spacing errors in the shunt's drawing.** The top track of the shunt row next to the array
+  crossed the array's VBN track, which LVS caught, and the SHUNTG riser broke the metal4 spacing to
+  the DN riser. A 1 um gap separates the shunt rows from the array and the thick-oxide strip, and the
+  riser moved 2 um. (Runs: signoff run of the tail configuration.)
+- **The model's noise read 10.7% low.** A white plus 1/f fit of the whole core's input-referred noise
+  missed the rise near f-3dB, which comes from M2 and M3. The followers' own noise sits on M1, M2 and
+  M3, and the error is 3.1% at tt. (Run: the model bench at tt, schematic cells.)
+- **The typical card read 4.2% high at -40 C.** With a constant slope factor the card missed the
+  temperature trend of weak inversion. A temperature exponent on each slope factor takes it to 1.4%.
+  (Run: benches/code_sweep.py --temperature-only, schematic cells.)
+- **The model's low-range start-up cost too much in CI.** With every control input through a kit
+  buffer the 800 us run cost 0.8 s per simulated microsecond. With the clock alone through a kit
+  buffer it costs 0.44 s per microsecond, about 350 s a run. (Run: the model bench at tt.)
+- **The drawn shunt made every whole-circuit transient about five times slower.** Each of its 528
+  fingers is a device of its own in the extracted netlist, about four times the rest of the analog
+  level, so the 5 MHz wake-up at tt took about 160 s against about 24 s before, and the low-range
+  wake-up and the range stress at a 1 ns bound did not finish in signoff's 30 minutes in a signoff
+  run that shared the machine with other work (signoff run on commit ff7e13b, 4,365 s of wall time
+  and 14,823 s of CPU). Both benches now have an hour, the range stress runs at a 5 ns bound like the
+  low-range wake-up, and the whole of CI takes longer than the 30 minutes aimed at. A shunt with
+  fewer devices needs either fingers in another width bin of the kit's model, which moved the split
+  with process (above), or a second divider stage, which has not been designed.
+- **The curves bench ran out of memory.** With the kit's continuous models each copy of
+  slateladder_analog takes about 600 MB in ngspice, and fifteen copies in one deck passed 8 GB. The
+  response runs three codes to an ngspice run. (Run: the curves bench at tt, range 1.)
+- **The code sweep asked for figures that the model bench no longer prints.** Its names are
+  corrected, and it fails up front on a missing figure. The full sweep was stopped after 1,681 s of
+  CPU, because `signoff sim wake` also runs the low-range rows; its settling comparison now holds the
+  wake and startup runs to the 5 MHz range, which has not been run yet. (Run: benches/code_sweep.py
+  at tt.)
+- **HD3 of the low range at ff_hot is -61 dBc**, against -73 dBc at tt and the plan's estimate of
+  about -70 dBc. Its cause has not been traced yet. It keeps 16 dB to the -45 dBc row. (Run: signoff
+  run on commit ff7e13b.)
+- **The low range's start-up at code 1 on the transistors did not finish.** Run by `make
+  startup-low`'s command at tt on the drawn cells, an 800 us run ran out of signoff's 60 minutes,
+  and a 740 us run was stopped unfinished after 104 minutes of CPU on a machine shared with other
+  runs, so no figure was recorded. The same case on the model with the co-simulated sequencer, in
+  the model bench, leaves 0.07% of error at READY at tt and at most 0.12% at the three corners.
+

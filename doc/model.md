@@ -1,6 +1,6 @@
 # Verilog-A model
 
-The model is the half-circuit ladder of the filter core written as node equations, one module (`slateladder_va` in model/slateladder.va) compiled by OpenVAF and loaded by ngspice through the [spice] osdi key. It has no events, so it runs in op, ac, noise and transient alike. It carries the code sweep, the long spectra and the wake-up check of the settle table, which are too long for CI on transistors.
+The model is the half-circuit ladder of the filter core written as node equations, one module (`slateladder_va` in model/slateladder.va) compiled by OpenVAF and loaded by ngspice through the [spice] osdi key. It has no events, so it runs in op, ac, noise and transient alike. It carries the code sweep, the long spectra and the wake-up checks of the settle table, which are too long for CI on transistors.
 
 Each side has the nodes X, Y and Z (Z is the output). The follower M1 runs from VDD to X with its gate on the input, M2 from X to Y with its gate on the other side's X, and M3 from Y to Z with its gate on the other side's Y. The tail sinks the code's current from Z. Every device carries
 
@@ -10,7 +10,32 @@ so the small-signal gm and gds are those of the fit, and the deviation from the 
 
 The capacitors are those of the extracted core, summed per node pair. C1, C2 and C3 are the P-to-N capacitances of X, Y and Z (c_xx, c_yy, c_zz), C4 is the same-side X-to-Z capacitance (c_xz), and every other coupling, device capacitance and p-well junction goes into the same-side, cross-side or ground parameter of its node pair. The bench's 1 pF loads stay outside the model.
 
-PARK, BIAS_ON and CODE_Q3..0 are read as voltages against VSS through tanh thresholds at vdd_logic/2, 50 mV wide. BIAS_ON and the code bits set the tail current, and PARK ties X, Y and Z of both sides to VDD through 1 kOhm. Distortion is an input-referred cubic, vd + a3·vd³, on the differential input. Noise is a white and a 1/f current gm1·vn into each X node, which is exactly the followers' gate-referred noise. Both act in .noise only.
+PARK, BIAS_ON, RANGE_Q and CODE_Q3..0 are read as voltages against VSS through tanh thresholds at vdd_logic/2, 50 mV wide. BIAS_ON and the code bits set the tail current, and PARK ties X, Y and Z of both sides to VDD through 1 kOhm. Distortion is an input-referred cubic, vd + a3·vd³, on the differential input.
+
+## Low range
+
+RANGE_Q high selects the bit currents of the low range (i_bit0_low to i_bit3_low), which the tail takes from the small share of IREF left to its reference. The devices keep their specific current, and the low range has its own slope factor, threshold and gds (n1_low, vt1_low, gds1_low and so on), fitted at the low range's code-15 current. There the devices sit in weak inversion, so gm is close to ID/(n UT) and the f-3dB follows 1/T at a fixed IREF. Every parameter of the low range is blended with its 5 MHz value by the RANGE_Q threshold, so a range change in a transient moves the response smoothly.
+
+## Temperature
+
+Each card records the temperature of its fit as tnom, and the module scales from it:
+
+| Quantity | At temperature T |
+|---|---|
+| UT | k T / q |
+| specific current of device k | is_k (T / tnom)^is_texp_k |
+| thresholds of device k, both ranges | vt_k + vt_tc_k (T - tnom) |
+| slope factor of device k | n_k (T / tnom)^n_texp_k, and n_k_low (T / tnom)^n_low_texp_k |
+| tail current | i_bit (1 + tail_tc (T - tnom)), with tail_tc_low in the low range |
+| white noise density | in proportion to T |
+
+At tnom every factor is one, so a card evaluated at its own temperature gives exactly the parameters of its fit. tests/measure/test_model_fit.py checks this on the compiled module in both ranges, and checks the scaling at 85 C against the same equations in Python. gds and the capacitances are held at their tnom values.
+
+The exponents are fitted from block simulations of one process at -40, 27 and 85 C (and the corner's own temperature, if it is another). At each temperature the core runs on ideal tails at the currents of the corner's codes 15 and 1, and the EKV fit gives the slope factor, the specific current and the threshold of each device, with the low range's slope beside them. is_texp, n_texp and n_low_texp are the slopes of the logarithms against ln T, and vt_tc the slope of vt against T, all by least squares. Note that the fitted specific current rises about as T² and the threshold falls only about 0.2 mV/K, because the two-point EKV fit trades one against the other. Together they reproduce gm and VGS, which is what the model uses. With the exponents the typical card stays within 1.4% of the transistors at code 15 from -40 to 85 C in both ranges, and within 3.1% at code 1 (see the temperature sweep below). A card scaled through UT alone was 14% high at -40 C.
+
+## Noise
+
+M1, M2 and M3 are equal devices at one current, so each carries the followers' gate-referred noise as a drain current gm·vn, white and 1/f. For M1 that current is exactly its input-referred noise, and for M2 and M3 the ladder itself shapes it, which gives the rise of the input-referred density near f-3dB. The tail's output noise enters each Z node as a current. The mirror units of the two sides are apart, so each side gets half of the density of OUTP minus OUTN, in proportion to the code's share of the units. The reference and the cascode bias reach both sides alike and drop out of the differential output. Noise acts in .noise only.
 
 ## Ports and instantiation
 
@@ -19,15 +44,24 @@ PARK, BIAS_ON and CODE_Q3..0 are read as voltages against VSS through tanh thres
 | INP, INN | inputs, through the 1 kOhm source resistors of the bench |
 | OUTP, OUTN | outputs (Z), loaded by the bench |
 | PARK, BIAS_ON | controls at VDDL levels |
+| RANGE_Q | range at VDDL levels, high for the low range |
 | CODE_Q3 .. CODE_Q0 | code bits at VDDL levels |
 | VDD, VSS | supply and ground |
 
-The typical card is model/slateladder_tt.card with the .model name `slateladder_tt`. It is written by `make model-card`, and its first line says so. A deck loads it as
+There is one committed card per process, each fitted at its own corner and covering both ranges:
+
+| Card | .model name | Fitted at | tnom |
+|---|---|---|---|
+| model/slateladder_tt.card | slateladder_tt | tt | 27 C |
+| model/slateladder_ss.card | slateladder_ss | ss_cold (high R and C) | -40 C |
+| model/slateladder_ff.card | slateladder_ff | ff_hot (low R and C) | 85 C |
+
+All three are written by `make model-card`, and their first line says so. A deck loads one as
 
     .include model/slateladder_tt.card
-    nmodel inp inn outp outn park bias_on code_q3 code_q2 code_q1 code_q0 vdd 0 slateladder_tt
+    nmodel inp inn outp outn park bias_on range_q code_q3 code_q2 code_q1 code_q0 vdd 0 slateladder_tt
 
-with build/model/slateladder.osdi loaded (`osdi` in .spiceinit, or `pre_osdi` in a control block).
+with build/model/slateladder.osdi loaded (`osdi` in .spiceinit, or `pre_osdi` in a control block). While a drawn cell lags its netlist, `make model-card MODEL_SIM_FLAGS=--schematic` fits the cards on the schematic.
 
 ## Parameters and fit
 
@@ -35,16 +69,84 @@ measure/model_fit.py takes every parameter from block simulations at the corner 
 
 | Parameters | Block simulation |
 |---|---|
-| i_bit0 .. i_bit3, i_ref | tail_mirror operating point with its outputs at 1.0 V, one copy per code bit and one at code 15, which must agree within 2% |
+| i_bit0 .. i_bit3, i_ref, and their _low copies | tail_mirror operating point with its outputs at 1.0 V, one copy per code bit and one at code 15 in each range, which must agree within 2% |
+| tail_tc, tail_tc_low | the same tail copies at -40, 27 and 85 C |
 | n, is, vt of M1, M2, M3 | operating point of the extracted core on ideal tails at the currents of code 15 and code 1; EKV slope and specific current through the two gm values, and the threshold from both VGS |
-| gds, gds_exp, vds1 | the same operating points |
+| n_low, vt_low | the same core at the low range's code-15 current, with the specific current of the 5 MHz range |
+| gds, gds_exp and their _low copies, vds1 | the same operating points, at codes 15 and 1 of each range |
+| is_texp, vt_tc, n_texp, n_low_texp | the EKV fits of both ranges repeated at -40, 27 and 85 C on the corner's process |
 | c_* | the extracted core's MIM devices at the corner, its wiring capacitors, and the intrinsic, overlap and junction capacitances of its transistors and p-well diodes at code 15 |
-| noise_white, noise_flicker | .noise of the core at code 15 with its source resistors, whose own 4kTR is taken out, fitted from 1 kHz to the core's f-3dB |
+| noise_white, noise_flicker | .noise of the core at code 15 with per-device output; the followers' own contributions referred to the input, fitted as white plus 1/f from 1 kHz to the core's f-3dB |
+| tail_white, tail_flicker and their _low copies | .noise of tail_mirror at code 15 in each range, its outputs held at the core's output common mode and read as currents through noiseless current-controlled sources, fitted from 1 kHz to 5 MHz (100 kHz in the low range) |
 | a3 | transient of the core at its f-3dB/10 at 200 and 400 mVpp differential; the phase of the third harmonic gives the sign |
 
 Note that the extraction may list a drain as source. The fit takes the terminal tied to the body as source, and gives it the larger intrinsic gate capacitance.
 
+## Model bench in CI
+
+The model bench fits a fresh card at its corner and compares it, and the committed card of the corner's process, with the whole analog level on transistors. Its rows are:
+
+| Figure | Compared | Limit |
+|---|---|---|
+| f3db_error_pct | fresh fit against the transistors, code 15, 5 MHz range | at most 5% (specification) |
+| f3db_ratio_model | fresh fit, code 15 over code 1 | at least 3 |
+| card_error_pct | committed card against the transistors, code 15, 5 MHz range | at most 5% |
+| card_error_low_pct | committed card against the transistors' ac at range=1, code 15 | at most 5% |
+| noise_error_pct | fresh fit against the noise bench's definition (input-referred, summed over the core, the tail and the source resistors, 1 kHz to f-3dB), code 15 | at most 10% |
+| startup_low_error_pct | committed card with the co-simulated sequencer, code 1 in the low range, output error when READY rises as the startup bench defines it | at most 1% |
+
+The start-up runs 800 us like the startup bench in the low range and takes its final values over the last 40 us. Only the clock goes through a kit buffer there, because each kit buffer costs CPU at every step of so long a run. Reset, enable and the static range and code lines come from sources with 1 ns edges.
+
+The cards were written by the model bench at each corner (`signoff sim signoff/slateladder.toml model --corner CORNER --schematic`, with SLATELADDER_WRITE_CARD set as `make model-card` does), on the schematic of every cell because the drawn tail_mirror had no RANGE_Q yet. The same runs printed:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| tail at code 15, 5 MHz range (uA) | 29.05 | 28.51 | 29.41 |
+| tail at code 15, low range (nA) | 233.0 | 204.6 | 265.9 |
+| tail at code 1, low range (nA) | 16.01 | 14.10 | 18.31 |
+| f-3dB, code 15, card / transistors (MHz) | 4.807 / 4.790 | 4.837 / 4.813 | 4.883 / 4.871 |
+| card_error_pct | 0.36 | 0.51 | 0.25 |
+| f-3dB, code 15, low range, card / transistors (kHz) | 51.80 / 51.35 | 51.48 / 50.79 | 55.93 / 55.57 |
+| card_error_low_pct | 0.88 | 1.36 | 0.65 |
+| f3db_ratio_model, 5 MHz / low range | 12.13 / 13.71 | 11.48 / 13.51 | 12.61 / 13.99 |
+| noise, fit / transistors (uVrms) | 46.75 / 48.27 | 37.88 / 39.27 | 55.20 / 56.91 |
+| noise_error_pct | 3.14 | 3.52 | 3.00 |
+| low-range noise of the fit (uVrms) | 43.07 | 33.95 | 51.50 |
+| READY after EN, code 1, low range (us) | 560.34 | 560.34 | 560.34 |
+| differential output within 1%, code 1, low range (us after EN) | 509.4 | 624.5 | 417.1 |
+| startup_low_error_pct | 0.34 | 3.76 | 0.13 |
+| is_texp of M1, M2, M3 | 2.08, 1.97, 1.97 | 2.05, 1.95, 1.95 | 2.11, 2.00, 2.00 |
+| vt_tc of M1, M2, M3 (mV/K) | -0.209, -0.211, -0.211 | -0.215, -0.217, -0.217 | -0.203, -0.204, -0.204 |
+| n_texp of M1, M2, M3 | -0.090, -0.114, -0.114 | -0.091, -0.115, -0.115 | -0.088, -0.113, -0.113 |
+| n_low_texp of M1, M2, M3 | -0.035, -0.047, -0.047 | -0.034, -0.045, -0.045 | -0.037, -0.049, -0.049 |
+| CPU of the run (s) | 471 | 379 | 458 |
+
+At ss_cold the model's output is still 3.76% from its final value when READY rises after the 11200-cycle entry of code 1 in the low range, against the 1% of the row. The low range's code-1 tail is 12% weaker there than at tt, so the slew from park and the settling both take longer, and the model's differential output enters the 1% band 624.5 us after EN. An entry of at least 12800 cycles, with margin about 14000 (700 us, inside the 14-bit counter), would cover it. The row stays missed until the entry grows.
+
+## Temperature sweep
+
+The typical card (model/slateladder_tt.card, fitted at 27 C) was run at each temperature on the
+tt process, and the whole analog level on transistors beside it, both with the tt corner's supplies
+and R and C. Frequencies are f-3dB in MHz for the 5 MHz range and in kHz for the low range. The
+largest error is 3.18%. Made by `make code-sweep` (python3 benches/code_sweep.py
+--temperature-only) on commit 2dc79dd, with the model run in build/model/runs/model/tt.
+
+| range | T (C) | card code 15 | transistors code 15 | error (%) | card code 1 | transistors code 1 | error (%) | card ratio 15/1 |
+|---|---|---|---|---|---|---|---|---|
+| 5 MHz | -40 | 5.417 | 5.344 | +1.36 | 0.4716 | 0.467 | +1.00 | 11.49 |
+| 5 MHz | 0 | 4.971 | 4.948 | +0.45 | 0.4177 | 0.4192 | -0.34 | 11.90 |
+| 5 MHz | 27 | 4.711 | 4.694 | +0.37 | 0.3885 | 0.3898 | -0.34 | 12.13 |
+| 5 MHz | 60 | 4.431 | 4.398 | +0.74 | 0.3583 | 0.3576 | +0.19 | 12.37 |
+| 5 MHz | 85 | 4.242 | 4.188 | +1.30 | 0.3388 | 0.336 | +0.84 | 12.52 |
+| low | -40 | 73.85 | 72.61 | +1.71 | 5.375 | 5.286 | +1.69 | 13.74 |
+| low | 0 | 65.06 | 64.68 | +0.59 | 4.711 | 4.646 | +1.39 | 13.81 |
+| low | 27 | 60.38 | 60.04 | +0.57 | 4.359 | 4.289 | +1.65 | 13.85 |
+| low | 60 | 55.65 | 55.09 | +1.02 | 4.005 | 3.913 | +2.37 | 13.89 |
+| low | 85 | 52.62 | 51.79 | +1.61 | 3.779 | 3.663 | +3.18 | 13.92 |
+
 ## Model bench
+
+This section was made before the model had the low range, the temperature exponents and the noise of M2, M3 and the tail, and has not been rerun since. The 5 MHz range's f-3dB, notch and settling of a card at its own tnom are fitted as they were then, while its noise now reads about 47 uVrms at tt (38 uVrms here).
 
 The model bench (`signoff sim signoff/slateladder.toml model --corner CORNER`) printed these figures in
 the same make run. The transistor figures are the whole analog level with the extracted core.
@@ -73,6 +175,8 @@ log names the parameter (usually the EKV specific current of M1, which trades wi
 | card_drift_pct | 2.977e-06 | 73.5 | 35.6 |
 
 ## Code sweep
+
+This section was made before the model had the low range, the temperature exponents and the noise of M2, M3 and the tail, and has not been rerun since. The 5 MHz range's f-3dB, notch and settling of a card at its own tnom are fitted as they were then, while its noise now reads about 47 uVrms at tt (38 uVrms here).
 
 The model was fitted at each corner by the model bench and run at every code. The
 transistors' ac at every code is the whole analog level at tt with the extracted core. Made by
@@ -140,6 +244,8 @@ transistors' ac at every code is the whole analog level at tt with the extracted
 
 ## Wake-up settling
 
+This section was made before the model had the low range, the temperature exponents and the noise of M2, M3 and the tail, and has not been rerun since. The 5 MHz range's f-3dB, notch and settling of a card at its own tnom are fitted as they were then, while its noise now reads about 47 uVrms at tt (38 uVrms here).
+
 We compare the differential settling to 1% after the park switches open. The transistors'
 figure is the wake bench (code 15) or the startup bench (code 1), whose diff_settle_us counts from EN,
 less the park release that the same deck measures from EN. The model is released from park at
@@ -158,6 +264,8 @@ less the park release that the same deck measures from EN. The model is released
 Every case is within 10%.
 
 ## Long spectra
+
+This section was made before the model had the low range, the temperature exponents and the noise of M2, M3 and the tail, and has not been rerun since. The 5 MHz range's f-3dB, notch and settling of a card at its own tnom are fitted as they were then, while its noise now reads about 47 uVrms at tt (38 uVrms here).
 
 The model is fitted at tt and driven at code 15 with one tone at f-3dB/10 (472.4 kHz,
 131 cycles in 65536 points at 236.32 MHz, coherent, no window). Each run holds
@@ -189,7 +297,8 @@ left out. SNDR counts every bin from 3.61 kHz to f-3dB (4.724 MHz). Made by
 
 ## What the model leaves out
 
-- The tail mirror's noise and output capacitance, and the off park switches' drain capacitance. These are a few tens of femtofarads on nodes of several picofarads.
+- The tail mirror's output capacitance, and the off park switches' drain capacitance. These are a few tens of femtofarads on nodes of several picofarads.
 - The level shifters' delay. The model sees PARK and BIAS_ON directly.
 - The mechanism of HD3. The transistors' HD3 comes mostly from the VDS swing of M2 and M3 against their output conductance, and the model puts the fitted amount on its input.
-- The thermal noise density scales as 1/gm1 away from code 15, and the flicker density stays as fitted.
+- The temperature dependence of gds, the capacitances and the cubic term. The thermal noise density scales as T/gm away from the fit, and the flicker density stays as fitted.
+- Noise of the low range's own devices. The low range reuses the gate-referred noise of the 5 MHz range, scaled by gm.
