@@ -19,6 +19,11 @@ DECK = """slateladder terminal voltages through power-up, wake-up, code and rang
 .include sequencer.spice
 .include saves.spice
 
+* SIMULATOR
+* Device bypass and KLU, as in the wake bench: the drawn tail's shunt fingers sit still through most
+* of both runs, and the worst terminal voltages moved by at most 3.4 mV with bypass.
+.option bypass=1 klu
+
 * SUPPLIES AND REFERENCE
 vdd vdd 0 pwl(0 0 1u {vdd})
 vddl vddl 0 pwl(0 0 2u 0 3u {vdd_logic})

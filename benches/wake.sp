@@ -48,6 +48,15 @@ cready ready 0 5f
 .csparam power_from = {range > 0.5 ? 129u : 4u}
 .csparam max_step = {range > 0.5 ? 5n : 1n}
 
+* SIMULATOR
+* Device bypass, which ngspice leaves off unless asked, lets a device whose terminal voltages moved
+* less than the convergence tolerances keep its last currents and charges. The drawn tail's 528
+* shunt fingers sit still through nearly all of the low-range run, which with bypass took 1.6 times
+* less CPU at tt, and KLU about 10% less again. The wake-up, power and settling figures moved by
+* at most 0.8%; distortion and start-up error, which bypass moved by up to 5.5 dB and 0.06 points,
+* keep every device evaluated in their own benches.
+.option bypass=1 klu
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(ready) v(xch.en) v(vdd) v(vddl) v(vddl_logic) v(vref) vdd#branch vddl#branch
