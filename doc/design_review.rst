@@ -164,8 +164,9 @@ by reading and hand calculation. Each row gives the failing case, its severity, 
      - With a 1 ns largest step the stress bench's drivers did not converge at ff_hot (1.953, 1.983 and
        1.958 V at 1, 0.2 and 0.1 ns), while the design held at 1.91 V.
      - minor
-     - The stress bench runs at a largest step of 0.2 ns. The bench's drivers stand for the chip's
-       logic and are printed apart as driver_max_v.
+     - The stress bench ran at a largest step of 0.2 ns. With device bypass in the deck it converges
+       at 1 ns and runs at 0.5 ns, where the design's worst voltage is within 3.2 mV of the 0.2 ns
+       run's. The bench's drivers stand for the chip's logic and are printed apart as driver_max_v.
      - stress bench at every corner
      - yes
    * - R19
@@ -400,9 +401,10 @@ by reading and hand calculation. Each row gives the failing case, its severity, 
      - RANGE_Q without damping could kick to about 1.97 V at ff_hot, and the stress sequence never
        toggled RANGE.
      - moderate
-     - RANGE_Q and its inverse carry the code lines' MOS capacitors, and a second stress sequence
-       steps RANGE asleep, wakes in the low range and steps to the 5 MHz range.
-     - stress_range bench, held to 1.95 V by the row stress_range at every corner
+     - RANGE_Q and its inverse carry the code lines' MOS capacitors, and the wake bench's low-range
+       run steps RANGE asleep, wakes in the low range and steps back to the 5 MHz range, and scans
+       every 1.8 V device of the macro.
+     - wake bench at range 1, held to 1.95 V by the row stress_range at every corner
      - yes
    * - R45
      - A low-range wake-up run to three times its READY time would cost about 630 s a corner.

@@ -27,11 +27,9 @@ every pole and the zero move down together to about 60 kHz at code 15.
 ## Results
 
 The datasheet, doc/datasheet.md, gives the macro's pins, operating conditions, characteristics,
-curves and timing. The figures below come from `signoff run signoff/slateladder.toml` on commit
-ff7e13b (2026-12-24), in which every row passed but the low range's wake-up, its power and the range
-stress, which timed out at signoff's 30 minutes on a machine shared with other runs. Those three rows
-come from the `.ci/run` on a clean clone of commit 8052f42, which gives them an hour and bounds the
-range stress at 5 ns, and whose circuits and other benches are those of ff7e13b. That run's four planted faults were all caught. In every row the
+curves and timing. The figures below come from the `.ci/run` on a clean clone of commit CIREF
+(2026-12-24), in which all five configurations in signoff/ ended in SIGNOFF PASS and the six planted
+faults were caught (CIRUN). In every row the
 four analog cells (ladder_core, tail_mirror, park_switches and level_shifter) are simulated from
 their drawn layouts, extracted by Magic with capacitance only, with the p-well junctions of
 ladder_core_parasitic around the core. The sequencer is co-simulated in d_cosim from its RTL, apart
@@ -86,10 +84,8 @@ The model's other project rows hold the committed card of each process against t
 the 5 MHz range (0.36%, 0.52% and 0.24%, at most 5%) and its input-referred noise
 against the noise bench's sum (3.2%, 3.6% and 2.9%, at most 10%).
 
-Each drawn block also has a configuration of its own with one row on that block alone. The figures
-of ladder_core, park_switches and level_shifter come from the `.ci/run` of 8052f42, where each ended
-in SIGNOFF PASS, and those of tail_mirror from its own `signoff run` on commit d0bbaea, the drawn
-tail as merged, which ended in SIGNOFF PASS:
+Each drawn block also has a configuration of its own with one row on that block alone. Its figures
+come from the same `.ci/run`, where each ended in SIGNOFF PASS:
 
 | Configuration | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -139,9 +135,10 @@ as 1/T at a fixed IREF. The sequencer synchronises RANGE with CODE as one 5-bit 
 RANGE while awake acts as a code load, and its settle table holds 16 counts for each range.
 
 Every small-signal bench takes the range as a parameter (`range`, 0 or 1), and the rows of the low
-range run the same decks with `at = {range = 1}`. The low-range wake-up at code 15 stops 15 us after
-READY, and a second stress sequence (stress_range) steps RANGE asleep, wakes in the low range and
-steps back to the 5 MHz range. The wake-up at code 1 in the low range runs on the model in CI, at
+range run the same decks with `at = {range = 1}`. The low-range wake-up at code 15 is measured to 15 us after
+READY. The same run also steps RANGE down and up while asleep and, after its final values, back to
+the 5 MHz range, and its post script scans every 1.8 V device of the macro for the range stress row
+(stress_range). The wake-up at code 1 in the low range runs on the model in CI, at
 every corner with its own card, and on the transistors at tt by `make startup-low`.
 
 ## Model

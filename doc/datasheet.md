@@ -86,10 +86,8 @@ Unless noted, code 15, the conditions above, and the three sign-off corners tt (
 27 C), ss_cold (ss, 3.135 V, 1.71 V, -40 C, high R and C) and ff_hot (ff, 3.465 V, 1.89 V, 85 C,
 low R and C). Typ is tt, and min and max are taken over the three corners. "Extracted" means that
 ladder_core, tail_mirror, park_switches and level_shifter are simulated from their drawn layouts
-with capacitance extracted by Magic. Every figure comes from `signoff run signoff/slateladder.toml`
-on commit ff7e13b unless its source names another run, apart from the low range's wake-up, output
-common mode and power, which come from the `.ci/run` on a clean clone of commit 8052f42 (the same
-circuits, with an hour for the low range's wake-up).
+with capacitance extracted by Magic. Every figure comes from the `.ci/run` on a clean clone of
+commit CIREF (CIRUN) unless its source names another run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|

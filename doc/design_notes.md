@@ -389,3 +389,39 @@ copies). The correct design gives 0.
   runs, so no figure was recorded. The same case on the model with the co-simulated sequencer, in
   the model bench, leaves 0.07% of error at READY at tt and at most 0.12% at the three corners.
 
+- **A shunt of fewer devices tracked the reference worse.** Each drawn finger is a device of its
+  own in the extracted netlist, and the split needs about 533 reference-sized fingers on VBN in all,
+  so only wider fingers cut the count. A DC split of 5 uA between the reference's five fingers and
+  a shunt of the same total width, at tt 27 C and at ss and ff at -40 and 85 C, gave IREF over the
+  reference's current of 106.6 at every corner with 1 um fingers, 101.8 to 111.9 with 1.25 um
+  fingers (the same width bin), 93.0 to 121.3 with 2.5 um and 112.1 to 153.4 with 10 um fingers.
+  The shunt keeps the reference's own fingers. (Runs: a DC deck of the two devices on the kit's
+  continuous models, outside the repository.)
+- **The shunt is most of every low-range transient.** The low-range wake-up deck at tt with the 528
+  shunt fingers taken out of the extracted tail ran 4.8 times faster over its first 30 us, with the
+  same time points, about 790 a microsecond, nearly all of them at the 20 MHz clock's edges. A
+  looser step bound (20 ns) ran no faster, slower clock edges (2 ns) took 2% more points and Gear
+  integration 32% more. (Runs: copies of the wake bench's low-range deck at tt, stopped at 12 or 30 us.)
+- **Device bypass moved distortion.** With bypass for every simulation of the configuration the
+  CPU of the low-range wake-up fell 1.6 times and its figures moved by at most 0.8%, but HD3 moved
+  from -82.2 to -86.2 dBc at tt and from -82.6 to -88.1 dBc at ss_cold, and the output error at
+  READY by up to 0.06 points. Bypass and KLU are now options of the wake and stress decks alone,
+  whose figures moved by at most 0.2% and 3.4 mV; KLU took about 10% more off the wake-up. (Runs:
+  signoff run of commit b63cd00, and of the same with bypass in the configuration, compared
+  figure by figure.)
+- **A bench of the model's start-up alone gave no figure.** Split out of the model bench so that
+  the planted tail fault would not rerun it, it read only the signoff header, and signoff refuses a
+  command's figures when it never reads $SIGNOFF_NETLIST. It is back in the model bench. (Run:
+  signoff run with the split bench.)
+- **CI took 56 minutes.** The `.ci/run` on a clean clone of commit 4757875, with bypass in the wake
+  and stress decks, the long low-range rows first and the five configurations side by side, ended
+  green after 3,349 s: 2,052 s of slateladder's rows and then 1,146 s of its planted faults, most of
+  them the tail fault's rerun of the whole model bench with its 800 us start-up at three corners.
+  The low-range wake-ups and range stress runs could not start before about 900 s, once the rows
+  of the specification's own file had taken the cores, and each took 660 to 890 s. The planted tail
+  fault's row, the model's tuning ratio, now has a bench of its own (model_ratio: the fit and two
+  ac runs, 12.13 at tt as in the model bench); the range stress is scanned in the wake bench's
+  low-range run, which steps RANGE asleep and back to the 5 MHz range after its final values, in
+  place of a second run as long; the code stress run is bounded at 0.5 ns; and the single blocks'
+  configurations run at a lower priority. (Runs: .ci/run of 4757875; signoff sim of the wake and
+  model_ratio benches at tt; the stress bench at 0.5 and 1 ns at the three corners.)
