@@ -1,4 +1,3 @@
-import argparse
 import math
 import os
 import sys
@@ -326,11 +325,6 @@ def error_pct(model, transistor):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="The model against the transistors at one corner.")
-    parser.add_argument("part", nargs="?", choices=("all", "ratio"), default="all",
-                        help="ratio: only the fit and the model's f-3dB ratio of code 15 over code 1, "
-                             "the short run that the planted tail fault needs")
-    args = parser.parse_args(argv)
     folder = prepare(os.environ.get("SIGNOFF_DIR", "build/model/bench"))
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     process = process_of(corner)
@@ -343,10 +337,6 @@ def main(argv=None):
     card = f"slateladder_{corner}"
     card_file = folder / "fit.card"
     card_file.write_text(model_fit.card_text(parameters, card, card_header(process, corner, temperature)))
-    if args.part == "ratio":
-        model = model_ac(folder, header, card_file, card, (15, 1), with_noise=False)
-        figure("f3db_ratio_model", model[15]["f3db"] / model[1]["f3db"])
-        return
     written = os.environ.get("SLATELADDER_WRITE_CARD")
     if written:
         if corner != CARD_CORNERS[process]:

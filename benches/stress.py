@@ -14,14 +14,14 @@ CHANNEL = spice.ROOT / "benches/common/channel.spice"
 COSIM = spice.ROOT / "build/rtl/wake_sequencer_cosim.vvp"
 DESIGN = ("xch.xdut.",)  # the macro, its sequencer and output buffers included
 
-DECK = """slateladder terminal voltages through power-up, wake-up, code steps and power-down
+DECK = """slateladder terminal voltages through power-up, wake-up, code and range steps and power-down
 %(includes)s
 .include sequencer.spice
 .include saves.spice
 
 * SIMULATOR
 * Device bypass and KLU, as in the wake bench: the drawn tail's shunt fingers sit still through most
-* of the run, and the worst terminal voltages moved by at most 3.4 mV with bypass.
+* of both runs, and the worst terminal voltages moved by at most 3.4 mV with bypass.
 .option bypass=1 klu
 
 * SUPPLIES AND REFERENCE
@@ -52,9 +52,11 @@ cready ready 0 5f
 .control
 set num_threads=1
 * The design's worst terminal voltage holds within a few mV from a 1 ns step down to 0.1 ns. Without
-* bypass the bench's drivers did not converge at 1 ns and the run was bounded at 0.2 ns; with bypass
-* it converges at 0.5 and 1 ns, and at 0.5 ns the design's worst voltage at each corner is within
-* 3.2 mV of the 0.2 ns run's.
+* device bypass the code-step run's drivers did not converge at 1 ns and the run was bounded at
+* 0.2 ns; with bypass it converges at 0.5 and 1 ns, and at 0.5 ns the design's worst voltage at each
+* corner is within 3.2 mV of the 0.2 ns run's. The range run is seven times longer and, with the
+* drawn shunt, did not finish in 30 minutes at 1 ns, so it is bounded at 5 ns like the low-range
+* wake-up, and its edges are still resolved by the sources' breakpoints and the truncation error.
 tran %(step)s %(stop)s 0 %(step)s
 write %(name)s.raw
 .endc
@@ -63,10 +65,10 @@ write %(name)s.raw
 
 
 # EVENTS
-# Times in us. VDD comes up with VDDL still at 0, then VDDL ramps and reset is released at 3.5 us.
-# The code run wakes at code 15 in the 5 MHz range, steps 15 to 1 to 0 to 15 and sleeps again. The
-# range steps, asleep and from the low range back to the 5 MHz range, are scanned in the wake
-# bench's low-range run (the stress_range row).
+# Times in us. In both runs VDD comes up with VDDL still at 0, then VDDL ramps and reset is
+# released at 3.5 us. The code run wakes at code 15 in the 5 MHz range, steps 15 to 1 to 0 to 15
+# and sleeps again. The range run steps RANGE three times while asleep, wakes at code 15 in the
+# low range and steps to the 5 MHz range once READY has risen.
 CODE_STEPS = """ven en_l 0 pwl(0 0 4.0125u 0 4.0135u {vdd_logic} 18.5125u {vdd_logic} 18.5135u 0)
 vrange range_l 0 0
 vcode3 code3_l 0 pwl(0 0 2u 0 3u {vdd_logic} 7.0125u {vdd_logic} 7.0135u 0 16.0125u 0 16.0135u {vdd_logic})
@@ -74,8 +76,23 @@ vcode2 code2_l 0 pwl(0 0 2u 0 3u {vdd_logic} 7.0125u {vdd_logic} 7.0135u 0 16.01
 vcode1 code1_l 0 pwl(0 0 2u 0 3u {vdd_logic} 7.0125u {vdd_logic} 7.0135u 0 16.0125u 0 16.0135u {vdd_logic})
 vcode0 code0_l 0 pwl(0 0 2u 0 3u {vdd_logic} 15.0125u {vdd_logic} 15.0135u 0 16.0125u 0 16.0135u {vdd_logic})"""
 
+RANGE_STEPS = """ven en_l 0 pwl(0 0 7.0125u 0 7.0135u {vdd_logic})
+vrange range_l 0 pwl(0 0 4.0125u 0 4.0135u {vdd_logic} 5.0125u {vdd_logic} 5.0135u 0
++ 6.0125u 0 6.0135u {vdd_logic} %(back)su {vdd_logic} %(back_end)su 0)
+vcode3 code3_l 0 pwl(0 0 2u 0 3u {vdd_logic})
+vcode2 code2_l 0 pwl(0 0 2u 0 3u {vdd_logic})
+vcode1 code1_l 0 pwl(0 0 2u 0 3u {vdd_logic})
+vcode0 code0_l 0 pwl(0 0 2u 0 3u {vdd_logic})"""
+
+# The low range's settle count at code 15 (2350 cycles) puts READY about 118 us after EN, so RANGE
+# steps back to the 5 MHz range 7 us later and the run ends 4 us after that step.
+LOW_READY_US = 118
+RANGE_BACK_US = 7.0125 + LOW_READY_US + 7
 RUNS = {
     "code": ("stress", CODE_STEPS, "19.5u", "0.5n"),
+    "range": ("stress_range",
+              RANGE_STEPS % {"back": f"{RANGE_BACK_US:.4f}", "back_end": f"{RANGE_BACK_US + 0.001:.4f}"},
+              f"{RANGE_BACK_US + 4:.4f}u", "5n"),
 }
 
 

@@ -16,11 +16,7 @@ vref vref 0 {vdd}
 iref vref iref 5u
 
 * CODE, CLOCK, RESET AND ENABLE
-* In the low range the run also holds the range stress: RANGE steps down and up again while asleep,
-* 200 ns apart so that each step is accepted and RANGE_Q has settled before the sleep window, and
-* steps back to the 5 MHz range once the wake-up's final values are taken.
-vrange range_l 0 pwl(0 {range*vdd_logic} 0.2125u {range*vdd_logic} 0.2135u 0 0.4125u 0
-+ 0.4135u {range*vdd_logic} 134.0125u {range*vdd_logic} 134.0135u 0)
+vrange range_l 0 {range*vdd_logic}
 vcode3 code3_l 0 {vdd_logic}
 vcode2 code2_l 0 {vdd_logic}
 vcode1 code1_l 0 {vdd_logic}
@@ -44,12 +40,10 @@ cln outn 0 1p
 cready ready 0 5f
 
 * RUN LENGTH
-* The low range's settle count at code 15 puts READY about 118 us after EN, so its wake-up is
-* measured to about 15 us later, with its final values and power over the last 5 us of that, at a
-* coarser step bound. RANGE then steps back to the 5 MHz range and the run ends 4 us later. The 5
-* MHz range runs to 4 us after EN.
-.csparam stop_time = {range > 0.5 ? 138u : 5u}
-.csparam measure_to = {range > 0.5 ? 134u : 5u}
+* The low range's settle count at code 15 puts READY about 118 us after EN, so its run stops about
+* 15 us later and takes its final values and power over the last 5 us, at a coarser step bound.
+* The 5 MHz range runs to 4 us after EN.
+.csparam stop_time = {range > 0.5 ? 134u : 5u}
 .csparam final_from = {range > 0.5 ? 129u : 4.5u}
 .csparam power_from = {range > 0.5 ? 129u : 4u}
 .csparam max_step = {range > 0.5 ? 5n : 1n}
@@ -63,32 +57,28 @@ cready ready 0 5f
 * keep every device evaluated in their own benches.
 .option bypass=1 klu
 
-* Every node voltage is written, so that the post script can scan the terminals of every 1.8 V
-* device of the macro (the stress_range row in the low range).
 .control
 set num_threads=1
-save all
+save v(outp) v(outn) v(ready) v(xch.en) v(vdd) v(vddl) v(vddl_logic) v(vref) vdd#branch vddl#branch
++ vlogic#branch vref#branch
 tran 1n $&stop_time 0 $&max_step
-write wake.raw allv
 
 let diff = v(outp) - v(outn)
 let common = (v(outp) + v(outn)) / 2
-meas tran diff_final avg diff from=$&final_from to=$&measure_to
-meas tran cm_final avg common from=$&final_from to=$&measure_to
+meas tran diff_final avg diff from=$&final_from to=$&stop_time
+meas tran cm_final avg common from=$&final_from to=$&stop_time
 let diff_out = abs(diff - diff_final) - 0.01 * abs(diff_final)
 let cm_out = abs(common - cm_final) - 0.01 * abs(cm_final)
 meas tran en_time when v(xch.en)=0.9 rise=1
 meas tran ready_time when v(ready)=0.9 rise=1
-meas tran diff_time when diff_out=0 cross=last to=$&measure_to
-meas tran cm_time when cm_out=0 cross=last to=$&measure_to
+meas tran diff_time when diff_out=0 cross=last
+meas tran cm_time when cm_out=0 cross=last
 let macro_power = -(v(vdd) * vdd#branch + v(vddl) * vddl#branch)
 let supply_power = macro_power - v(vref) * vref#branch - v(vddl_logic) * vlogic#branch
-meas tran power avg supply_power from=$&power_from to=$&measure_to
+meas tran power avg supply_power from=$&power_from to=$&stop_time
 
 * SLEEP CURRENT
 * CODE_Q takes code 15 at 0.35 us, so the window holds the parked macro at code 15 until EN rises.
-* In the low range the window also holds the settling of the RANGE steps asleep (0.21 against 0.026
-* uA at tt); the macro's current asleep is the sleep bench's.
 let macro_current = -(vdd#branch + vddl#branch)
 meas tran sleep_current avg macro_current from=0.6u to=1u
 

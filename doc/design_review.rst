@@ -401,10 +401,9 @@ by reading and hand calculation. Each row gives the failing case, its severity, 
      - RANGE_Q without damping could kick to about 1.97 V at ff_hot, and the stress sequence never
        toggled RANGE.
      - moderate
-     - RANGE_Q and its inverse carry the code lines' MOS capacitors, and the wake bench's low-range
-       run steps RANGE asleep, wakes in the low range and steps back to the 5 MHz range, and scans
-       every 1.8 V device of the macro.
-     - wake bench at range 1, held to 1.95 V by the row stress_range at every corner
+     - RANGE_Q and its inverse carry the code lines' MOS capacitors, and a second stress sequence
+       steps RANGE asleep, wakes in the low range and steps to the 5 MHz range.
+     - stress_range bench, held to 1.95 V by the row stress_range at every corner
      - yes
    * - R45
      - A low-range wake-up run to three times its READY time would cost about 630 s a corner.

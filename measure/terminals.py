@@ -87,7 +87,6 @@ def main(argv=None):
     scanner.add_argument("raw", help="ngspice transient raw file")
     scanner.add_argument("deck", help="the deck that made it")
     scanner.add_argument("--netlist", action="append", default=[], help="more subcircuit files, such as the cells")
-    scanner.add_argument("--under", help="scan only the devices whose flat name starts with this, such as xch.xdut.")
     args = parser.parse_args(argv)
 
     devices = low_voltage_devices(args.deck, args.netlist, [args.output] if args.command == "savelist" else [])
@@ -99,10 +98,6 @@ def main(argv=None):
         figure("devices", len(devices))
         figure("nodes", len(nodes))
     else:
-        if args.under:
-            devices = [device for device in devices if device.path.startswith(args.under)]
-            if not devices:
-                raise MeasureError(f"{args.deck} has no 1.8 V kit device under {args.under}")
         worst = scan(read_plot(args.raw, "transient"), devices)
         print(f"worst {worst.device} ({worst.model}) {worst.pair[0]}-{worst.pair[1]} at {worst.time:.6g} s")
         figure("max_v", worst.max_v)

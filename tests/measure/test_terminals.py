@@ -99,29 +99,6 @@ def test_savelist_then_scan(setup, tmp_path, cli, pa, pb, line, time):
         assert worst.max_v == pytest.approx(2.05, abs=1e-9) and worst.time == pytest.approx(time)
 
 
-@pytest.mark.parametrize("under, line, max_v", [
-    ("xa.", "worst xa.xm2 (sky130_fd_pr__pfet_01v8_hvt) g-s at 2.5e-06 s", 1.95),
-    ("xm1", "worst xm1 (sky130_fd_pr__nfet_01v8) d-b at 1e-06 s", 2.05),
-])
-def test_scan_under(setup, tmp_path, cli, under, line, max_v):
-    # xm1 peaks at 2.05 V and xa.xm2 at 1.95 V: each prefix keeps its own device's worst
-    deck, run_deck = setup(2.05, 1.95)
-    cli(terminalsmod.main, "savelist", deck, "-o", tmp_path / "saves.spice")
-    raw = run_deck(deck)
-    status, figures, out, err = cli(terminalsmod.main, "scan", raw, deck, "--under", under)
-    assert status == 0, err
-    assert line in out
-    assert figures["max_v"] == pytest.approx(max_v, abs=1e-9) and figures["devices"] == 1
-
-
-def test_scan_under_nothing(setup, tmp_path, cli):
-    deck, run_deck = setup(2.05, 1.95)
-    cli(terminalsmod.main, "savelist", deck, "-o", tmp_path / "saves.spice")
-    raw = run_deck(deck)
-    status, figures, _, err = cli(terminalsmod.main, "scan", raw, deck, "--under", "xch.")
-    assert status == 1 and "no 1.8 V kit device under xch." in err and "max_v" not in figures
-
-
 @pytest.mark.parametrize("pair", ["dg", "ds", "db", "gs", "gb", "sb"])
 def test_scan_pairs_by_hand(pair):
     # all terminals at 1 V; the pair's two terminals go 1.5 V up and down at t = 2

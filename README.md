@@ -135,10 +135,9 @@ as 1/T at a fixed IREF. The sequencer synchronises RANGE with CODE as one 5-bit 
 RANGE while awake acts as a code load, and its settle table holds 16 counts for each range.
 
 Every small-signal bench takes the range as a parameter (`range`, 0 or 1), and the rows of the low
-range run the same decks with `at = {range = 1}`. The low-range wake-up at code 15 is measured to 15 us after
-READY. The same run also steps RANGE down and up while asleep and, after its final values, back to
-the 5 MHz range, and its post script scans every 1.8 V device of the macro for the range stress row
-(stress_range). The wake-up at code 1 in the low range runs on the model in CI, at
+range run the same decks with `at = {range = 1}`. The low-range wake-up at code 15 stops 15 us after
+READY, and a second stress sequence (stress_range) steps RANGE asleep, wakes in the low range and
+steps back to the 5 MHz range. The wake-up at code 1 in the low range runs on the model in CI, at
 every corner with its own card, and on the transistors at tt by `make startup-low`.
 
 ## Model
@@ -243,6 +242,12 @@ On a fresh machine, two commands do all the set-up:
 |---|---|
 | `make setup signoff` | installs the Python packages, netlists the top level, compiles the sequencer and the model, draws the four analog cells, routes the sequencer and runs `signoff run` on each configuration in signoff/ (the main job) |
 | `make setup test` | installs the Python packages and runs the tests: the measurement package's tests and the sequencer's self-checking bench |
+
+`.ci/run` installs what a fresh machine lacks, runs `make setup` and `make test`, builds everything
+with `make all` and then runs `signoff run` on the five configurations side by side, the single
+blocks' at a lower priority, and prints each log whole. On a clean clone with an empty HOME on this
+machine's 8 cores it ended green in CIMIN minutes (CIRUN), against the 30 minutes that the
+project aims at (15 at best); doc/design_notes.md gives what sets that time.
 
 While designing, one bench is run at one corner with
 `signoff sim signoff/slateladder.toml BENCH --corner tt`, after `. build/venv/bin/activate`, and in the

@@ -418,10 +418,20 @@ copies). The correct design gives 0.
   green after 3,349 s: 2,052 s of slateladder's rows and then 1,146 s of its planted faults, most of
   them the tail fault's rerun of the whole model bench with its 800 us start-up at three corners.
   The low-range wake-ups and range stress runs could not start before about 900 s, once the rows
-  of the specification's own file had taken the cores, and each took 660 to 890 s. The planted tail
-  fault's row, the model's tuning ratio, now has a bench of its own (model_ratio: the fit and two
-  ac runs, 12.13 at tt as in the model bench); the range stress is scanned in the wake bench's
-  low-range run, which steps RANGE asleep and back to the 5 MHz range after its final values, in
-  place of a second run as long; the code stress run is bounded at 0.5 ns; and the single blocks'
-  configurations run at a lower priority. (Runs: .ci/run of 4757875; signoff sim of the wake and
-  model_ratio benches at tt; the stress bench at 0.5 and 1 ns at the three corners.)
+  of the specification's own file had taken the cores, and each took 660 to 890 s. The code stress
+  run is now bounded at 0.5 ns, the single blocks' configurations run at a lower priority, and the
+  planted tail fault is caught by the transistors' f-3dB ratio (the ac bench), which its eight
+  units at code 1 take to about 2, against 3 at least. (Runs: .ci/run of 4757875; the stress bench
+  at 0.5 and 1 ns at the three corners.)
+- **A short bench of the model's ratio ran the machine out of memory.** Each fit of the tail holds
+  about 5.1 GB in ngspice (fit_tail_-40c.sp, measured alone), and a model_ratio bench that fitted
+  again beside the model bench put up to six fits at once on the 24 GB machine, so the kernel
+  killed three of them and the model rows gave no value. The bench is gone, and the tail fault
+  names the ac bench's row instead. (Run: .ci/run of 7f5f5f1, which failed.)
+- **Scanning the range stress in the wake run ran out of memory.** The wake bench's low-range run
+  also stepped RANGE asleep and back to the 5 MHz range, saved every node and scanned the 1.8 V
+  devices in a post script, in place of the stress_range run. At tt alone it gave the same wake-up
+  figures and 1.834 V, but each run held 2.6 GB or more, and in CI it shared the machine's memory
+  with the model fits below when the kernel killed three of them. The range stress is again a run
+  of its own, which saves only the 1.8 V devices' terminals. (Runs: signoff sim of the wake bench at
+  tt; .ci/run of 7f5f5f1, which failed.)
