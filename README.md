@@ -112,7 +112,8 @@ by the gain at its own frequency before it is integrated.
 The output common mode at code 15 (output_cm_v of the wake bench) is 1.22 V at tt, 0.856 V at
 ss_cold and 1.55 V at ff_hot in the 5 MHz range, and 1.79, 1.33 and 2.21 V in the low range. At
 the five corner crossings outside CI (`make crossings`, recorded in doc/crossings.md, whose ac
-section was rerun in both ranges on the cells of commit ff7e13b) f-3dB at code 15 with every analog cell
+section was rerun in both ranges on commit ff7e13b, an earlier commit of this work that is not in
+the repository's history, and not since) f-3dB at code 15 with every analog cell
 extracted lies between 3.71 MHz (ss, 85 C, high C) and 6.09 MHz (ff, -40 C, low C) in the 5 MHz
 range, and between 46.1 and 82.6 kHz at the same crossings in the low range. `make mismatch` runs
 psrr and step at tt with 200 samples and records them in doc/mismatch.md; it was not rerun with the

@@ -367,8 +367,8 @@ copies). The correct design gives 0.
   fingers is a device of its own in the extracted netlist, about four times the rest of the analog
   level, so the 5 MHz wake-up at tt took about 160 s against about 24 s before, and the low-range
   wake-up and the range stress at a 1 ns bound did not finish in signoff's 30 minutes in a signoff
-  run that shared the machine with other work (signoff run on commit ff7e13b, 4,365 s of wall time
-  and 14,823 s of CPU). Both benches now have an hour, the range stress runs at a 5 ns bound like the
+  run that shared the machine with other work (signoff run on commit ff7e13b, an earlier commit of
+  this work that is not in the repository's history, 4,365 s of wall time and 14,823 s of CPU). Both benches now have an hour, the range stress runs at a 5 ns bound like the
   low-range wake-up, and the whole of CI takes longer than the 30 minutes aimed at. A shunt with
   fewer devices needs either fingers in another width bin of the kit's model, which moved the split
   with process (above), or a second divider stage, which has not been designed.
@@ -381,8 +381,8 @@ copies). The correct design gives 0.
   wake and startup runs to the 5 MHz range, which has not been run yet. (Run: benches/code_sweep.py
   at tt.)
 - **HD3 of the low range at ff_hot is -61 dBc**, against -73 dBc at tt and the plan's estimate of
-  about -70 dBc. Its cause has not been traced yet. It keeps 16 dB to the -45 dBc row. (Run: signoff
-  run on commit ff7e13b.)
+  about -70 dBc. Its cause has not been traced yet. It keeps 16 dB to the -45 dBc row. (Runs: signoff
+  run on commit ff7e13b, not in the history; the same -61.2 dBc in the `.ci/run` of 4757875.)
 - **The low range's start-up at code 1 on the transistors did not finish.** Run by `make
   startup-low`'s command at tt on the drawn cells, an 800 us run ran out of signoff's 60 minutes,
   and a 740 us run was stopped unfinished after 104 minutes of CPU on a machine shared with other
@@ -419,15 +419,15 @@ copies). The correct design gives 0.
   them the tail fault's rerun of the whole model bench with its 800 us start-up at three corners.
   The low-range wake-ups and range stress runs could not start before about 900 s, once the rows
   of the specification's own file had taken the cores, and each took 660 to 890 s. The code stress
-  run is now bounded at 0.5 ns, the single blocks' configurations run at a lower priority, and the
-  planted tail fault is caught by the transistors' f-3dB ratio (the ac bench), which its eight
-  units at code 1 take to about 2, against 3 at least. (Runs: .ci/run of 4757875; the stress bench
-  at 0.5 and 1 ns at the three corners.)
+  run is now bounded at 0.5 ns and the single blocks' configurations run at a lower priority. The
+  planted tail fault still names the model's ratio (R26), so it reruns the model bench. (Runs:
+  .ci/run of 4757875; the stress bench at 0.5 and 1 ns at the three corners.)
 - **A short bench of the model's ratio ran the machine out of memory.** Each fit of the tail holds
   about 5.1 GB in ngspice (fit_tail_-40c.sp, measured alone), and a model_ratio bench that fitted
   again beside the model bench put up to six fits at once on the 24 GB machine, so the kernel
-  killed three of them and the model rows gave no value. The bench is gone, and the tail fault
-  names the ac bench's row instead. (Run: .ci/run of 7f5f5f1, which failed.)
+  killed three of them and the model rows gave no value. The bench is gone. Naming the ac bench's
+  f-3dB ratio in the tail fault instead would have left the model's response to the swap (R26)
+  unchecked in CI, so the fault keeps the model's row. (Run: .ci/run of 7f5f5f1, which failed.)
 - **Scanning the range stress in the wake run ran out of memory.** The wake bench's low-range run
   also stepped RANGE asleep and back to the 5 MHz range, saved every node and scanned the 1.8 V
   devices in a post script, in place of the stress_range run. At tt alone it gave the same wake-up

@@ -129,7 +129,8 @@ The typical card (model/slateladder_tt.card, fitted at 27 C) was run at each tem
 tt process, and the whole analog level on transistors beside it, both with the tt corner's supplies
 and R and C. Frequencies are f-3dB in MHz for the 5 MHz range and in kHz for the low range. The
 largest error is 3.18%. Made by `make code-sweep` (python3 benches/code_sweep.py
---temperature-only) on commit 2dc79dd, with the model run in build/model/runs/model/tt.
+--temperature-only) on commit 2dc79dd, an earlier commit of this work that is not in the
+repository's history, with the model run in build/model/runs/model/tt; it has not been rerun since.
 
 | range | T (C) | card code 15 | transistors code 15 | error (%) | card code 1 | transistors code 1 | error (%) | card ratio 15/1 |
 |---|---|---|---|---|---|---|---|---|
