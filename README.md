@@ -27,9 +27,11 @@ every pole and the zero move down together to about 60 kHz at code 15.
 ## Results
 
 The datasheet, doc/datasheet.md, gives the macro's pins, operating conditions, characteristics,
-curves and timing. The figures below come from the `.ci/run` on a clean clone of commit CIREF
+curves and timing. The figures below come from the `.ci/run` on a clean clone of commit 4757875
 (2026-12-24), in which all five configurations in signoff/ ended in SIGNOFF PASS and the six planted
-faults were caught (CIRUN). In every row the
+faults were caught (exit 0 after 3,349 s). The code-step stress row comes from the `.ci/run` of
+80e02f4, whose stress run is bounded at 0.5 ns as now; that run failed only because the kernel
+killed a model fit for memory (doc/design_notes.md). In every row the
 four analog cells (ladder_core, tail_mirror, park_switches and level_shifter) are simulated from
 their drawn layouts, extracted by Magic with capacitance only, with the p-well junctions of
 ladder_core_parasitic around the core. The sequencer is co-simulated in d_cosim from its RTL, apart
@@ -47,8 +49,8 @@ samples.
 | differential PSRR, DC to 1 MHz, worst of 20 | at least 35 dB | extracted | 90 dB | 90.2 dB | 89.7 dB |
 | HD3, 200 mVpp at f-3dB/10 | at most -45 dBc (stretch -50) | extracted | -82.2 dBc | -82.6 dBc | -78.2 dBc |
 | wake-up, EN to READY and output within 1% | at most 3 us | extracted, sequencer | 1.54 us | 1.54 us | 1.54 us |
-| largest 1.8 V terminal voltage, code steps | at most 1.95 V | extracted, sequencer | 1.85 V | 1.78 V | 1.92 V |
-| largest 1.8 V terminal voltage, range steps (project row) | at most 1.95 V | extracted, sequencer | 1.84 V | 1.78 V | 1.92 V |
+| largest 1.8 V terminal voltage, code steps | at most 1.95 V | extracted, sequencer | 1.85 V | 1.79 V | 1.92 V |
+| largest 1.8 V terminal voltage, range steps (project row) | at most 1.95 V | extracted, sequencer | 1.85 V | 1.78 V | 1.92 V |
 | power at code 15, sequencer co-simulated | at most 0.7 mW (tt) | extracted | 0.222 mW | | |
 | current asleep, whole macro, CLK running, IREF excluded | at most 1 uA | extracted, routed sequencer as transistors | 0.184 uA | 0.172 uA | 0.266 uA |
 | routed sequencer's current from VDDL in READY (project row) | at most 1 uA (tt) | routed sequencer as transistors | 0.158 uA | | |
@@ -245,10 +247,12 @@ On a fresh machine, two commands do all the set-up:
 | `make setup test` | installs the Python packages and runs the tests: the measurement package's tests and the sequencer's self-checking bench |
 
 `.ci/run` installs what a fresh machine lacks, runs `make setup` and `make test`, builds everything
-with `make all` and then runs `signoff run` on the five configurations side by side, the single
-blocks' at a lower priority, and prints each log whole. On a clean clone with an empty HOME on this
-machine's 8 cores it ended green in CIMIN minutes (CIRUN), against the 30 minutes that the
-project aims at (15 at best); doc/design_notes.md gives what sets that time.
+with `make all`, then runs `signoff run` on the four single blocks' configurations side by side and
+on slateladder's alone after them, and prints each log whole. On a clean clone with an empty HOME on
+this machine's 8 cores, with all five configurations side by side, it ended green in 56 minutes
+(commit 4757875), against the 30 minutes that the project aims at (15 at best); doc/design_notes.md
+gives what sets that time. The present order, which keeps the model bench's 5 GB fits clear of the
+other configurations' runs, has not yet been run whole.
 
 While designing, one bench is run at one corner with
 `signoff sim signoff/slateladder.toml BENCH --corner tt`, after `. build/venv/bin/activate`, and in the

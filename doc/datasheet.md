@@ -87,7 +87,7 @@ Unless noted, code 15, the conditions above, and the three sign-off corners tt (
 low R and C). Typ is tt, and min and max are taken over the three corners. "Extracted" means that
 ladder_core, tail_mirror, park_switches and level_shifter are simulated from their drawn layouts
 with capacitance extracted by Magic. Every figure comes from the `.ci/run` on a clean clone of
-commit CIREF (CIRUN) unless its source names another run.
+commit 4757875 (all five configurations SIGNOFF PASS) unless its source names another run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|

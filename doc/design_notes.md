@@ -422,6 +422,12 @@ copies). The correct design gives 0.
   run is now bounded at 0.5 ns and the single blocks' configurations run at a lower priority. The
   planted tail fault still names the model's ratio (R26), so it reruns the model bench. (Runs:
   .ci/run of 4757875; the stress bench at 0.5 and 1 ns at the three corners.)
+- **Configurations side by side ran the machine out of memory.** The `.ci/run` of 80e02f4, with
+  the single blocks' configurations at a lower priority beside slateladder's, failed after 2,635 s:
+  the kernel killed the model bench's fit at ss_cold, so the model rows had no value there and the
+  tail fault's row failed without the fault. Its other rows passed, the code stress at 0.5 ns among
+  them (1.85, 1.79 and 1.92 V). `.ci/run` now runs the four single blocks first and slateladder
+  alone after them; that order has not been run whole. (Run: .ci/run of 80e02f4.)
 - **A short bench of the model's ratio ran the machine out of memory.** Each fit of the tail holds
   about 5.1 GB in ngspice (fit_tail_-40c.sp, measured alone), and a model_ratio bench that fitted
   again beside the model bench put up to six fits at once on the 24 GB machine, so the kernel
