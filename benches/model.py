@@ -135,10 +135,11 @@ STARTUP = """slateladder model start-up at code 1 in the low range with the sequ
 .include {sequencer}
 .include {card_file}
 {supplies}
-vclk clk_l 0 pulse(0 {{vdd_logic}} 0 1n 1n 24n 50n)
-xclk clk_l 0 0 vddl vddl clk sky130_fd_sc_hd__buf_2
-* Only the clock goes through a kit buffer. Every buffer costs CPU at each step of the 800 us run, so
-* reset, enable and the static range and code lines come from sources with 1 ns edges.
+* The clock is a 20 MHz sine from 0 to VDDL straight into the sequencer, as in the wake bench: its
+* 0.9 V crossings fall where a square clock's edges did and set no breakpoints. The 800 us run took
+* 422 s of one core with a square clock through a kit buffer, and 46 s with the sine, with READY
+* 0.3 ns apart. Reset, enable and the static range and code lines come from sources with 1 ns edges.
+vclk clk 0 sin({{vdd_logic/2}} {{vdd_logic/2}} 20meg)
 vrst rst_n 0 pwl(0 0 0.2u 0 0.201u {{vdd_logic}})
 ven en 0 pwl(0 0 1.0125u 0 1.0135u {{vdd_logic}})
 vrange range 0 {{vdd_logic}}

@@ -30,7 +30,9 @@ vddl vddl 0 pwl(0 0 2u 0 3u {vdd_logic})
 iref vdd iref pwl(0 0 1u 5u)
 
 * CLOCK, RESET AND ENABLE
-vclk clk_l 0 pulse(0 {vdd_logic} 3u 1n 1n 24n 50n)
+* A 20 MHz sine from 0 to VDDL, as in the wake bench, held at 0 until it first crosses 0.9 V rising
+* at 3 us.
+vclk clk_l 0 sin({vdd_logic/2} {vdd_logic/2} 20meg 2.9875u 0 -90)
 vrst rst_l 0 pwl(0 0 3.5u 0 3.501u {vdd_logic})
 %(controls)s
 

@@ -16,7 +16,8 @@ vcode3 code3_l 0 {vdd_logic}
 vcode2 code2_l 0 {vdd_logic}
 vcode1 code1_l 0 {vdd_logic}
 vcode0 code0_l 0 {vdd_logic}
-vclk clk_l 0 pulse(0 {vdd_logic} 0 1n 1n 24n 50n)
+* The clock is a 20 MHz sine from 0 to VDDL, as in the wake bench.
+vclk clk_l 0 sin({vdd_logic/2} {vdd_logic/2} 20meg)
 vrst rst_l 0 pwl(0 0 0.2u 0 0.201u {vdd_logic})
 * EN rises 12.5 ns after a clock edge, clear of both edges.
 ven en_l 0 pwl(0 0 1.0125u 0 1.0135u {vdd_logic})

@@ -426,8 +426,10 @@ copies). The correct design gives 0.
   the single blocks' configurations at a lower priority beside slateladder's, failed after 2,635 s:
   the kernel killed the model bench's fit at ss_cold, so the model rows had no value there and the
   tail fault's row failed without the fault. Its other rows passed, the code stress at 0.5 ns among
-  them (1.85, 1.79 and 1.92 V). `.ci/run` now runs the four single blocks first and slateladder
-  alone after them; that order has not been run whole. (Run: .ci/run of 80e02f4.)
+  them (1.85, 1.79 and 1.92 V). `.ci/run` then ran the four single blocks first and slateladder
+  alone after them, and the CI run of commit 387626f in that order passed in 2,952 s. Once the tail
+  fit was made small (below), the configurations went back side by side. (Runs: .ci/run of 80e02f4;
+  CI of 387626f.)
 - **A short bench of the model's ratio ran the machine out of memory.** Each fit of the tail holds
   about 5.1 GB in ngspice (fit_tail_-40c.sp, measured alone), and a model_ratio bench that fitted
   again beside the model bench put up to six fits at once on the 24 GB machine, so the kernel
@@ -441,3 +443,36 @@ copies). The correct design gives 0.
   with the model fits below when the kernel killed three of them. The range stress is again a run
   of its own, which saves only the 1.8 V devices' terminals. (Runs: signoff sim of the wake bench at
   tt; .ci/run of 7f5f5f1, which failed.)
+- **The clock's edges set the time step of every co-simulated run.** The benches drove CLK with a
+  square clock of 1 ns edges through a kit buffer. Each of the clock's four corners a period is a
+  breakpoint that cuts the time step, and the buffer's own fast edges cut it again, so the runs took
+  about 40 time points a clock period whatever the analog circuit did: the low-range wake-up at tt
+  took 104,703 points and 616 s of one core. With a 20 MHz sine from 0 to VDDL straight into CLK it
+  took 27,011 points and 126 s. The co-simulated sequencer's input bridge reads only which side of
+  0.9 V the clock is on at each time point, and the sine crosses 0.9 V where the square clock did.
+  A sine into the kit buffer took 351 s, drew 1.6 uW more in the buffer's slow input stage, and
+  twice printed the Icarus shim's "time reversal" warning at READY, where ngspice took back an
+  analog step after the Verilog side had advanced. So CLK now has no buffer in the benches' channel,
+  and the wake, startup, system and stress benches and the model's start-up drive it with the sine.
+  The figures at tt moved little:
+  - the wake-up went from 117.840 to 117.842 us in the low range and from 1.5401 to 1.5399 us in the
+    5 MHz range;
+  - the start-up's READY moved by 0.5 ns, and the two-tone selectivity did not move;
+  - the range stress went from 1.845 to 1.837 V;
+  - the model's start-up at code 1 in the low range took 46 s in place of 422 s, with the same error.
+
+  The power figures no longer count the chip's clock driver. The buffer that stood for it drew
+  0.39 uW in the 5 MHz range and 0.43 uW in the low range at tt, and the wake bench took it in with
+  the logic's other buffers. The sleep and awake benches, whose routed sequencer is kit
+  transistors, keep a kit gate on their clock. (Runs: copies of the wake bench's low-range deck at
+  tt, and of the model bench's start-up deck, from the `.ci/run` of 4757875, alone on the machine
+  with up to five others; signoff sim of the wake, startup, system, stress_range and model benches
+  at tt.)
+- **Each fit of the tail held 5.1 GB.** The fit put ten copies of tail_mirror, one for each code
+  and range, into one operating point. Each kit transistor is a subcircuit whose instance
+  parameters give it a model of its own, and each copy holds the drawn shunt's 528 fingers. One copy
+  whose code and range lines are altered between ten operating points holds 0.53 GB and takes 3 s
+  of one core in place of 36 s, with the same currents to within 1e-8. The model bench at tt now
+  takes 118 s, so the planted tail fault's rerun of it is short, and the five configurations run
+  side by side in CI again, with the single blocks' at a lower priority. (Runs: fit_tail_+27c.sp of
+  the `.ci/run` of 4757875 and its one-copy form, each alone; signoff sim of the model bench at tt.)

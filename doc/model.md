@@ -95,7 +95,7 @@ The model bench fits a fresh card at its corner and compares it, and the committ
 | noise_error_pct | fresh fit against the noise bench's definition (input-referred, summed over the core, the tail and the source resistors, 1 kHz to f-3dB), code 15 | at most 10% |
 | startup_low_error_pct | committed card with the co-simulated sequencer, code 1 in the low range, output error when READY rises as the startup bench defines it | at most 1% |
 
-The start-up runs 800 us like the startup bench in the low range and takes its final values over the last 40 us. Only the clock goes through a kit buffer there, because each kit buffer costs CPU at every step of so long a run. Reset, enable and the static range and code lines come from sources with 1 ns edges.
+The start-up runs 800 us like the startup bench in the low range and takes its final values over the last 40 us. The clock is a 20 MHz sine from 0 to VDDL straight into the co-simulated sequencer, whose input bridge reads only which side of 0.9 V it is on: its crossings fall where a square clock's edges did, and it sets no breakpoints. With a square clock through a kit buffer the run took 422 s of one core at tt, and with the sine 46 s, with READY 0.3 ns apart and the same output error (runs of the model bench's start-up deck at tt, outside signoff). Reset, enable and the static range and code lines come from sources with 1 ns edges.
 
 The cards were written by the model bench at each corner (`signoff sim signoff/slateladder.toml model --corner CORNER --schematic`, with SLATELADDER_WRITE_CARD set as `make model-card` does), on the schematic of every cell because the drawn tail_mirror had no RANGE_Q yet. The same runs printed:
 
