@@ -55,10 +55,14 @@ cready ready 0 5f
 set num_threads=1
 * The design's worst terminal voltage holds within a few mV from a 1 ns step down to 0.1 ns. Without
 * device bypass the code-step run's drivers did not converge at 1 ns and the run was bounded at
-* 0.2 ns; with bypass it converges at 0.5 and 1 ns, and at 0.5 ns the design's worst voltage at each
-* corner is within 3.2 mV of the 0.2 ns run's. The range run is seven times longer and, with the
-* drawn shunt, did not finish in 30 minutes at 1 ns, so it is bounded at 5 ns like the low-range
-* wake-up, and its edges are still resolved by the sources' breakpoints and the truncation error.
+* 0.2 ns; with bypass it converges at 0.5 and 1 ns, and at 0.5 ns, with the clock through a kit
+* buffer, the design's worst voltage at each corner was within 3.2 mV of the 0.2 ns run's. With the
+* clock straight into CLK, as now (square or sine alike), READY's rise at ss_cold meets coarser time
+* points: the READY buffer's undershoot reads 1.821 V across its PMOS at 0.5 ns and 1.775 V at
+* 0.2 ns (only that node was read at 0.2 ns), so the figure there overstates it by 46 mV. The range
+* run is seven times longer and, with the drawn shunt, did not finish in 30 minutes at 1 ns, so it is
+* bounded at 5 ns like the low-range wake-up, and its edges are still resolved by the sources'
+* breakpoints and the truncation error.
 tran %(step)s %(stop)s 0 %(step)s
 write %(name)s.raw
 .endc

@@ -356,7 +356,8 @@ by reading and hand calculation. Each row gives the failing case, its severity, 
        built on the gated clock alone. The datasheet adds the sequencer's current in READY to the wake
        bench's power in both ranges.
      - awake bench (the routed sequencer as kit transistors, current from VDDL over whole clock
-       periods in READY, held to 1 uA at tt by the row awake_current); Icarus and gate-level benches
+       periods in READY, held to 1 uA at tt by the row awake_current of the wake_sequencer
+       configuration); Icarus and gate-level benches
        with CODE, RANGE and EN events in READY at every phase of CLK
      - yes
    * - R39

@@ -27,11 +27,11 @@ every pole and the zero move down together to about 60 kHz at code 15.
 ## Results
 
 The datasheet, doc/datasheet.md, gives the macro's pins, operating conditions, characteristics,
-curves and timing. The figures below come from the `.ci/run` on a clean clone of commit 4757875
-(2026-12-24), in which all five configurations in signoff/ ended in SIGNOFF PASS and the six planted
-faults were caught (exit 0 after 3,349 s). The code-step stress row comes from the `.ci/run` of
-80e02f4, whose stress run is bounded at 0.5 ns as now; that run failed only because the kernel
-killed a model fit for memory (doc/design_notes.md). In every row the
+curves and timing. The figures below come from the `.ci/run` on a clean clone of commit 5101be3
+(2026-12-24), in which all five configurations then in signoff/ ended in SIGNOFF PASS and the six
+planted faults were caught (exit 0 after 1,885 s). The routed sequencer's current in READY was a row
+of slateladder's configuration in that run; it is now the row of a configuration of its own,
+wake_sequencer, on the same bench. In every row the
 four analog cells (ladder_core, tail_mirror, park_switches and level_shifter) are simulated from
 their drawn layouts, extracted by Magic with capacitance only, with the p-well junctions of
 ladder_core_parasitic around the core. The sequencer is co-simulated in d_cosim from its RTL, apart
@@ -49,11 +49,11 @@ samples.
 | differential PSRR, DC to 1 MHz, worst of 20 | at least 35 dB | extracted | 90 dB | 90.2 dB | 89.7 dB |
 | HD3, 200 mVpp at f-3dB/10 | at most -45 dBc (stretch -50) | extracted | -82.2 dBc | -82.6 dBc | -78.2 dBc |
 | wake-up, EN to READY and output within 1% | at most 3 us | extracted, sequencer | 1.54 us | 1.54 us | 1.54 us |
-| largest 1.8 V terminal voltage, code steps | at most 1.95 V | extracted, sequencer | 1.85 V | 1.79 V | 1.92 V |
-| largest 1.8 V terminal voltage, range steps (project row) | at most 1.95 V | extracted, sequencer | 1.85 V | 1.78 V | 1.92 V |
+| largest 1.8 V terminal voltage, code steps | at most 1.95 V | extracted, sequencer | 1.85 V | 1.82 V | 1.92 V |
+| largest 1.8 V terminal voltage, range steps (project row) | at most 1.95 V | extracted, sequencer | 1.84 V | 1.78 V | 1.92 V |
 | power at code 15, sequencer co-simulated | at most 0.7 mW (tt) | extracted | 0.222 mW | | |
 | current asleep, whole macro, CLK running, IREF excluded | at most 1 uA | extracted, routed sequencer as transistors | 0.184 uA | 0.172 uA | 0.266 uA |
-| routed sequencer's current from VDDL in READY (project row) | at most 1 uA (tt) | routed sequencer as transistors | 0.158 uA | | |
+| routed sequencer's current from VDDL in READY (project row, wake_sequencer configuration) | at most 1 uA (tt) | routed sequencer as transistors | 0.158 uA | | |
 | VDDL at which the VDDL sense releases | 0.6 to 1.5 V | extracted | 1.16 V | 1.22 V | 1.11 V |
 | 0.5 MHz over 21 MHz after READY | at least 20 dB | extracted, sequencer | 30.4 dB | 30.5 dB | 30.4 dB |
 | step overshoot, worst of 20 | at most 25% | extracted | 9.9% | 9.97% | 9.79% |
@@ -78,7 +78,7 @@ The low range has project rows of its own in signoff/slateladder.toml, on the sa
 | HD3, 200 mVpp at f-3dB/10 | at most -45 dBc | extracted | -73.1 dBc | -75 dBc | -61.2 dBc |
 | wake-up, EN to READY and output within 1%, code 15 | at most 200 us | extracted, sequencer | 117.8 us | 117.8 us | 117.8 us |
 | input-referred noise, 1 kHz to f-3dB (.noise) | at most 80 uVrms (tt) | extracted | 41.2 uV at 27 C, 45.5 uV at 85 C | | |
-| power at code 15, sequencer co-simulated | at most 35 uW (tt) | extracted | 25 uW | | |
+| power at code 15, sequencer co-simulated | at most 35 uW (tt) | extracted | 24.6 uW | | |
 | model card against the transistors, code 15 | at most 5% | model, extracted | 0.57% | 0.85% | 0.4% |
 | model output error at READY, code 1 | at most 1% | model, sequencer | 0.073% | 0.12% | 0.02% |
 
@@ -96,12 +96,15 @@ come from the same `.ci/run`, where each ended in SIGNOFF PASS:
 | park_switches | drop of the parked nodes with the tail flowing | at most 100 mV | 52 mV | 46.6 mV | 54.5 mV |
 | level_shifter | PARK release delay | at most 10 ns | 3.27 ns | 3.52 ns | 3 ns |
 
-Power is taken from every supply of the wake bench, the reference current and the logic's buffers
-included, over the last microsecond in the 5 MHz range and the last 5 us in the low range, where it
-is 23.9 uW at ss_cold and 26.4 uW at ff_hot. The wake bench's sequencer is co-simulated and draws
+Power is taken from every supply of the wake bench, the reference current and the kit buffers that
+stand for the chip's static logic included, over the last microsecond in the 5 MHz range and the
+last 5 us in the low range, where it is 23.6 uW at ss_cold and 25.6 uW at ff_hot. CLK comes
+straight from its source, with no buffer, so the chip's clock driver is not counted; its buffer
+drew 0.39 uW in the 5 MHz range and 0.43 uW in the low range at tt in the runs that had it
+(doc/design_notes.md). The wake bench's sequencer is co-simulated and draws
 nothing, so the routed sequencer's own current in READY, measured by the awake bench with the
 routed block as the kit's transistors at tt (0.158 uA from VDDL, 0.28 uW), is added to it
-in the datasheet: 0.2224 mW in the 5 MHz range and 25.3 uW in the low range at tt. Asleep,
+in the datasheet: 0.2220 mW in the 5 MHz range and 24.9 uW in the low range at tt. Asleep,
 IREF keeps flowing into the reference diode, so VBN is already settled at wake-up. The current
 asleep comes from the sleep bench, which holds the analog level and the routed sequencer as the
 kit's transistors (written from the routed block by OpenROAD's write_cdl), with CLK at 20 MHz,
@@ -247,12 +250,12 @@ On a fresh machine, two commands do all the set-up:
 | `make setup test` | installs the Python packages and runs the tests: the measurement package's tests and the sequencer's self-checking bench |
 
 `.ci/run` installs what a fresh machine lacks, runs `make setup` and `make test`, builds everything
-with `make all`, then runs `signoff run` on the four single blocks' configurations side by side and
-on slateladder's alone after them, and prints each log whole. On a clean clone with an empty HOME on
-this machine's 8 cores, with all five configurations side by side, it ended green in 56 minutes
-(commit 4757875), against the 30 minutes that the project aims at (15 at best); doc/design_notes.md
-gives what sets that time. The present order, which keeps the model bench's 5 GB fits clear of the
-other configurations' runs, has not yet been run whole.
+with `make all`, then runs `signoff run` on every configuration in signoff/ side by side, the drawn
+blocks' at a lower priority, and prints each log whole. On a clean clone with an empty HOME on this
+machine's 8 cores it ended green in 31.4 minutes (1,885 s, commit 5101be3), against the 30 minutes
+that the project aims at (15 at best); doc/design_notes.md gives what set that time. The awake
+row, whose run ended last there, has since moved to the wake_sequencer configuration, which starts
+with the others; that arrangement has not yet been run whole.
 
 While designing, one bench is run at one corner with
 `signoff sim signoff/slateladder.toml BENCH --corner tt`, after `. build/venv/bin/activate`, and in the

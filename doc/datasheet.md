@@ -87,7 +87,7 @@ Unless noted, code 15, the conditions above, and the three sign-off corners tt (
 low R and C). Typ is tt, and min and max are taken over the three corners. "Extracted" means that
 ladder_core, tail_mirror, park_switches and level_shifter are simulated from their drawn layouts
 with capacitance extracted by Magic. Every figure comes from the `.ci/run` on a clean clone of
-commit 4757875 (all five configurations SIGNOFF PASS) unless its source names another run.
+commit 5101be3 (all five configurations then in signoff/ SIGNOFF PASS) unless its source names another run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -105,8 +105,8 @@ commit 4757875 (all five configurations SIGNOFF PASS) unless its source names an
 | HD3 | 800 mVpp differential at f-3dB/10 | | -56.3 | | dBc | model (long spectra, tt, in the model notes) |
 | Input-referred noise | 1 kHz to f-3dB, tt, 27 C | | 47.8 | | uVrms | extracted, estimated from .noise |
 | Input-referred noise | 1 kHz to f-3dB, tt, 85 C | | 53.1 | | uVrms | extracted, estimated from .noise |
-| Power | code 15, all supplies and IREF, sequencer co-simulated | | 0.2221 | | mW | extracted (wake bench) |
-| Power with the sequencer | the above plus the routed sequencer's current in READY from VDDL | | 0.2224 | | mW | extracted (wake bench) and routed sequencer as transistors (awake bench) |
+| Power | code 15, all supplies and IREF, sequencer co-simulated, no clock driver | | 0.2217 | | mW | extracted (wake bench) |
+| Power with the sequencer | the above plus the routed sequencer's current in READY from VDDL | | 0.2220 | | mW | extracted (wake bench) and routed sequencer as transistors (awake bench) |
 | Wake-up time | EN to READY and output within 1%, code 15 | 1.54 | 1.54 | 1.54 | us | extracted with the sequencer |
 | Output error when READY rises | code 1 | 0.063 | 0.36 | 0.69 | % | extracted with the sequencer |
 | Time to READY | EN to READY, code 1 | 7.34 | 7.34 | 7.34 | us | extracted with the sequencer |
@@ -131,8 +131,8 @@ In the low range (RANGE high):
 | HD3 | 200 mVpp differential at f-3dB/10 | -75 | -73.1 | -61.2 | dBc | extracted |
 | Input-referred noise | 1 kHz to f-3dB, tt, 27 C | | 41.2 | | uVrms | extracted, estimated from .noise |
 | Input-referred noise | 1 kHz to f-3dB, tt, 85 C | | 45.5 | | uVrms | extracted, estimated from .noise |
-| Power | code 15, all supplies and IREF, sequencer co-simulated | | 25 | | uW | extracted (wake bench) |
-| Power with the sequencer | the above plus the routed sequencer's current in READY | | 25.3 | | uW | extracted (wake bench) and routed sequencer as transistors (awake bench, 5 MHz range) |
+| Power | code 15, all supplies and IREF, sequencer co-simulated, no clock driver | | 24.6 | | uW | extracted (wake bench) |
+| Power with the sequencer | the above plus the routed sequencer's current in READY | | 24.9 | | uW | extracted (wake bench) and routed sequencer as transistors (awake bench, 5 MHz range) |
 | Wake-up time | EN to READY and output within 1%, code 15 | 117.8 | 117.8 | 117.8 | us | extracted with the sequencer |
 | Output error when READY rises | code 1 | 0.02 | 0.073 | 0.12 | % | model with the sequencer (model bench) |
 | Model f-3dB against the extracted core | code 15, card of the corner's process | 0.4 | 0.57 | 0.85 | % | model bench |

@@ -476,3 +476,22 @@ copies). The correct design gives 0.
   takes 118 s, so the planted tail fault's rerun of it is short, and the five configurations run
   side by side in CI again, with the single blocks' at a lower priority. (Runs: fit_tail_+27c.sp of
   the `.ci/run` of 4757875 and its one-copy form, each alone; signoff sim of the model bench at tt.)
+- **The code stress at ss_cold rose by 38 mV without the clock buffer.** In the `.ci/run` of
+  5101be3 the code-step stress at ss_cold read 1.821 V, against 1.783 V with the clock through a
+  kit buffer at 0.2 ns and 1.79 V at 0.5 ns. The worst device is now the READY buffer's PMOS as READY
+  rises at 14.2 us: its output dips to -0.111 V at the 0.5 ns bound and to -0.065 V at 0.2 ns, so
+  the coarser time points around the output bridge's 1 ns ramp overstate the dip. A square clock
+  straight into CLK gave the same 1.821 V, so the sine is not the cause; with the buffer the clock
+  edge's breakpoints had fallen near READY's edge. The run stays at 0.5 ns, whose figure is the
+  higher one. (Runs: `.ci/run` of 5101be3; signoff sim of the stress bench at ss_cold with a square
+  clock; the same deck at 0.2 ns with only READY read; `.ci/run` of 80e02f4.)
+- **CI took 31.4 minutes, the awake run last.** The `.ci/run` of 5101be3, with the sine clock, the
+  one-copy tail fit and the configurations side by side, ended green after 1,885 s: 161 s to set
+  up, test and build, 1,497 s of slateladder's rows and 225 s of its planted faults. Every run but
+  one had ended by 1,203 s. The awake bench's run, about 13 minutes of one core, could start only at
+  720 s, once the runs of the specification's own rows had all started, since signoff starts runs in
+  the order of the rows and the locked file's rows go first. Its row now has a configuration of its
+  own, wake_sequencer, which starts with the others; alone it took 493 s. Device bypass left the
+  awake run's time as it was (720 s both ways), and a tighter truncation error at a 1 ns bound took
+  634 s and moved the current in SETTLE by 9%. (Runs: `.ci/run` of 5101be3; copies of its awake deck
+  with bypass and with trtol = 1; signoff run of signoff/wake_sequencer.toml.)
