@@ -202,17 +202,18 @@ def transistor_wake(bench_name, corner):
     """The wake or startup bench at one corner in the 5 MHz range, rerun with the park release measured.
 
     Returns its diff_settle_us from EN, and the park release after EN in us. signoff sim runs every row
-    of a bench, and the wake bench's low-range row costs over 18 CPU minutes a corner, so the run is
-    held to range 0.
+    of a bench, the low range's among them, and the 5 MHz range's run is the one named by the corner
+    alone. Holding the run to range 0 with --at put the low range's power row on the 5 MHz range,
+    where it misses its limit, so signoff sim exited non-zero.
     """
     out = runs.ROOT / f"build/model/signoff/{bench_name}_{corner}"
     if out.exists():
         shutil.rmtree(out)
-    done = subprocess.run(["signoff", "sim", runs.CONFIG, bench_name, "--corner", corner, "--at", "range=0",
+    done = subprocess.run(["signoff", "sim", runs.CONFIG, bench_name, "--corner", corner,
                            "--out", str(out), *runs.SIM_FLAGS], cwd=runs.ROOT, capture_output=True, text=True)
-    found = sorted((out / f"spec/{bench_name}").glob(f"{corner}*"))
+    found = [folder for folder in (out / f"spec/{bench_name}").glob(corner) if folder.is_dir()]
     if done.returncode != 0 or len(found) != 1:
-        raise MeasureError(f"signoff sim {bench_name} at {corner}, range 0, failed or left {len(found)} runs: "
+        raise MeasureError(f"signoff sim {bench_name} at {corner} failed or left no 5 MHz range run: "
                            f"{done.stdout[-800:]}{done.stderr[-800:]}")
     folder = runs.ROOT / f"build/model/runs/{bench_name}/{corner}"
     if folder.exists():

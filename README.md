@@ -116,9 +116,8 @@ by the gain at its own frequency before it is integrated.
 
 The output common mode at code 15 (output_cm_v of the wake bench) is 1.22 V at tt, 0.856 V at
 ss_cold and 1.55 V at ff_hot in the 5 MHz range, and 1.79, 1.33 and 2.21 V in the low range. At
-the five corner crossings outside CI (`make crossings`, recorded in doc/crossings.md, whose ac
-section was rerun in both ranges on commit ff7e13b, an earlier commit of this work that is not in
-the repository's history, and not since) f-3dB at code 15 with every analog cell
+the five corner crossings outside CI (`make crossings`, recorded in doc/crossings.md, run whole on
+commit 119d0a1, whose tree held changes to the documentation only) f-3dB at code 15 with every analog cell
 extracted lies between 3.71 MHz (ss, 85 C, high C) and 6.09 MHz (ff, -40 C, low C) in the 5 MHz
 range, and between 46.1 and 82.6 kHz at the same crossings in the low range. `make mismatch` runs
 psrr and step at tt with 200 samples and records them in doc/mismatch.md; it was not rerun with the
@@ -252,10 +251,10 @@ On a fresh machine, two commands do all the set-up:
 `.ci/run` installs what a fresh machine lacks, runs `make setup` and `make test`, builds everything
 with `make all`, then runs `signoff run` on every configuration in signoff/ side by side, the drawn
 blocks' at a lower priority, and prints each log whole. On a clean clone with an empty HOME on this
-machine's 8 cores it ended green in 31.4 minutes (1,885 s, commit 5101be3), against the 30 minutes
-that the project aims at (15 at best); doc/design_notes.md gives what set that time. The awake
-row, whose run ended last there, has since moved to the wake_sequencer configuration, which starts
-with the others; that arrangement has not yet been run whole.
+machine's 8 cores it ended green in 16.9 minutes (1,015 s, commit 119d0a1), against the 30 minutes
+that the project requires and the 15 that it aims at; doc/design_notes.md gives what sets that time.
+The run before it, on commit 5101be3 with the awake row still in slateladder's configuration, took
+31.4 minutes (1,885 s).
 
 While designing, one bench is run at one corner with
 `signoff sim signoff/slateladder.toml BENCH --corner tt`, after `. build/venv/bin/activate`, and in the

@@ -36,28 +36,28 @@ keeps the other sections as they were recorded.
 
 | Corner | Figures |
 |---|---|
-| ss_hot_high_c | park_release=6.06e-09, park_assert=2.9697e-10, bias_enable=1.3627e-10, bias_disable=2.2518e-09, park_release_ns=6.06, park_assert_ns=0.29697, bias_enable_ns=0.13627, bias_disable_ns=2.2518, parkb_low=2.8765e-05, parkb_high=3.1164, parkb_low_mv=0.028765, parkb_high_drop_mv=18.581, max_v18=1.7718 |
-| ff_cold_low_c | park_release=3.3159e-09, park_assert=1.772e-10, bias_enable=8.2503e-11, bias_disable=1.2421e-09, park_release_ns=3.3159, park_assert_ns=0.1772, bias_enable_ns=0.082503, bias_disable_ns=1.2421, parkb_low=3.9437e-06, parkb_high=3.4606, parkb_low_mv=0.0039437, parkb_high_drop_mv=4.36, max_v18=1.9371 |
-| ff_hot_low_vdd | park_release=4.7431e-09, park_assert=2.3265e-10, bias_enable=1.027e-10, bias_disable=1.6829e-09, park_release_ns=4.7431, park_assert_ns=0.23265, bias_enable_ns=0.1027, bias_disable_ns=1.6829, parkb_low=2.0947e-05, parkb_high=3.128, parkb_low_mv=0.020947, parkb_high_drop_mv=7, max_v18=1.7475 |
-| tt_high_c | park_release=4.5685e-09, park_assert=2.2505e-10, bias_enable=1.032e-10, bias_disable=1.7053e-09, park_release_ns=4.5685, park_assert_ns=0.22505, bias_enable_ns=0.1032, bias_disable_ns=1.7053, parkb_low=1.3994e-05, parkb_high=3.294, parkb_low_mv=0.013994, parkb_high_drop_mv=5.974, max_v18=1.8551 |
-| tt_low_c | park_release=4.5685e-09, park_assert=2.2503e-10, bias_enable=1.032e-10, bias_disable=1.7053e-09, park_release_ns=4.5685, park_assert_ns=0.22503, bias_enable_ns=0.1032, bias_disable_ns=1.7053, parkb_low=1.4594e-05, parkb_high=3.2941, parkb_low_mv=0.014594, parkb_high_drop_mv=5.922, max_v18=1.8551 |
+| ss_hot_high_c | park_release=6.06e-09, park_assert=2.9759e-10, bias_enable=1.3635e-10, bias_disable=2.2802e-09, park_release_ns=6.06, park_assert_ns=0.29759, bias_enable_ns=0.13635, bias_disable_ns=2.2802, parkb_low=3.1596e-05, parkb_high=3.1149, parkb_low_mv=0.031596, parkb_high_drop_mv=20.078, max_v18=1.7712 |
+| ff_cold_low_c | park_release=3.3158e-09, park_assert=1.7732e-10, bias_enable=8.2546e-11, bias_disable=1.2581e-09, park_release_ns=3.3158, park_assert_ns=0.17732, bias_enable_ns=0.082546, bias_disable_ns=1.2581, parkb_low=4.5018e-06, parkb_high=3.4609, parkb_low_mv=0.0045018, parkb_high_drop_mv=4.087, max_v18=1.9367 |
+| ff_hot_low_vdd | park_release=4.7437e-09, park_assert=2.3266e-10, bias_enable=1.0277e-10, bias_disable=1.7048e-09, park_release_ns=4.7437, park_assert_ns=0.23266, bias_enable_ns=0.10277, bias_disable_ns=1.7048, parkb_low=2.2973e-05, parkb_high=3.1279, parkb_low_mv=0.022973, parkb_high_drop_mv=7.129, max_v18=1.7475 |
+| tt_high_c | park_release=4.5684e-09, park_assert=2.2538e-10, bias_enable=1.0326e-10, bias_disable=1.7264e-09, park_release_ns=4.5684, park_assert_ns=0.22538, bias_enable_ns=0.10326, bias_disable_ns=1.7264, parkb_low=1.5348e-05, parkb_high=3.2943, parkb_low_mv=0.015348, parkb_high_drop_mv=5.723, max_v18=1.8546 |
+| tt_low_c | park_release=4.5684e-09, park_assert=2.2538e-10, bias_enable=1.0326e-10, bias_disable=1.7264e-09, park_release_ns=4.5684, park_assert_ns=0.22538, bias_enable_ns=0.10326, bias_disable_ns=1.7264, parkb_low=1.6195e-05, parkb_high=3.2943, parkb_low_mv=0.016195, parkb_high_drop_mv=5.675, max_v18=1.8546 |
 
 ## park_switches
 
 | Corner | Figures |
 |---|---|
-| ss_hot_high_c | sleep_high=3.135, parkb_sleep=1.6884e-05, vcas_sleep=6.8352e-07, tail_sleep=5.4018e-11, bias_h_sleep=3.3135e-07, bias_sleep=1.5807e-10, sleep_high_drop_mv=4.4409e-13, parkb_sleep_mv=0.016884, vcas_sleep_mv=0.00068352, tail_sleep_na=0.054018, bias_h_sleep_mv=0.00033135, bias_sleep_na=0.15807, sleep_trip_v=1.1293, park_low=3.0684, tail_parked=2.9391e-05, park_drop_mv=66.559, tail_parked_ua=29.391, sense=1.8907e-08, sense_ua=0.018907, park_high=3.35, m2_vds_max=0.56184, m3_vds_max=0.57526, park_overshoot_mv=215, parkb_loss=3.9696e-06, vcas_loss=2.8989e-06, loss_low=3.135, bias_loss=1.9044e-10, parkb_loss_mv=0.0039696, vcas_loss_mv=0.0028989, loss_drop_mv=0.003 and 1 more |
-| ff_cold_low_c | sleep_high=3.465, parkb_sleep=1.2077e-06, vcas_sleep=5.2432e-08, tail_sleep=1.8736e-11, bias_h_sleep=3.7119e-08, bias_sleep=8.7419e-11, sleep_high_drop_mv=4.4409e-13, parkb_sleep_mv=0.0012077, vcas_sleep_mv=5.2432e-05, tail_sleep_na=0.018736, bias_h_sleep_mv=3.7119e-05, bias_sleep_na=0.087419, sleep_trip_v=1.1923, park_low=3.4265, tail_parked=2.8938e-05, park_drop_mv=38.523, tail_parked_ua=28.938, sense=4.0941e-08, sense_ua=0.040941, park_high=3.686, m2_vds_max=0.5941, m3_vds_max=0.61567, park_overshoot_mv=220.95, parkb_loss=6.9978e-09, vcas_loss=1.968e-07, loss_low=3.465, bias_loss=1.2398e-10, parkb_loss_mv=6.9978e-06, vcas_loss_mv=0.0001968, loss_drop_mv=4.4409e-13 and 1 more |
-| ff_hot_low_vdd | sleep_high=3.135, parkb_sleep=9.846e-06, vcas_sleep=4.191e-07, tail_sleep=1.3426e-10, bias_h_sleep=1.9884e-07, bias_sleep=1.8838e-10, sleep_high_drop_mv=0.001, parkb_sleep_mv=0.009846, vcas_sleep_mv=0.0004191, tail_sleep_na=0.13426, bias_h_sleep_mv=0.00019884, bias_sleep_na=0.18838, sleep_trip_v=1.0585, park_low=3.0758, tail_parked=2.9589e-05, park_drop_mv=59.151, tail_parked_ua=29.589, sense=2.8969e-08, sense_ua=0.028969, park_high=3.328, m2_vds_max=0.51537, m3_vds_max=0.5364, park_overshoot_mv=193, parkb_loss=3.2649e-07, vcas_loss=1.5641e-06, loss_low=3.135, bias_loss=2.1633e-10, parkb_loss_mv=0.00032649, vcas_loss_mv=0.0015641, loss_drop_mv=0.004 and 1 more |
-| tt_high_c | sleep_high=3.3, parkb_sleep=6.6875e-06, vcas_sleep=2.7154e-07, tail_sleep=3.4726e-11, bias_h_sleep=1.3813e-07, bias_sleep=1.2086e-10, sleep_high_drop_mv=4.4409e-13, parkb_sleep_mv=0.0066875, vcas_sleep_mv=0.00027154, tail_sleep_na=0.034726, bias_h_sleep_mv=0.00013813, bias_sleep_na=0.12086, sleep_trip_v=1.1597, park_low=3.248, tail_parked=2.9224e-05, park_drop_mv=51.995, tail_parked_ua=29.224, sense=2.6609e-08, sense_ua=0.026609, park_high=3.5228, m2_vds_max=0.56838, m3_vds_max=0.5862, park_overshoot_mv=222.8, parkb_loss=1.6144e-07, vcas_loss=5.9855e-07, loss_low=3.3, bias_loss=1.5181e-10, parkb_loss_mv=0.00016144, vcas_loss_mv=0.00059855, loss_drop_mv=0.001 and 1 more |
-| tt_low_c | sleep_high=3.3, parkb_sleep=6.6871e-06, vcas_sleep=2.7153e-07, tail_sleep=3.5102e-11, bias_h_sleep=1.381e-07, bias_sleep=1.2081e-10, sleep_high_drop_mv=4.4409e-13, parkb_sleep_mv=0.0066871, vcas_sleep_mv=0.00027153, tail_sleep_na=0.035102, bias_h_sleep_mv=0.0001381, bias_sleep_na=0.12081, sleep_trip_v=1.1597, park_low=3.248, tail_parked=2.9224e-05, park_drop_mv=51.995, tail_parked_ua=29.224, sense=2.6609e-08, sense_ua=0.026609, park_high=3.5099, m2_vds_max=0.57777, m3_vds_max=0.59441, park_overshoot_mv=209.89, parkb_loss=1.614e-07, vcas_loss=5.9654e-07, loss_low=3.3, bias_loss=1.5181e-10, parkb_loss_mv=0.0001614, vcas_loss_mv=0.00059654, loss_drop_mv=0.001 and 1 more |
+| ss_hot_high_c | sleep_high=3.135, parkb_sleep=1.6898e-05, vcas_sleep=6.8397e-07, tail_sleep=5.2591e-11, bias_h_sleep=3.7649e-07, bias_sleep=1.6004e-10, sleep_high_drop_mv=4.4409e-13, parkb_sleep_mv=0.016898, vcas_sleep_mv=0.00068397, tail_sleep_na=0.052591, bias_h_sleep_mv=0.00037649, bias_sleep_na=0.16004, sleep_trip_v=1.1293, park_low=3.0685, tail_parked=2.9385e-05, park_drop_mv=66.545, tail_parked_ua=29.385, sense=1.8907e-08, sense_ua=0.018907, park_high=3.3504, m2_vds_max=0.56146, m3_vds_max=0.57584, park_overshoot_mv=215.35, parkb_loss=3.2826e-06, vcas_loss=2.094e-06, loss_low=3.135, bias_loss=1.9308e-10, parkb_loss_mv=0.0032826, vcas_loss_mv=0.002094, loss_drop_mv=0.003 and 1 more |
+| ff_cold_low_c | sleep_high=3.465, parkb_sleep=1.2081e-06, vcas_sleep=5.2488e-08, tail_sleep=2.1489e-11, bias_h_sleep=4.4699e-08, bias_sleep=8.993e-11, sleep_high_drop_mv=4.4409e-13, parkb_sleep_mv=0.0012081, vcas_sleep_mv=5.2488e-05, tail_sleep_na=0.021489, bias_h_sleep_mv=4.4699e-05, bias_sleep_na=0.08993, sleep_trip_v=1.1923, park_low=3.4265, tail_parked=2.8935e-05, park_drop_mv=38.519, tail_parked_ua=28.935, sense=4.0941e-08, sense_ua=0.040941, park_high=3.6844, m2_vds_max=0.59483, m3_vds_max=0.61557, park_overshoot_mv=219.43, parkb_loss=5.2872e-08, vcas_loss=1.6413e-07, loss_low=3.465, bias_loss=1.282e-10, parkb_loss_mv=5.2872e-05, vcas_loss_mv=0.00016413, loss_drop_mv=4.4409e-13 and 1 more |
+| ff_hot_low_vdd | sleep_high=3.135, parkb_sleep=9.8531e-06, vcas_sleep=4.1755e-07, tail_sleep=1.3476e-10, bias_h_sleep=2.4618e-07, bias_sleep=1.438e-10, sleep_high_drop_mv=0.001, parkb_sleep_mv=0.0098531, vcas_sleep_mv=0.00041755, tail_sleep_na=0.13476, bias_h_sleep_mv=0.00024618, bias_sleep_na=0.1438, sleep_trip_v=1.0585, park_low=3.0759, tail_parked=2.9579e-05, park_drop_mv=59.131, tail_parked_ua=29.579, sense=2.8969e-08, sense_ua=0.028969, park_high=3.327, m2_vds_max=0.51544, m3_vds_max=0.53624, park_overshoot_mv=191.98, parkb_loss=3.2716e-07, vcas_loss=1.5203e-06, loss_low=3.135, bias_loss=1.7475e-10, parkb_loss_mv=0.00032716, vcas_loss_mv=0.0015203, loss_drop_mv=0.004 and 1 more |
+| tt_high_c | sleep_high=3.3, parkb_sleep=6.6972e-06, vcas_sleep=2.7211e-07, tail_sleep=3.1956e-11, bias_h_sleep=1.5954e-07, bias_sleep=1.2756e-10, sleep_high_drop_mv=4.4409e-13, parkb_sleep_mv=0.0066972, vcas_sleep_mv=0.00027211, tail_sleep_na=0.031956, bias_h_sleep_mv=0.00015954, bias_sleep_na=0.12756, sleep_trip_v=1.1597, park_low=3.248, tail_parked=2.922e-05, park_drop_mv=51.988, tail_parked_ua=29.22, sense=2.6609e-08, sense_ua=0.026609, park_high=3.5241, m2_vds_max=0.56767, m3_vds_max=0.58678, park_overshoot_mv=224.14, parkb_loss=1.6188e-07, vcas_loss=5.1954e-07, loss_low=3.3, bias_loss=1.5867e-10, parkb_loss_mv=0.00016188, vcas_loss_mv=0.00051954, loss_drop_mv=0.001 and 1 more |
+| tt_low_c | sleep_high=3.3, parkb_sleep=6.6979e-06, vcas_sleep=2.7213e-07, tail_sleep=3.1999e-11, bias_h_sleep=1.595e-07, bias_sleep=1.2754e-10, sleep_high_drop_mv=4.4409e-13, parkb_sleep_mv=0.0066979, vcas_sleep_mv=0.00027213, tail_sleep_na=0.031999, bias_h_sleep_mv=0.0001595, bias_sleep_na=0.12754, sleep_trip_v=1.1597, park_low=3.248, tail_parked=2.922e-05, park_drop_mv=51.988, tail_parked_ua=29.22, sense=2.6609e-08, sense_ua=0.026609, park_high=3.5107, m2_vds_max=0.57727, m3_vds_max=0.59403, park_overshoot_mv=210.74, parkb_loss=1.6181e-07, vcas_loss=5.1763e-07, loss_low=3.3, bias_loss=1.5867e-10, parkb_loss_mv=0.00016181, vcas_loss_mv=0.00051763, loss_drop_mv=0.001 and 1 more |
 
 ## tail_mirror
 
 | Corner | Figures |
 |---|---|
-| ss_hot_high_c | core_p=2.9252e-05, core_n=2.9252e-05, output_cm=1.0741, bias_supply=3.9978e-06, tail_ua_core=29.252, output_cm_v=1.0741, bias_ua=8.9978, code_up_final=2.9252e-05, code_up_settle=3.1881e-06, vbn_dip=0.2147, code_up_settle_ns=188.11, vbn_dip_v=0.2147, sleep_p=3.2988e-10, sleep_n=3.032e-10, sleep_copy=1.7169e-08, sleep_tail_na=0.32988, sleep_unclamped_na=17.169, sleep_gate=-7.1454e-08, sleep_gate_mv=-7.1454e-05, sleep_bias=4.5126e-10, lost_bias=1.4062e-10, sleep_bias_na=0.45126, lost_bias_na=0.14062, mirror_v18=0.74772, logic_v18=1.7307, max_v18=1.7307, tail_ua_code15=29.252, tail_ua_code1=1.9755, mismatch_pct_code15=0, mismatch_pct_code1=2.81e-09 and 1 more |
-| ff_cold_low_c | core_p=2.878e-05, core_n=2.878e-05, output_cm=1.33, bias_supply=4.0591e-06, tail_ua_core=28.78, output_cm_v=1.33, bias_ua=9.0591, code_up_final=2.878e-05, code_up_settle=3.1594e-06, vbn_dip=0.20724, code_up_settle_ns=159.37, vbn_dip_v=0.20724, sleep_p=9.8615e-10, sleep_n=9.8954e-10, sleep_copy=1.6077e-08, sleep_tail_na=0.98954, sleep_unclamped_na=16.077, sleep_gate=-6.7437e-08, sleep_gate_mv=-6.7437e-05, sleep_bias=3.3895e-10, lost_bias=1.0789e-10, sleep_bias_na=0.33895, lost_bias_na=0.10789, mirror_v18=0.73878, logic_v18=1.9083, max_v18=1.9083, tail_ua_code15=28.78, tail_ua_code1=1.9413, mismatch_pct_code15=0, mismatch_pct_code1=2.8595e-09 and 1 more |
-| ff_hot_low_vdd | core_p=2.9454e-05, core_n=2.9454e-05, output_cm=1.2208, bias_supply=4.0176e-06, tail_ua_core=29.454, output_cm_v=1.2208, bias_ua=9.0176, code_up_final=2.9455e-05, code_up_settle=3.1754e-06, vbn_dip=0.20077, code_up_settle_ns=175.36, vbn_dip_v=0.20077, sleep_p=3.5673e-10, sleep_n=2.7556e-10, sleep_copy=1.1401e-08, sleep_tail_na=0.35673, sleep_unclamped_na=11.401, sleep_gate=2.107e-07, sleep_gate_mv=0.0002107, sleep_bias=4.7129e-10, lost_bias=1.7874e-10, sleep_bias_na=0.47129, lost_bias_na=0.17874, mirror_v18=0.78173, logic_v18=1.7241, max_v18=1.7241, tail_ua_code15=29.454, tail_ua_code1=1.9884, mismatch_pct_code15=0, mismatch_pct_code1=1.6751e-08 and 1 more |
-| tt_high_c | core_p=2.9078e-05, core_n=2.9078e-05, output_cm=1.2161, bias_supply=4.0052e-06, tail_ua_core=29.078, output_cm_v=1.2161, bias_ua=9.0052, code_up_final=2.9079e-05, code_up_settle=3.173e-06, vbn_dip=0.20906, code_up_settle_ns=172.96, vbn_dip_v=0.20906, sleep_p=1.0494e-10, sleep_n=9.9281e-11, sleep_copy=1.0495e-08, sleep_tail_na=0.10494, sleep_unclamped_na=10.495, sleep_gate=-8.8396e-08, sleep_gate_mv=-8.8396e-05, sleep_bias=3.9792e-10, lost_bias=1.2179e-10, sleep_bias_na=0.39792, lost_bias_na=0.12179, mirror_v18=0.7032, logic_v18=1.8196, max_v18=1.8196, tail_ua_code15=29.078, tail_ua_code1=1.9628, mismatch_pct_code15=0, mismatch_pct_code1=8.4844e-09 and 1 more |
-| tt_low_c | core_p=2.9078e-05, core_n=2.9078e-05, output_cm=1.2161, bias_supply=4.0052e-06, tail_ua_core=29.078, output_cm_v=1.2161, bias_ua=9.0052, code_up_final=2.9079e-05, code_up_settle=3.1734e-06, vbn_dip=0.20906, code_up_settle_ns=173.4, vbn_dip_v=0.20906, sleep_p=1.0528e-10, sleep_n=9.9513e-11, sleep_copy=1.0495e-08, sleep_tail_na=0.10528, sleep_unclamped_na=10.495, sleep_gate=-8.8024e-08, sleep_gate_mv=-8.8024e-05, sleep_bias=3.9792e-10, lost_bias=1.2179e-10, sleep_bias_na=0.39792, lost_bias_na=0.12179, mirror_v18=0.70324, logic_v18=1.8196, max_v18=1.8196, tail_ua_code15=29.078, tail_ua_code1=1.9628, mismatch_pct_code15=0, mismatch_pct_code1=8.4844e-09 and 1 more |
+| ss_hot_high_c | core_p=2.9246e-05, core_n=2.9246e-05, output_cm=1.0741, bias_supply=3.9888e-06, tail_ua_core=29.246, output_cm_v=1.0741, bias_ua=8.9888, code_up_final=2.9246e-05, code_up_settle=3.1595e-06, vbn_dip=0.47213, code_up_settle_ns=159.55, vbn_dip_v=0.47213, sleep_p=7.282e-10, sleep_n=7.0544e-10, sleep_copy=2.446e-08, sleep_tail_na=0.7282, sleep_unclamped_na=24.46, sleep_gate=-1.095e-07, sleep_gate_mv=-0.0001095, sleep_bias=4.6733e-10, lost_bias=1.4002e-10, sleep_bias_na=0.46733, lost_bias_na=0.14002, mirror_v18=0.77595, logic_v18=1.7348, max_v18=1.7348, tail_ua_code15=29.246, tail_ua_code1=1.9751, mismatch_pct_code15=0, mismatch_pct_code1=1.4053e-09 and 8 more |
+| ff_cold_low_c | core_p=2.8777e-05, core_n=2.8777e-05, output_cm=1.33, bias_supply=4.0544e-06, tail_ua_core=28.777, output_cm_v=1.33, bias_ua=9.0544, code_up_final=2.8777e-05, code_up_settle=3.1254e-06, vbn_dip=0.48357, code_up_settle_ns=125.39, vbn_dip_v=0.48357, sleep_p=5.442e-10, sleep_n=5.4091e-10, sleep_copy=3.1795e-07, sleep_tail_na=0.5442, sleep_unclamped_na=317.95, sleep_gate=-5.486e-08, sleep_gate_mv=-5.486e-05, sleep_bias=3.538e-10, lost_bias=1.1238e-10, sleep_bias_na=0.3538, lost_bias_na=0.11238, mirror_v18=0.71132, logic_v18=1.9088, max_v18=1.9088, tail_ua_code15=28.777, tail_ua_code1=1.9411, mismatch_pct_code15=0, mismatch_pct_code1=1.4299e-09 and 8 more |
+| ff_hot_low_vdd | core_p=2.9445e-05, core_n=2.9445e-05, output_cm=1.2209, bias_supply=4.0094e-06, tail_ua_core=29.445, output_cm_v=1.2209, bias_ua=9.0094, code_up_final=2.9445e-05, code_up_settle=3.1484e-06, vbn_dip=0.42829, code_up_settle_ns=148.45, vbn_dip_v=0.42829, sleep_p=8.008e-10, sleep_n=7.1253e-10, sleep_copy=1.5944e-08, sleep_tail_na=0.8008, sleep_unclamped_na=15.944, sleep_gate=1.3709e-07, sleep_gate_mv=0.00013709, sleep_bias=4.4712e-10, lost_bias=1.3557e-10, sleep_bias_na=0.44712, lost_bias_na=0.13557, mirror_v18=0.82578, logic_v18=1.7249, max_v18=1.7249, tail_ua_code15=29.445, tail_ua_code1=1.9877, mismatch_pct_code15=0, mismatch_pct_code1=1.1171e-08 and 8 more |
+| tt_high_c | core_p=2.9075e-05, core_n=2.9075e-05, output_cm=1.2162, bias_supply=3.9986e-06, tail_ua_core=29.075, output_cm_v=1.2162, bias_ua=8.9986, code_up_final=2.9075e-05, code_up_settle=3.1432e-06, vbn_dip=0.47365, code_up_settle_ns=143.19, vbn_dip_v=0.47365, sleep_p=1.5823e-09, sleep_n=1.578e-09, sleep_copy=1.7191e-08, sleep_tail_na=1.5823, sleep_unclamped_na=17.191, sleep_gate=-8.2933e-08, sleep_gate_mv=-8.2933e-05, sleep_bias=4.1624e-10, lost_bias=1.2666e-10, sleep_bias_na=0.41624, lost_bias_na=0.12666, mirror_v18=0.72082, logic_v18=1.8198, max_v18=1.8198, tail_ua_code15=29.075, tail_ua_code1=1.9626, mismatch_pct_code15=0, mismatch_pct_code1=2.8285e-09 and 8 more |
+| tt_low_c | core_p=2.9075e-05, core_n=2.9075e-05, output_cm=1.2162, bias_supply=3.9986e-06, tail_ua_core=29.075, output_cm_v=1.2162, bias_ua=8.9986, code_up_final=2.9075e-05, code_up_settle=3.1426e-06, vbn_dip=0.47365, code_up_settle_ns=142.62, vbn_dip_v=0.47365, sleep_p=1.5827e-09, sleep_n=1.5782e-09, sleep_copy=1.7191e-08, sleep_tail_na=1.5827, sleep_unclamped_na=17.191, sleep_gate=-8.2885e-08, sleep_gate_mv=-8.2885e-05, sleep_bias=4.1623e-10, lost_bias=1.2666e-10, sleep_bias_na=0.41623, lost_bias_na=0.12666, mirror_v18=0.72082, logic_v18=1.8198, max_v18=1.8198, tail_ua_code15=29.075, tail_ua_code1=1.9626, mismatch_pct_code15=0, mismatch_pct_code1=2.8285e-09 and 8 more |

@@ -146,9 +146,9 @@ that stops CLK while the macro sleeps draws the lower figure.
 
 All curves are at tt and come from `make datasheet-plots` (benches/datasheet_plots.py), which runs
 the curves bench of benches/datasheet.toml and the noise bench, and reads the table of `make spectra`.
-The curves bench runs once in each range. They were drawn on commit 2ea3245, an earlier commit of
-this work that is not in the repository's history, with every analog cell extracted and the
-response and f-3dB curves with the refitted model cards; they have not been redrawn since.
+The curves bench runs once in each range. They were drawn on commit 119d0a1, whose tree held
+changes to the documentation only, with every analog cell extracted and the response and f-3dB
+curves with the committed typical card, after `make spectra` on the same tree.
 
 ![Response at codes 1, 4, 8 and 15](datasheet/response.png)
 
@@ -283,7 +283,7 @@ routed layout, with no routing, DRC or antenna violation.
 | Pin places, supply names and output cells of the routed sequencer | flow bench | 0 off place, 0 wrong names, 0 wrong cells |
 | Model against the extracted core at every code, tt, 5 MHz range | `make code-sweep` on commit e15ffb9, before the low range (not rerun) | f-3dB within 0.7% |
 | Model wake-up settling against the transistors, codes 1 and 15, 5 MHz range | `make code-sweep` on commit e15ffb9, before the low range (not rerun) | within 1.5 to 2.6% |
-| Model against the extracted core at every code, tt, both ranges | the datasheet's curves bench on commit 2ea3245 (not in the history, not rerun) | f-3dB within 0.4% (5 MHz range) and 1.8% (low range) |
+| Model against the extracted core at every code, tt, both ranges | the datasheet's curves bench on commit 119d0a1 (`make datasheet-plots`) | f-3dB within 0.36% (5 MHz range) and 1.73% (low range, at code 1) |
 | Planted faults (three in circuits, two in layouts, one in the logic) | the `signoff run`s | six of six caught |
 | Resets of 0.5 ns before any clock edge and of 10 ns inside a high phase of CLK, EN low from power-up | sequencer and flow benches | no X or Z on any output |
 | CODE and RANGE changes in READY with the clock gate closed, at every 1 ns offset over a clock period | sequencer and flow benches | 0 failures |

@@ -495,3 +495,20 @@ copies). The correct design gives 0.
   awake run's time as it was (720 s both ways), and a tighter truncation error at a 1 ns bound took
   634 s and moved the current in SETTLE by 9%. (Runs: `.ci/run` of 5101be3; copies of its awake deck
   with bypass and with trtol = 1; signoff run of signoff/wake_sequencer.toml.)
+- **CI took 16.9 minutes with the awake row apart.** The `.ci/run` on a clean clone of 119d0a1
+  ended green after 1,015 s: six configurations at SIGNOFF PASS, six planted faults caught, and
+  every figure equal to the run of 5101be3. slateladder's rows took 736 s and its faults 162 s;
+  wake_sequencer's one run took 592 s beside them. Its runs were also shorter than in the run of
+  5101be3 (the code stress 238 against 390 s, the low-range wake-up 170 against 260 s). Nothing
+  else of this project ran beside either run, and the cause of that difference was not found, so
+  CI's time may vary by as much on this machine. At the peak, with the sleep bench's three
+  runs (2.8 GB each), the awake run and the drawn blocks' runs, 20 of the machine's 23 GB were in
+  use, and nothing was killed. (Run: `.ci/run` of 119d0a1.)
+- **The whole code sweep had stopped running.** `make code-sweep` held its transistor wake-up runs
+  to the 5 MHz range with `--at range=0`, which also put the low range's power row on the 5 MHz
+  range's run, where it missed its 35 uW limit, so signoff sim exited non-zero and the sweep
+  stopped before it wrote anything. Its sections of the model notes had not been rerun since the low
+  range came in. The sweep now runs the wake and startup benches in both ranges, as signoff sim
+  does by default, and reads the run that the corner alone names; with the sine clock the low
+  range's runs cost minutes, not the 18 CPU minutes that the range=0 hold was there to save. (Run:
+  `make code-sweep` on 119d0a1, which failed.)

@@ -129,8 +129,7 @@ The typical card (model/slateladder_tt.card, fitted at 27 C) was run at each tem
 tt process, and the whole analog level on transistors beside it, both with the tt corner's supplies
 and R and C. Frequencies are f-3dB in MHz for the 5 MHz range and in kHz for the low range. The
 largest error is 3.18%. Made by `make code-sweep` (python3 benches/code_sweep.py
---temperature-only) on commit 2dc79dd, an earlier commit of this work that is not in the
-repository's history, with the model run in build/model/runs/model/tt; it has not been rerun since.
+--temperature-only) on commit 119d0a1, with the model run in build/model/runs/model/tt.
 
 | range | T (C) | card code 15 | transistors code 15 | error (%) | card code 1 | transistors code 1 | error (%) | card ratio 15/1 |
 |---|---|---|---|---|---|---|---|---|
@@ -266,30 +265,29 @@ Every case is within 10%.
 
 ## Long spectra
 
-This section was made before the model had the low range, the temperature exponents and the noise of M2, M3 and the tail, and has not been rerun since. The 5 MHz range's f-3dB, notch and settling of a card at its own tnom are fitted as they were then, while its noise now reads about 47 uVrms at tt (38 uVrms here).
-
-The model is fitted at tt and driven at code 15 with one tone at f-3dB/10 (472.4 kHz,
-131 cycles in 65536 points at 236.32 MHz, coherent, no window). Each run holds
+The model is fitted at tt and driven at code 15 with one tone at f-3dB/10 (471.1 kHz,
+131 cycles in 65536 points at 235.69 MHz, coherent, no window). Each run holds
 a clean copy for the harmonics and a copy with seeded trrandom sources (seed 1) at its inputs for
-SNDR. Their white density, 17.5 nV/sqrt(Hz) differential, gives the
-38.0 uVrms that the model's .noise integrates from 1 kHz to f-3dB, so the flicker shape is
-left out. SNDR counts every bin from 3.61 kHz to f-3dB (4.724 MHz). Made by
-`make spectra` (python3 benches/spectra.py).
+SNDR. Their white density, 21.3 nV/sqrt(Hz) differential, gives the
+46.3 uVrms that the model's .noise integrates from 1 kHz to f-3dB, so the flicker shape is
+left out. SNDR counts every bin from 3.60 kHz to f-3dB (4.711 MHz). Made by
+`make spectra` (python3 benches/spectra.py) on commit 119d0a1, whose tree held changes to the
+documentation only.
 
 | input (mVpp diff.) | output (mVpp diff.) | HD3 (dBc) | HD5 (dBc) | SNDR (dB) |
 |---|---|---|---|---|
-| 50 | 46.6 | -104.7 | -147.6 | 54.0 |
-| 100 | 93.3 | -92.7 | -152.1 | 60.0 |
-| 200 | 186.5 | -80.7 | -139.6 | 65.9 |
-| 400 | 372.8 | -68.6 | -115.1 | 67.0 |
-| 800 | 743.9 | -56.3 | -90.2 | 56.2 |
-| 1600 | 1474.6 | -43.0 | -62.8 | 42.9 |
+| 50 | 46.6 | -104.7 | -145.3 | 52.3 |
+| 100 | 93.3 | -92.7 | -159.8 | 58.3 |
+| 200 | 186.5 | -80.7 | -139.9 | 64.2 |
+| 400 | 372.8 | -68.6 | -115.2 | 66.4 |
+| 800 | 743.9 | -56.3 | -90.3 | 56.2 |
+| 1600 | 1474.6 | -43.0 | -62.8 | 43.0 |
 
 - HD5 readings under about -140 dBc no longer fall with amplitude and are the numerical floor of the
   transient (reltol 1e-6).
 - Above 400 mVpp the harmonics extrapolate the cubic fitted at 200 and 400 mVpp, together with the
   model's own branch limiting. They have no transistor counterpart.
-- Two tones of 100 mVpp each at 0.9448 and 1.0385 MHz give
+- Two tones of 100 mVpp each at 0.9422 and 1.0358 MHz give
   IM3 of -66.1 dBc, the larger product against the smaller tone. At twice the frequency of the
   single tone the capacitor currents, and so the followers' VGS swing, are twice as large, and the
   branch limiting adds to the fitted cubic. This figure is not compared with transistors.
