@@ -510,5 +510,8 @@ copies). The correct design gives 0.
   stopped before it wrote anything. Its sections of the model notes had not been rerun since the low
   range came in. The sweep now runs the wake and startup benches in both ranges, as signoff sim
   does by default, and reads the run that the corner alone names; with the sine clock the low
-  range's runs cost minutes, not the 18 CPU minutes that the range=0 hold was there to save. (Run:
-  `make code-sweep` on 119d0a1, which failed.)
+  range's runs cost minutes, not the 18 CPU minutes that the range=0 hold was there to save. On
+  504a3da the sweep got through its model and wake-up runs at tt in 9 minutes and was then stopped
+  for time at ss_cold, so the code sweep, model bench and wake-up settling sections of the model
+  notes still come from earlier commits, as they say. (Runs: `make code-sweep` on 119d0a1, which
+  failed; `make code-sweep` on 504a3da, stopped after tt.)
