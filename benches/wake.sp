@@ -24,9 +24,9 @@ vcode0 code0_l 0 {vdd_logic}
 * The clock is a 20 MHz sine from 0 to VDDL. It crosses the sequencer bridge's 0.9 V threshold
 * rising at 0, 50 ns and so on, as the 1 ns edges of a square clock did, and it sets no breakpoints,
 * where each of a square clock's four corners a period cut the time step. Through a kit buffer the
-* square clock cost about 40 time points a period, and the low range's run at tt took about 7 times
-* longer. The bridge sees every edge while each half period holds a time point, which the step
-* bounds here (at most 5 ns) give.
+* square clock cost about 40 time points a period, and the low range's run at tt took about 5 times
+* longer (616 s against 126 s of one core, copies of this deck). The bridge sees every edge while
+* each half period holds a time point, which the step bounds here (at most 5 ns) give.
 vclk clk_l 0 sin({vdd_logic/2} {vdd_logic/2} 20meg)
 vrst rst_l 0 pwl(0 0 0.2u 0 0.201u {vdd_logic})
 * EN rises 12.5 ns after a clock edge, clear of both edges.

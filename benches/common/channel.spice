@@ -4,9 +4,9 @@
 * They stand for the logic that drives the macro and have their own VDDL_LOGIC, so a bench can
 * take the macro's VDDL current apart. Benches that need no split tie it to VDDL.
 * CLK has no buffer. In these benches it reaches only the co-simulated sequencer's input bridge,
-* which reads which side of 0.9 V it is on at each time point, and a kit buffer's sharp edges cost
-* about 20 time points a clock period. The benches drive CLK_L with a sine of the clock's frequency
-* (see the wake bench). The sleep and awake benches, whose routed sequencer is kit transistors,
+* which reads which side of 0.9 V it is on at each time point, and a square clock through a kit
+* buffer cost about 40 time points a clock period. The benches drive CLK_L with a sine of the
+* clock's frequency (see the wake bench). The sleep and awake benches, whose routed sequencer is kit transistors,
 * keep a kit gate on their clock.
 xrst   RST_L   VSS VSS VDDL_LOGIC VDDL_LOGIC rst_n sky130_fd_sc_hd__buf_2
 xen    EN_L    VSS VSS VDDL_LOGIC VDDL_LOGIC en    sky130_fd_sc_hd__buf_2
