@@ -13,10 +13,11 @@ vddl vddl 0 {vdd_logic}
 
 * SEQUENCER OUTPUTS
 * BIAS_ON rises at 20 ns and PARK falls at 40 ns, as in a wake-up. Both return at 120 ns,
-* as when EN falls, with the core still slewing.
-vpark park_in 0 pwl(0 {vdd_logic} 40n {vdd_logic} 41n 0 120n 0 121n {vdd_logic})
+* as when EN falls, with the core still slewing. The 0.2 ns edges are those that the sequencer's
+* own gates give the buffers, and the fastest give the largest kick on the inverters' outputs.
+vpark park_in 0 pwl(0 {vdd_logic} 40n {vdd_logic} 40.2n 0 120n 0 120.2n {vdd_logic})
 xbufpark park_in 0 0 vddl vddl park sky130_fd_sc_hd__buf_2
-vbias bias_in 0 pwl(0 0 20n 0 21n {vdd_logic} 120n {vdd_logic} 121n 0)
+vbias bias_in 0 pwl(0 0 20n 0 20.2n {vdd_logic} 120n {vdd_logic} 120.2n 0)
 xbufbias bias_in 0 0 vddl vddl bias_on sky130_fd_sc_hd__buf_2
 
 * SHIFTERS
@@ -61,19 +62,28 @@ let parkb_high_drop_mv = (v(vdd)[0] - parkb_high) * 1e3
 print parkb_low_mv parkb_high_drop_mv
 
 * 1.8 V STRESS
-* Every 1.8 V terminal of the shifter inverters and every pin of the buffers is among these nodes,
-* VDDL and VSS, so the widest spread between them at each instant bounds those pairs. The buffers'
-* inner node is left to the stress bench, because it is named a_27_47# in the kit's netlist and
-* a_27_47 where signoff extracts the kit cell, and a missing vector fails the run.
+* Every 1.8 V terminal of a shifter's inverter and every pin of its buffer is among that shifter's
+* nodes, VDDL and VSS, so the widest spread between them at each instant bounds those pairs. No
+* device joins the PARK side to the BIAS_ON side, whose edges come together when EN falls, so each
+* side is bounded alone. The buffers' inner node is left to the stress bench, because it is named
+* a_27_47# in the kit's netlist and a_27_47 where signoff extracts the kit cell, and a missing
+* vector fails the run.
 let hi = v(vddl)
 let lo = 0 * v(vddl)
-foreach node park bias_on xlspark.inb xlsbias.inb park_in bias_in
+foreach node park park_in xlspark.inb
   let hi = (hi + v($node) + abs(hi - v($node))) / 2
   let lo = (lo + v($node) - abs(lo - v($node))) / 2
 end
-let spread = hi - lo
-let max_v18 = vecmax(spread)
-print max_v18
+let park_v18 = vecmax(hi - lo)
+let hi = v(vddl)
+let lo = 0 * v(vddl)
+foreach node bias_on bias_in xlsbias.inb
+  let hi = (hi + v($node) + abs(hi - v($node))) / 2
+  let lo = (lo + v($node) - abs(lo - v($node))) / 2
+end
+let bias_v18 = vecmax(hi - lo)
+let max_v18 = (park_v18 + bias_v18 + abs(park_v18 - bias_v18)) / 2
+print park_v18 bias_v18 max_v18
 .endc
 
 .end
