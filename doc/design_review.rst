@@ -419,3 +419,10 @@ by reading and hand calculation. Each row gives the failing case, its severity, 
      - hd3 bench at range=1 (row low_hd3) at every corner
      - yes
 
+   * - R47
+     - A 0.2 ns PARK or BIAS_ON edge at -40 C with VDDL at 1.89 V took the shifter's inverter to
+       1.971 V.
+     - minor
+     - PMOS capacitors on IN and INB.
+     - row shifter_v18 in the level_shifter configuration, at six corners
+     - yes

@@ -49,8 +49,8 @@ samples.
 | differential PSRR, DC to 1 MHz, worst of 20 | at least 35 dB | extracted | 90 dB | 90.2 dB | 89.7 dB |
 | HD3, 200 mVpp at f-3dB/10 | at most -45 dBc (stretch -50) | extracted | -82.2 dBc | -82.6 dBc | -78.2 dBc |
 | wake-up, EN to READY and output within 1% | at most 3 us | extracted, sequencer | 1.54 us | 1.54 us | 1.54 us |
-| largest 1.8 V terminal voltage, code steps | at most 1.95 V | extracted, sequencer | 1.85 V | 1.82 V | 1.92 V |
-| largest 1.8 V terminal voltage, range steps (project row) | at most 1.95 V | extracted, sequencer | 1.84 V | 1.78 V | 1.92 V |
+| largest 1.8 V terminal voltage, code steps | at most 1.95 V | extracted, sequencer | 1.83 V | 1.82 V | 1.92 V |
+| largest 1.8 V terminal voltage, range steps (project row) | at most 1.95 V | extracted, sequencer | 1.83 V | 1.76 V | 1.91 V |
 | power at code 15, sequencer co-simulated | at most 0.7 mW (tt) | extracted | 0.222 mW | | |
 | current asleep, whole macro, CLK running, IREF excluded | at most 1 uA | extracted, routed sequencer as transistors | 0.184 uA | 0.172 uA | 0.266 uA |
 | routed sequencer's current from VDDL in READY (project row, wake_sequencer configuration) | at most 1 uA (tt) | routed sequencer as transistors | 0.158 uA | | |
@@ -86,15 +86,23 @@ The model's other project rows hold the committed card of each process against t
 the 5 MHz range (0.36%, 0.52% and 0.24%, at most 5%) and its input-referred noise
 against the noise bench's sum (3.2%, 3.6% and 2.9%, at most 10%).
 
-Each drawn block also has a configuration of its own with one row on that block alone. Its figures
-come from the same `.ci/run`, where each ended in SIGNOFF PASS:
+Each drawn block also has a configuration of its own with one row on that block alone, and
+level_shifter has a second row on the 1.8 V terminal voltage of the shifters and their buffers, with
+0.2 ns edges into the buffers. Its figures come from the same `.ci/run`, where each ended in
+SIGNOFF PASS:
 
 | Configuration | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | ladder_core | f-3dB at code 15 | 3.5 to 6.5 MHz | 4.69 MHz | 4.72 MHz | 4.76 MHz |
 | tail_mirror | tail compliance at code 15 | at most 0.45 V | 0.328 V | 0.261 V | 0.394 V |
 | park_switches | drop of the parked nodes with the tail flowing | at most 100 mV | 52 mV | 46.6 mV | 54.5 mV |
-| level_shifter | PARK release delay | at most 10 ns | 3.27 ns | 3.52 ns | 3 ns |
+| level_shifter | PARK release delay | at most 10 ns | 3.54 ns | 3.89 ns | 3.19 ns |
+| level_shifter | largest 1.8 V terminal voltage (project row) | at most 1.95 V | 1.84 V | 1.75 V | 1.92 V |
+
+The level_shifter configuration also runs both rows at -40 C with VDD at 3.465 V and VDDL at 1.89 V
+in each process, where the input inverter's output is kicked furthest below VSS. There the terminal
+voltage is 1.931 V (tt), 1.933 V (ss, high R and C) and 1.927 V (ff, low R and C), and the release
+delay 2.93, 3.33 and 2.59 ns.
 
 Power is taken from every supply of the wake bench, the reference current and the kit buffers that
 stand for the chip's static logic included, over the last microsecond in the 5 MHz range and the
@@ -178,7 +186,7 @@ in KLayout's deck or Magic's full rules and an LVS match. The PNGs are rendered 
 | ladder_core | 395 x 68.5 um | 27,066 um² | shared_pwell (caught by LVS) |
 | tail_mirror | 102.4 x 73.3 um | 7,491 um² | tail_gate_wrong_bit (caught by LVS), shunt_gate_inverted (caught by the row low_f3db) |
 | park_switches | 47.2 x 36.6 um | 1,764 um² | |
-| level_shifter | 11.2 x 17.3 um, used twice | 193 um² | |
+| level_shifter | 13.7 x 18.8 um, used twice | 258 um² | |
 
 ![ladder_core layout](doc/ladder_core_layout.png)
 
@@ -218,7 +226,9 @@ NMOS, the forced-park pull-downs and the VCAS clamps sit in a row apart, below t
 ![level_shifter layout](doc/level_shifter_layout.png)
 
 level_shifter draws the two pull-ups as a mirrored pair in one n-well over the two pull-downs,
-also mirrored, and keeps its thin-oxide input inverter on VDDL clear of the thick-oxide marker.
+also mirrored, and keeps its thin-oxide input inverter on VDDL clear of the thick-oxide marker. Two
+PMOS capacitors on VDDL, one on IN and one on INB, share the inverter's n-well and hold both nodes
+near VSS when a fast edge couples them below it.
 
 The sequencer is routed by the stock OpenROAD flow of ORFS on sky130_fd_sc_hd. `make flow` (part of
 `make all`) builds it in build/flow and writes it as kit cells by write_cdl, and the flow bench

@@ -20,7 +20,7 @@ cycles, and READY tells the chip when the output has settled.
 - Power-down with every core node parked at VDD, and wake-up to READY in 1.54 us at code 15
 - Parks itself while the 1.8 V supply is absent
 - 0.27 uA at most asleep with the clock running, the sequencer included
-- Every analog cell drawn: core of 27,066 um² with every capacitor built from one MIM unit, and 9,641 um² for the tail with its low-range shunt, the park switches and two level shifters
+- Every analog cell drawn: core of 27,066 um² with every capacitor built from one MIM unit, and 9,772 um² for the tail with its low-range shunt, the park switches and two level shifters
 
 ## Block diagram
 
@@ -65,7 +65,7 @@ core and the sequencer are not shown to stay under their 1.95 V terminal limit.
 |---|---|
 | VDD | 3.465 V |
 | VDDL | 1.89 V |
-| Voltage between two terminals of a 1.8 V device, VDD applied before VDDL | 1.95 V (1.92 V reached at ff, 85 C) |
+| Voltage between two terminals of a 1.8 V device, VDD applied before VDDL | 1.95 V (1.93 V reached in the level shifters at ss, -40 C, VDDL 1.89 V, and 1.92 V in the whole macro at ff, 85 C) |
 
 ## Recommended operating conditions
 
@@ -215,7 +215,7 @@ which DRC is clean in KLayout's deck and in Magic's full rules and LVS matches.
 | ladder_core | 395 x 68.5 um | 27,066 um² | ABBA columns of M2 and M3, mirrored M1, antiparallel capacitor halves, C4 quad |
 | tail_mirror | 102.4 x 73.3 um | 7,491 um² | unit-finger array, every unit on the array's centroid, reference at the centre, end dummies; shunt rows centred on the array's axis |
 | park_switches | 47.2 x 36.6 um | 1,764 um² | P and N switches mirrored about one axis in one n-well |
-| level_shifter | 11.2 x 17.3 um | 193 um² | pull-ups and pull-downs each a mirrored pair; used twice |
+| level_shifter | 13.7 x 18.8 um | 258 um² | pull-ups and pull-downs each a mirrored pair; used twice |
 
 ![ladder_core layout](ladder_core_layout.png)
 
@@ -276,7 +276,7 @@ routed layout, with no routing, DRC or antenna violation.
 | DRC, LVS and f-3dB of the drawn core | `signoff run signoff/ladder_core.toml` | SIGNOFF PASS |
 | DRC, LVS and compliance of the drawn tail | `signoff run signoff/tail_mirror.toml` | SIGNOFF PASS |
 | DRC, LVS and parked drop of the drawn park switches | `signoff run signoff/park_switches.toml` | SIGNOFF PASS |
-| DRC, LVS and release delay of the drawn level shifter | `signoff run signoff/level_shifter.toml` | SIGNOFF PASS |
+| DRC, LVS, release delay and 1.8 V terminal voltage of the drawn level shifter, also at -40 C with VDD and VDDL high | `signoff run signoff/level_shifter.toml` | SIGNOFF PASS |
 | Self-checking bench and reset test of the RTL in Icarus | sequencer bench | 0 failures |
 | The same bench around the Verilog-A model in ngspice, wake-up at every code, code changes and EN drops | sequencer bench | 0 failures in 21 READY stretches |
 | The same bench on the routed netlist with unit delays | flow bench | 0 failures |

@@ -153,6 +153,22 @@ the whole-circuit configuration with the drawn cell added, before and after each
   4.72 MHz. The crossings narrowed to 3.71 to 6.09 MHz. The tail's units are now single fingers with
   the drawn junction areas, and which of those changes moves the current was not isolated. (Runs:
   the CI run on e15ffb9 against the one on 73ec764, and `make crossings`.)
+- **The level shifter's inverter output undershot VSS when cold.** With 0.2 ns edges into the
+  buffers, as the sequencer's own gates give them, INB fell 81 mV below VSS at ss, -40 C, VDD
+  3.465 V and VDDL 1.89 V. Falling IN coupled onto INB through the inverter's overlap and 0.48 fF of
+  wire while the inverter's NMOS turned off and its small PMOS was not yet on, so that PMOS saw
+  1.971 V (1.962 V at tt and 1.950 V at ff, at the same temperature and supplies). No CI corner paired
+  -40 C with VDDL at 1.89 V, and the bench's 1 ns edges hid part of the kick. A wider inverter PMOS
+  (0.84 um) still left 1.959 V. A 17 fF PMOS capacitor on INB alone cut the undershoot to 38 mV, but
+  the buffers' own outputs then set the figure, undershooting VSS by 62 mV on their rising edges
+  (1.953 V across the buffer's pull-up). A second one on IN brings the drawn and extracted shifter
+  to 1.933 V at ss, 1.931 V at tt and 1.927 V at ff, and the PARK release delay at ss_cold from 3.53
+  to 3.89 ns. An NMOS capacitor on IN took another 9 mV off the falling edges, but was left out
+  because it would need a VSS bar of its own beside the n-well. The cell grew from 11.2 x 17.3 to
+  13.7 x 18.8 um. (Runs: `signoff sim signoff/level_shifter.toml level_shifter` at its six corners
+  before and after, scratch copies of its ss, -40 C run with the devices added to the extracted
+  shifter, and `signoff sim signoff/slateladder.toml stress stress_range` after, which read 1.83,
+  1.82 and 1.92 V and 1.83, 1.76 and 1.91 V at tt, ss_cold and ff_hot.)
 
 ## Simulation
 
