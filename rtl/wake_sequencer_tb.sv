@@ -837,24 +837,30 @@ module wake_sequencer_tb;
     endtask
 
     // RESETS FROM POWER-UP
-    // Two more sequencers start beside the main one, each with inputs of its
-    // own, because both cases need the registers and the clock gate as they
+    // Three more sequencers start beside the main one, each with inputs of its
+    // own, because these cases need the registers and the clock gate as they
     // come from power-up. In the quiet case EN is low and CLK stopped from
     // power-up, and RST_N is low from 15.3 to 15.8 ns, where EN rises too,
     // before any clock edge. In the short case CLK runs from power-up, RST_N
     // is low from 180 to 190 ns inside one high phase of CLK, and EN rises at
-    // 490 ns. From RST_N's rise no output may be X or Z, and each sequencer
-    // must assert READY on the edge that its first clock edges give, at code 15.
+    // 490 ns. In the held case RST_N is low from time 0 with no event, as a
+    // power-on reset gives it, CLK runs from power-up, RST_N rises at 97 ns
+    // and EN at 410 ns. No output may be X or Z from RST_N's rise, or in the
+    // held case from 10 ns into its reset, and each sequencer must assert
+    // READY on the edge that its first clock edges give, at code 15.
     localparam real QUIET_RELEASE = 15.8;
     localparam real QUIET_START   = 100.0;      // CLK first rises 25 ns later
     localparam real QUIET_READY   = 1675.0;     // edge 32: 4 to load the code, 4 of BIAS, 24 of SETTLE
     localparam real SHORT_RELEASE = 190.0;
     localparam real SHORT_READY   = 2025.0;     // EN at 490 ns: edge 525 ns, then 3 + 4 + 24 edges
+    localparam real HELD_WATCH    = 10.0;
+    localparam real HELD_READY    = 1925.0;     // EN at 410 ns: edge 425 ns, then 3 + 4 + 24 edges
     localparam real RESET_RUN     = 3490.0;     // 3 us after EN rises in the short case
 
     logic       quiet_clk = 1'b0, quiet_rst_n = 1'b1, quiet_en = 1'b0;
     logic       short_clk = 1'b0, short_rst_n = 1'b1, short_en = 1'b0;
-    logic [7:0] quiet_out, short_out;           // PARK, BIAS_ON, READY, RANGE_Q, CODE_Q
+    logic       held_clk = 1'b0, held_rst_n = 1'b0, held_en = 1'b0;
+    logic [7:0] quiet_out, short_out, held_out; // PARK, BIAS_ON, READY, RANGE_Q, CODE_Q
 
     wake_sequencer reset_quiet (
         .CLK     (quiet_clk),
@@ -882,12 +888,27 @@ module wake_sequencer_tb;
         .CODE_Q  (short_out[3:0])
     );
 
+    wake_sequencer reset_held (
+        .CLK     (held_clk),
+        .RST_N   (held_rst_n),
+        .EN      (held_en),
+        .RANGE   (1'b0),
+        .CODE    (4'd15),
+        .PARK    (held_out[7]),
+        .BIAS_ON (held_out[6]),
+        .READY   (held_out[5]),
+        .RANGE_Q (held_out[4]),
+        .CODE_Q  (held_out[3:0])
+    );
+
     initial begin
         #(QUIET_START);
         forever #25 quiet_clk = ~quiet_clk;
     end
 
     always #25 short_clk = ~short_clk;
+
+    always #25 held_clk = ~held_clk;
 
     initial begin
         #15.3 quiet_rst_n = 1'b0;
@@ -901,23 +922,34 @@ module wake_sequencer_tb;
         #300 short_en = 1'b1;
     end
 
-    // Every output is sampled each ns from RST_N's rise plus the latency,
-    // and the first X or Z of each case is reported.
-    function automatic logic [7:0] reset_outputs(input bit short_case);
-        return short_case ? short_out : quiet_out;
+    initial begin
+        #97  held_rst_n = 1'b1;
+        #313 held_en = 1'b1;
+    end
+
+    // Every output is sampled each ns from the start of the watch plus the
+    // latency, and the first X or Z of each case is reported.
+    localparam int QUIET = 0, SHORT = 1, HELD = 2;
+
+    function automatic logic [7:0] reset_outputs(input int reset_case);
+        case (reset_case)
+            QUIET:   return quiet_out;
+            SHORT:   return short_out;
+            default: return held_out;
+        endcase
     endfunction
 
-    task automatic watch_reset(input bit short_case, input real release_time, input real ready_time);
+    task automatic watch_reset(input int reset_case, input real watch_time, input real ready_time);
         string name;
         real rise_time;
         logic reported;
         logic [7:0] out;
-        name = short_case ? "short" : "quiet";
+        name = reset_case == QUIET ? "quiet" : reset_case == SHORT ? "short" : "held";
         rise_time = -1.0;
         reported = 1'b0;
-        #(release_time + OUTPUT_LATENCY - $realtime);
+        #(watch_time + OUTPUT_LATENCY - $realtime);
         while ($realtime < RESET_RUN) begin
-            out = reset_outputs(short_case);
+            out = reset_outputs(reset_case);
             if ((^out) === 1'bx && !reported) begin
                 fail($sformatf("%s reset: X or Z on an output: PARK %b BIAS_ON %b READY %b RANGE_Q %b CODE_Q %b",
                                name, out[7], out[6], out[5], out[4], out[3:0]));
@@ -927,23 +959,28 @@ module wake_sequencer_tb;
                 rise_time = $realtime;
             #1;
         end
-        out = reset_outputs(short_case);
+        out = reset_outputs(reset_case);
         if (rise_time < ready_time || rise_time > ready_time + OUTPUT_LATENCY + 1.0)
             fail($sformatf("%s reset: READY rose at %0.3f ns, expected at %0.1f ns", name, rise_time, ready_time));
         if (out !== 8'b0110_1111)
             fail($sformatf("%s reset: outputs are %b at the end, expected READY at code 15", name, out));
     endtask
 
-    logic quiet_done = 1'b0, short_done = 1'b0;
+    logic quiet_done = 1'b0, short_done = 1'b0, held_done = 1'b0;
 
     initial begin
-        watch_reset(1'b0, QUIET_RELEASE, QUIET_READY);
+        watch_reset(QUIET, QUIET_RELEASE, QUIET_READY);
         quiet_done = 1'b1;
     end
 
     initial begin
-        watch_reset(1'b1, SHORT_RELEASE, SHORT_READY);
+        watch_reset(SHORT, SHORT_RELEASE, SHORT_READY);
         short_done = 1'b1;
+    end
+
+    initial begin
+        watch_reset(HELD, HELD_WATCH, HELD_READY);
+        held_done = 1'b1;
     end
 
     // RUN
@@ -963,7 +1000,7 @@ module wake_sequencer_tb;
         test_en_phases();
         test_ready_phases();
         next_edges(5);
-        if (!(quiet_done && short_done))
+        if (!(quiet_done && short_done && held_done))
             fail("the reset cases did not finish");
         $display("failures = %0d", failures);
         $finish(0);
