@@ -426,3 +426,9 @@ by reading and hand calculation. Each row gives the failing case, its severity, 
      - PMOS capacitors on IN and INB.
      - row shifter_v18 in the level_shifter configuration, at six corners
      - yes
+   * - R48
+     - RST_N held low from time zero left RANGE_Q and CODE_Q unknown in the RTL, and READY never rose.
+     - minor
+     - The code pipeline clears on an always_comb copy of RST_N.
+     - sequencer bench (reset held from power-up); flow bench
+     - yes

@@ -48,6 +48,7 @@ module wake_sequencer (
     localparam logic [2:0] STATE_SETTLE = 3'b011;
     localparam logic [2:0] STATE_READY  = 3'b111;
 
+    logic       reset_n;                 // RST_N, the clear of the code pipeline
     logic       awake_n;                 // asynchronous clear of the EN synchroniser and the state
     logic       code_busy;               // the code pipeline has not settled
     logic       clock_enable, clock_open, gated_clock;
@@ -64,10 +65,11 @@ module wake_sequencer (
     // once and gates every output, so the core parks even with the clock
     // stopped. Release goes through the synchroniser, and the state register's
     // D is SLEEP while awake_n is low, so the release needs no timing either.
-    // awake_n is written as always_comb because that runs once at time 0,
+    // Both clears are written as always_comb because that runs once at time 0,
     // after the registers' processes have started. A clear that is low from
-    // power-up then still clears them in simulation, and an RST_N pulse with
-    // EN already low finds them cleared.
+    // power-up then still makes the edge that clears them in simulation, and
+    // an RST_N pulse with EN already low finds them cleared.
+    always_comb reset_n = RST_N;
     always_comb awake_n = RST_N & EN;
 
     // CLOCK GATE
@@ -110,8 +112,8 @@ module wake_sequencer (
     // RANGE and CODE pass as one 5-bit vector. A new value is taken only when
     // two successive synchronised samples agree, so a multi-bit change caught
     // between bits never reaches RANGE_Q and CODE_Q.
-    always_ff @(posedge gated_clock or negedge RST_N) begin
-        if (!RST_N) begin
+    always_ff @(posedge gated_clock or negedge reset_n) begin
+        if (!reset_n) begin
             code_meta <= 5'd0;
             code_sync <= 5'd0;
             code_last <= 5'd0;

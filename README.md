@@ -63,7 +63,7 @@ samples.
 | model f-3dB at code 15 over code 1 | at least 3 | model | 12.1 | 11.5 | 12.6 |
 | sequencer bench failures (Icarus and around the model) | 0 | RTL, model | 0 | | |
 | routed sequencer bench failures, unit delays | 0 | gate level | 0 | | |
-| sequencer setup and hold slack, slow and fast, 5% derate | at least 0 ns | routed | 20.2 ns, 0.11 ns | | |
+| sequencer setup and hold slack, slow and fast, 5% derate | at least 0 ns | routed | 20.1 ns, 0.10 ns | | |
 | routing, DRC and antenna violations of the sequencer | 0 | routed | 0 | | |
 
 The low range has project rows of its own in signoff/slateladder.toml, on the same decks with
@@ -232,7 +232,7 @@ near VSS when a fast edge couples them below it.
 
 The sequencer is routed by the stock OpenROAD flow of ORFS on sky130_fd_sc_hd. `make flow` (part of
 `make all`) builds it in build/flow and writes it as kit cells by write_cdl, and the flow bench
-(flow/check_flow.py) times and checks the result. It has 312 cells on a fixed 69.92 x 70.72 um die
+(flow/check_flow.py) times and checks the result. It has 330 cells on a fixed 69.92 x 70.72 um die
 with 4,384 um² of core. A clock gate at the root of its clock tree, a kit latch (dlrtn_1) that RST_N
 clears and an and2_1, stops every flip-flop while EN is low and in READY, once the code pipeline has
 settled, and the clock tree is built on the gated clock alone. Its supplies are named VDDL and VSS.

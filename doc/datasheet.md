@@ -237,10 +237,10 @@ size, lies in six rows below the array and six above it, centred on the array's 
 ![level_shifter layout](level_shifter_layout.png)
 
 The sequencer is routed by the stock OpenROAD flow on sky130_fd_sc_hd (`make flow`, checked by
-flow/check_flow.py). It has 312 cells on a 69.92 x 70.72 um die with 4,384 um² of core, a clock
+flow/check_flow.py). It has 330 cells on a 69.92 x 70.72 um die with 4,384 um² of core, a clock
 gate at the root of its clock tree, and supplies named VDDL and VSS. Its outputs leave in bit order
 on the east edge and its inputs on the west edge, in metal3 every 6.8 um. At 20 MHz with a 5% derate
-it has 20.2 ns of setup slack and 0.11 ns of hold slack, the worst of the slow (ss, -40 C, 1.60 V)
+it has 20.1 ns of setup slack and 0.10 ns of hold slack, the worst of the slow (ss, -40 C, 1.60 V)
 and fast (ff, -40 C, 1.95 V) Liberty corners, each timed alone on the extracted parasitics of the
 routed layout, with no routing, DRC or antenna violation.
 
@@ -285,7 +285,7 @@ routed layout, with no routing, DRC or antenna violation.
 | Model wake-up settling against the transistors, codes 1 and 15, 5 MHz range | `make code-sweep` on commit e15ffb9, before the low range (not rerun) | within 1.5 to 2.6% |
 | Model against the extracted core at every code, tt, both ranges | the datasheet's curves bench on commit 119d0a1 (`make datasheet-plots`) | f-3dB within 0.36% (5 MHz range) and 1.73% (low range, at code 1) |
 | Planted faults (three in circuits, two in layouts, one in the logic) | the `signoff run`s | six of six caught |
-| Resets of 0.5 ns before any clock edge and of 10 ns inside a high phase of CLK, EN low from power-up | sequencer and flow benches | no X or Z on any output |
+| Resets of 0.5 ns before any clock edge and of 10 ns inside a high phase of CLK, and one held low from power-up with CLK running, EN low from power-up | sequencer and flow benches | no X or Z on any output |
 | CODE and RANGE changes in READY with the clock gate closed, at every 1 ns offset over a clock period | sequencer and flow benches | 0 failures |
 | Typical card against the extracted core at -40, 0, 27, 60 and 85 C, codes 1 and 15, both ranges | `make code-sweep` (temperature sweep) | within 3.2% |
 | EN edges at every offset from a CLK edge, 0 to 49 ns in 1 ns steps, on the RTL and the routed netlist | sequencer and flow benches | 0 failures |

@@ -328,6 +328,14 @@ copies). The correct design gives 0.
 - **A register cleared by RST_N and EN stayed X in Icarus.** With EN low from power-up the combined
   clear never has an edge, and Yosys with slang refuses two asynchronous clears. awake_n is written as
   always_comb, which runs once at time 0 after the registers wait on it. (Run: the sequencer bench.)
+- **A reset held low from time zero left the code pipeline unknown in the RTL.** The pipeline
+  cleared on the falling edge of RST_N, and an RST_N that is low from time zero has none, so in Icarus
+  RANGE_Q and CODE_Q stayed X after the release, CODE_Q never loaded and READY never rose after EN.
+  Every reset of the bench had started from RST_N high. The routed netlist was not affected, because
+  its flip-flops clear on the level of RESET_B. The pipeline now clears on reset_n, an always_comb
+  copy of RST_N. The resynthesised block has 330 cells against 312, with 20.1 ns of setup and
+  0.105 ns of hold slack. (Runs: the sequencer bench with a third power-up case, 3 failures before
+  and none after, and the flow bench.)
 - **Buffers on the clock root toggled with the gate closed.** With a separate latch and AND, CTS split
   CLK into two trees and balanced them with eight clkbuf_16 on the ungated side, and the sequencer drew
   15.5 uA in READY. The tree is built on the gated clock alone, and READY draws 0.158 uA. (Run: the
