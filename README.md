@@ -46,7 +46,7 @@ samples.
 | f-3dB at code 15 | 3.5 to 6.5 MHz | extracted | 4.69 MHz | 4.72 MHz | 4.76 MHz |
 | f-3dB at code 15 over code 1 | at least 3 | extracted | 12 | 11.4 | 12.5 |
 | attenuation at 4 times f-3dB | at least 20 dB | extracted | 30.2 dB | 30.1 dB | 30.2 dB |
-| differential PSRR, DC to 1 MHz, worst of 20 | at least 35 dB | extracted | 90 dB | 90.2 dB | 89.7 dB |
+| differential PSRR, DC to 1 MHz, input common mode held fixed, worst of 20 | at least 35 dB | extracted | 90 dB | 90.2 dB | 89.7 dB |
 | HD3, 200 mVpp at f-3dB/10 | at most -45 dBc (stretch -50) | extracted | -82.2 dBc | -82.6 dBc | -78.2 dBc |
 | wake-up, EN to READY and output within 1% | at most 3 us | extracted, sequencer | 1.54 us | 1.54 us | 1.54 us |
 | largest 1.8 V terminal voltage, code steps | at most 1.95 V | extracted, sequencer | 1.83 V | 1.82 V | 1.92 V |
@@ -74,7 +74,7 @@ The low range has project rows of its own in signoff/slateladder.toml, on the sa
 | f-3dB at code 15 | 40 to 100 kHz | extracted | 60 kHz | 64.3 kHz | 58.7 kHz |
 | f-3dB at code 15 over code 1 | at least 3 | extracted | 14 | 13.7 | 14.2 |
 | attenuation at 4 times f-3dB | at least 20 dB | extracted | 29.9 dB | 29.9 dB | 29.8 dB |
-| differential PSRR, DC to 1 MHz, worst of 20 | at least 35 dB | extracted | 72.2 dB | 72.4 dB | 71.8 dB |
+| differential PSRR, DC to 1 MHz, input common mode held fixed, worst of 20 | at least 35 dB | extracted | 72.2 dB | 72.4 dB | 71.8 dB |
 | HD3, 200 mVpp at f-3dB/10 | at most -45 dBc | extracted | -73.1 dBc | -75 dBc | -61.2 dBc |
 | wake-up, EN to READY and output within 1%, code 15 | at most 200 us | extracted, sequencer | 117.8 us | 117.8 us | 117.8 us |
 | input-referred noise, 1 kHz to f-3dB (.noise) | at most 80 uVrms (tt) | extracted | 41.2 uV at 27 C, 45.5 uV at 85 C | | |
@@ -308,7 +308,7 @@ their results:
 | RANGE | in | 1.8 V | static; low for the 5 MHz range, high for the low range |
 | CLK | in | 1.8 V | 20 MHz |
 | RST_N, EN | in | 1.8 V | asynchronous |
-| READY | out | 1.8 V | output settled to 1% |
+| READY | out | 1.8 V | output settled to 1%, except as noted under Power-down and wake-up in the datasheet |
 | VDD, VDDL, VSS | supply | | 3.3 V, 1.8 V, ground |
 
 These are the ports of the top level, xschem/slateladder.sch, which holds the analog level

@@ -15,7 +15,7 @@ cycles, and READY tells the chip when the output has settled.
 - f-3dB of 4.69 MHz at code 15 (tt), tuned over 0.39 to 4.69 MHz by a 4-bit binary tail code
 - A low range for sub-100 kHz readout, 60.0 kHz at code 15 and 4.29 kHz at code 1 (tt), from the same IREF
 - 0.22 mW at code 15 from 3.3 V and 1.8 V, with the reference current
-- Differential PSRR above 89 dB (71 dB in the low range) from DC to 1 MHz, worst of 20 mismatch samples
+- Differential PSRR above 89 dB (71 dB in the low range) from DC to 1 MHz, input common mode held fixed, worst of 20 mismatch samples
 - HD3 of -78 dBc or better at 200 mVpp differential and f-3dB/10
 - Power-down with every core node parked at VDD, and wake-up to READY in 1.54 us at code 15
 - Parks itself while the 1.8 V supply is absent
@@ -51,7 +51,7 @@ cycles, and READY tells the chip when the output has settled.
 | EN | in | 1.8 V | enable, asynchronous |
 | CODE[3:0] | in | 1.8 V | tail code, 15 is the top code and 0 is power-down |
 | RANGE | in | 1.8 V | static range select, low for the 5 MHz range and high for the low range |
-| READY | out | 1.8 V | high while the output is settled to 1% |
+| READY | out | 1.8 V | high while the output is settled to 1%, except as noted under Power-down and wake-up |
 | VDD | supply | | 3.3 V filter supply |
 | VDDL | supply | | 1.8 V logic supply |
 | VSS | supply | | ground |
@@ -100,9 +100,8 @@ commit 5101be3 (all five configurations then in signoff/ SIGNOFF PASS) unless it
 | Step overshoot | 20 mV step, worst of 20 mismatch samples | 9.79 | 9.9 | 9.97 | % | extracted |
 | DC gain | differential | -0.66 | -0.61 | -0.59 | dB | extracted |
 | Output common mode | 100 mV differential input | 0.856 | 1.22 | 1.55 | V | extracted (wake bench) |
-| Differential PSRR | DC to 1 MHz, worst of 20 mismatch samples | 89.7 | 90 | | dB | extracted |
+| Differential PSRR | DC to 1 MHz, input common mode held fixed, worst of 20 mismatch samples | 89.7 | 90 | | dB | extracted |
 | HD3 | 200 mVpp differential at f-3dB/10 | -82.6 | -82.2 | -78.2 | dBc | extracted |
-| HD3 | 800 mVpp differential at f-3dB/10 | | -56.3 | | dBc | model (long spectra, tt, in the model notes) |
 | Input-referred noise | 1 kHz to f-3dB, tt, 27 C | | 47.8 | | uVrms | extracted, estimated from .noise |
 | Input-referred noise | 1 kHz to f-3dB, tt, 85 C | | 53.1 | | uVrms | extracted, estimated from .noise |
 | Power | code 15, all supplies and IREF, sequencer co-simulated, no clock driver | | 0.2217 | | mW | extracted (wake bench) |
@@ -127,7 +126,7 @@ In the low range (RANGE high):
 | f-3dB ratio, code 15 over code 1 | | 13.7 | 14 | 14.2 | | extracted |
 | Attenuation at 4 times f-3dB | code 15 | 29.8 | 29.9 | 29.9 | dB | extracted |
 | Output common mode | 100 mV differential input | 1.33 | 1.79 | 2.21 | V | extracted (wake bench) |
-| Differential PSRR | DC to 1 MHz, worst of 20 mismatch samples | 71.8 | 72.2 | | dB | extracted |
+| Differential PSRR | DC to 1 MHz, input common mode held fixed, worst of 20 mismatch samples | 71.8 | 72.2 | | dB | extracted |
 | HD3 | 200 mVpp differential at f-3dB/10 | -75 | -73.1 | -61.2 | dBc | extracted |
 | Input-referred noise | 1 kHz to f-3dB, tt, 27 C | | 41.2 | | uVrms | extracted, estimated from .noise |
 | Input-referred noise | 1 kHz to f-3dB, tt, 85 C | | 45.5 | | uVrms | extracted, estimated from .noise |
@@ -158,7 +157,7 @@ curves with the committed typical card, after `make spectra` on the same tree.
 
 ![f-3dB against code, low range](datasheet/f3db_code_low.png)
 
-![HD3 and HD5 against amplitude, model](datasheet/distortion.png)
+![HD3 and HD5 against amplitude, model, extrapolated above 400 mVpp](datasheet/distortion.png)
 
 ![Input-referred noise density](datasheet/noise.png)
 
@@ -173,7 +172,8 @@ samples, which is 89.7 dB at worst and given in the table above.
 
 The sequencer runs from CLK on VDDL. EN passes two flip-flops, and RANGE and CODE are synchronised
 as one 5-bit vector, which is accepted after two equal samples and drives RANGE_Q and CODE_Q. EN
-low, RST_N low or CODE 0 force the SLEEP outputs at once, whatever the clock does. While EN is low,
+low or RST_N low force the SLEEP outputs at once, whatever the clock does. CODE 0 is accepted like
+any other code, so it forces SLEEP a few cycles later, and only while CLK runs. While EN is low,
 and in READY, a clock gate stops every flip-flop once any change of RANGE or CODE has passed through
 to RANGE_Q and CODE_Q, so CLK may keep running. The gate's latch is cleared by RST_N, so every output
 is known after a reset of any length, with or without clock edges during it.
@@ -195,7 +195,9 @@ code 15 in the two ranges on the wake bench at tt, rounded up to 10 cycles.
 
 At code 15 READY rises 1.54 us after EN, with the output already within 1% of its final value
 0.82 us after EN (wake bench at tt). At code 1 READY rises 7.34 us after EN, when the output is
-within 0.36% of its final value (startup bench at tt). In the low range READY rises 117.8 us after EN at
+within 0.36% of its final value (startup bench at tt). At code 1 in the 5 MHz range, at slow
+process, 85 C and low VDD, READY can rise while a die with mismatch is still more than 1% from its
+final value. In the low range READY rises 117.8 us after EN at
 code 15, with the output within 1% after 37.1 us (wake bench at tt), and the model with the
 sequencer is within 0.073% of its final value when READY rises at code 1 (model bench at tt). In power-down, X, Y and Z of both sides sit at VDD, so every core
 device sees at most 0.5 V plus the signal. While VDDL is absent the VDDL sense parks the core and
@@ -251,7 +253,8 @@ routed layout, with no routing, DRC or antenna violation.
   headroom that the current source on VDD has. f-3dB follows IREF in proportion, so its accuracy and
   temperature coefficient go straight into the cut-off.
 - **Input.** Hold the input common mode at VDD - 0.5 V, also in power-down, because the followers'
-  gates see it when the core is parked. The response is specified with 1 kOhm source impedance per
+  gates see it when the core is parked. A common mode derived from VDD brings the supply ripple to
+  the inputs, and less of it is rejected. The response is specified with 1 kOhm source impedance per
   side, which is part of the first pole.
 - **Output.** The output common mode moves with corner from 0.86 to 1.55 V (1.33 to 2.21 V in the
   low range), so the next stage must
@@ -263,10 +266,12 @@ routed layout, with no routing, DRC or antenna violation.
   READY as valid only while EN is high.
 - **Range.** RANGE is static, like CODE. A change while awake acts as a code load, so READY falls
   and SETTLE runs the new range's count. In the low range the tail runs in weak inversion, so f-3dB
-  falls about as 1/T at a fixed IREF, where the 5 MHz range is nearly flat over temperature, and its
-  wake-up takes about 118 us at code 15 and 685 us at code 1.
+  falls about as 1/T at a fixed IREF, while in the 5 MHz range f-3dB at code 15 falls from 5.34 MHz
+  at -40 C to 4.19 MHz at 85 C (tt, temperature sweep in the model notes). The low range's wake-up
+  takes about 118 us at code 15 and 685 us at code 1.
 - **Supplies.** VDD may rise before VDDL. The macro stays parked until VDDL is present and RST_N has
-  been released.
+  been released. If VDDL rises first, hold RST_N or EN low until VDD is up, because the sequencer
+  otherwise counts without VDD and READY can rise before the core is powered.
 
 ## Verification
 
