@@ -27,11 +27,9 @@ every pole and the zero move down together to about 60 kHz at code 15.
 ## Results
 
 The datasheet, doc/datasheet.md, gives the macro's pins, operating conditions, characteristics,
-curves and timing. The figures below come from the `.ci/run` on a clean clone of commit 5101be3
-(2026-12-24), in which all five configurations then in signoff/ ended in SIGNOFF PASS and the six
-planted faults were caught (exit 0 after 1,885 s). The routed sequencer's current in READY was a row
-of slateladder's configuration in that run; it is now the row of a configuration of its own,
-wake_sequencer, on the same bench. In every row the
+curves and timing. The figures below come from the `.ci/run` on a clean clone of commit 1346bb6
+(2026-12-25), in which all six configurations in signoff/ ended in SIGNOFF PASS and the six planted
+faults were caught (exit 0 after 3,061 s). In every row the
 four analog cells (ladder_core, tail_mirror, park_switches and level_shifter) are simulated from
 their drawn layouts, extracted by Magic with capacitance only, with the p-well junctions of
 ladder_core_parasitic around the core. The sequencer is co-simulated in d_cosim from its RTL, apart
@@ -52,12 +50,12 @@ samples.
 | largest 1.8 V terminal voltage, code steps | at most 1.95 V | extracted, sequencer | 1.83 V | 1.82 V | 1.92 V |
 | largest 1.8 V terminal voltage, range steps (project row) | at most 1.95 V | extracted, sequencer | 1.83 V | 1.76 V | 1.91 V |
 | power at code 15, sequencer co-simulated | at most 0.7 mW (tt) | extracted | 0.222 mW | | |
-| current asleep, whole macro, CLK running, IREF excluded | at most 1 uA | extracted, routed sequencer as transistors | 0.184 uA | 0.172 uA | 0.266 uA |
+| current asleep, whole macro, CLK running, IREF excluded | at most 1 uA | extracted, routed sequencer as transistors | 0.184 uA | 0.172 uA | 0.267 uA |
 | routed sequencer's current from VDDL in READY (project row, wake_sequencer configuration) | at most 1 uA (tt) | routed sequencer as transistors | 0.158 uA | | |
 | VDDL at which the VDDL sense releases | 0.6 to 1.5 V | extracted | 1.16 V | 1.22 V | 1.11 V |
 | 0.5 MHz over 21 MHz after READY | at least 20 dB | extracted, sequencer | 30.4 dB | 30.5 dB | 30.4 dB |
 | step overshoot, worst of 20 | at most 25% | extracted | 9.9% | 9.97% | 9.79% |
-| output error at READY, code 1 | at most 1% | extracted, sequencer | 0.36% | 0.69% | 0.063% |
+| output error at READY, code 1 | at most 1% | extracted, sequencer | 0.36% | 0.69% | 0.062% |
 | input-referred noise, 1 kHz to f-3dB (stretch, estimated from .noise) | at most 80 uVrms (tt) | extracted | 47.8 uV at 27 C, 53.1 uV at 85 C | | |
 | model f-3dB against the transistors, code 15 | at most 5% | model, extracted | 0.36% | 0.52% | 0.24% |
 | model f-3dB at code 15 over code 1 | at least 3 | model | 12.1 | 11.5 | 12.6 |
@@ -261,10 +259,10 @@ On a fresh machine, two commands do all the set-up:
 `.ci/run` installs what a fresh machine lacks, runs `make setup` and `make test`, builds everything
 with `make all`, then runs `signoff run` on every configuration in signoff/ side by side, the drawn
 blocks' at a lower priority, and prints each log whole. On a clean clone with an empty HOME on this
-machine's 8 cores it ended green in 16.9 minutes (1,015 s, commit 119d0a1), against the 30 minutes
-that the project requires and the 15 that it aims at; doc/design_notes.md gives what sets that time.
-The run before it, on commit 5101be3 with the awake row still in slateladder's configuration, took
-31.4 minutes (1,885 s).
+machine's 8 cores it ended green in 51 minutes (3,061 s, commit 1346bb6), over the 30 minutes that
+the project requires. CI had taken 16.9 minutes on commit 119d0a1, before the level shifter's
+three cold corners, in a session where the awake deck alone took 493 s at tt, against 780 s in this
+one; doc/design_notes.md gives what sets that time.
 
 While designing, one bench is run at one corner with
 `signoff sim signoff/slateladder.toml BENCH --corner tt`, after `. build/venv/bin/activate`, and in the

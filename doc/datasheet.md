@@ -87,7 +87,7 @@ Unless noted, code 15, the conditions above, and the three sign-off corners tt (
 low R and C). Typ is tt, and min and max are taken over the three corners. "Extracted" means that
 ladder_core, tail_mirror, park_switches and level_shifter are simulated from their drawn layouts
 with capacitance extracted by Magic. Every figure comes from the `.ci/run` on a clean clone of
-commit 5101be3 (all five configurations then in signoff/ SIGNOFF PASS) unless its source names another run.
+commit 1346bb6 (all six configurations in signoff/ SIGNOFF PASS) unless its source names another run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -107,9 +107,9 @@ commit 5101be3 (all five configurations then in signoff/ SIGNOFF PASS) unless it
 | Power | code 15, all supplies and IREF, sequencer co-simulated, no clock driver | | 0.2217 | | mW | extracted (wake bench) |
 | Power with the sequencer | the above plus the routed sequencer's current in READY from VDDL | | 0.2220 | | mW | extracted (wake bench) and routed sequencer as transistors (awake bench) |
 | Wake-up time | EN to READY and output within 1%, code 15 | 1.54 | 1.54 | 1.54 | us | extracted with the sequencer |
-| Output error when READY rises | code 1 | 0.063 | 0.36 | 0.69 | % | extracted with the sequencer |
+| Output error when READY rises | code 1 | 0.062 | 0.36 | 0.69 | % | extracted with the sequencer |
 | Time to READY | EN to READY, code 1 | 7.34 | 7.34 | 7.34 | us | extracted with the sequencer |
-| Current asleep, CLK running | whole macro from VDD and VDDL, EN low, CLK at 20 MHz, IREF excluded | 0.172 | 0.184 | 0.266 | uA | extracted, routed sequencer as transistors (sleep bench) |
+| Current asleep, CLK running | whole macro from VDD and VDDL, EN low, CLK at 20 MHz, IREF excluded | 0.172 | 0.184 | 0.267 | uA | extracted, routed sequencer as transistors (sleep bench) |
 | Current asleep, CLK stopped | the same with CLK held low | 0.016 | 0.031 | 0.1 | uA | extracted, routed sequencer as transistors (sleep bench) |
 | Current asleep, analog part | VDD and VDDL of the analog level alone | 0.013 | 0.027 | 0.068 | uA | extracted (wake bench) |
 | Sequencer current in READY | VDDL, CLK at 20 MHz, code 15, 5 MHz range | | 0.158 | | uA | routed sequencer as transistors (awake bench) |

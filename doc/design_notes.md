@@ -528,6 +528,20 @@ copies). The correct design gives 0.
   CI's time may vary by as much on this machine. At the peak, with the sleep bench's three
   runs (2.8 GB each), the awake run and the drawn blocks' runs, 20 of the machine's 23 GB were in
   use, and nothing was killed. (Run: `.ci/run` of 119d0a1.)
+- **The drawn blocks' runs timed out at a lower priority.** The `.ci/run` of c8cb96e, with the level
+  shifter's three cold corners added, failed after 2,624 s: every run of the level_shifter,
+  park_switches and tail_mirror decks was stopped at signoff's 30 minutes. Those configurations start
+  at nice 10, and slateladder's rows, which took 2,076 s there against 736 s in the run of 119d0a1,
+  held the cores. The machine was slower than in that run: the awake deck alone at tt took 780 s
+  (726 s on the block routed before the reset change) against 493 s. With every configuration at
+  the normal priority, the run of f9a4434 ended green after 3,412 s with 373 minutes of user CPU,
+  against 285 minutes in the run of c8cb96e. The lower priority stays, and those three decks and the
+  awake deck (1,302 s of its 30 minutes in the run of c8cb96e) allow an hour. The run of 1346bb6
+  ended green after 3,061 s with 354 minutes of user CPU: slateladder's rows took 2,237 s, its faults
+  491 s and the level shifter's six runs 2,580 s. KLU cut the level shifter deck from about 393 to
+  336 s a run with the same figures. (Runs: `.ci/run` of c8cb96e, f9a4434 and 1346bb6; the awake
+  bench alone at tt on both routed blocks; the level shifter deck at two corners with and without
+  KLU and device bypass.)
 - **The whole code sweep had stopped running.** `make code-sweep` held its transistor wake-up runs
   to the 5 MHz range with `--at range=0`, which also put the low range's power row on the 5 MHz
   range's run, where it missed its 35 uW limit, so signoff sim exited non-zero and the sweep
