@@ -36,11 +36,11 @@ keeps the other sections as they were recorded.
 
 | Corner | Figures |
 |---|---|
-| ss_hot_high_c | park_release=6.06e-09, park_assert=2.9759e-10, bias_enable=1.3635e-10, bias_disable=2.2802e-09, park_release_ns=6.06, park_assert_ns=0.29759, bias_enable_ns=0.13635, bias_disable_ns=2.2802, parkb_low=3.1596e-05, parkb_high=3.1149, parkb_low_mv=0.031596, parkb_high_drop_mv=20.078, max_v18=1.7712 |
-| ff_cold_low_c | park_release=3.3158e-09, park_assert=1.7732e-10, bias_enable=8.2546e-11, bias_disable=1.2581e-09, park_release_ns=3.3158, park_assert_ns=0.17732, bias_enable_ns=0.082546, bias_disable_ns=1.2581, parkb_low=4.5018e-06, parkb_high=3.4609, parkb_low_mv=0.0045018, parkb_high_drop_mv=4.087, max_v18=1.9367 |
-| ff_hot_low_vdd | park_release=4.7437e-09, park_assert=2.3266e-10, bias_enable=1.0277e-10, bias_disable=1.7048e-09, park_release_ns=4.7437, park_assert_ns=0.23266, bias_enable_ns=0.10277, bias_disable_ns=1.7048, parkb_low=2.2973e-05, parkb_high=3.1279, parkb_low_mv=0.022973, parkb_high_drop_mv=7.129, max_v18=1.7475 |
-| tt_high_c | park_release=4.5684e-09, park_assert=2.2538e-10, bias_enable=1.0326e-10, bias_disable=1.7264e-09, park_release_ns=4.5684, park_assert_ns=0.22538, bias_enable_ns=0.10326, bias_disable_ns=1.7264, parkb_low=1.5348e-05, parkb_high=3.2943, parkb_low_mv=0.015348, parkb_high_drop_mv=5.723, max_v18=1.8546 |
-| tt_low_c | park_release=4.5684e-09, park_assert=2.2538e-10, bias_enable=1.0326e-10, bias_disable=1.7264e-09, park_release_ns=4.5684, park_assert_ns=0.22538, bias_enable_ns=0.10326, bias_disable_ns=1.7264, parkb_low=1.6195e-05, parkb_high=3.2943, parkb_low_mv=0.016195, parkb_high_drop_mv=5.675, max_v18=1.8546 |
+| ss_hot_high_c | park_release=6.4034e-09, park_assert=3.2385e-10, bias_enable=1.5726e-10, bias_disable=2.6516e-09, park_release_ns=6.4034, park_assert_ns=0.32385, bias_enable_ns=0.15726, bias_disable_ns=2.6516, parkb_low=3.0455e-05, parkb_high=3.1163, parkb_low_mv=0.030455, parkb_high_drop_mv=18.692, park_v18=1.7518, bias_v18=1.7518, max_v18=1.7518 |
+| ff_cold_low_c | park_release=3.518e-09, park_assert=1.9248e-10, bias_enable=9.3062e-11, bias_disable=1.4791e-09, park_release_ns=3.518, park_assert_ns=0.19248, bias_enable_ns=0.093062, bias_disable_ns=1.4791, parkb_low=4.2029e-06, parkb_high=3.4609, parkb_low_mv=0.0042029, parkb_high_drop_mv=4.088, park_v18=1.9261, bias_v18=1.9261, max_v18=1.9261 |
+| ff_hot_low_vdd | park_release=4.9568e-09, park_assert=2.5129e-10, bias_enable=1.1711e-10, bias_disable=1.9345e-09, park_release_ns=4.9568, park_assert_ns=0.25129, bias_enable_ns=0.11711, bias_disable_ns=1.9345, parkb_low=2.2022e-05, parkb_high=3.1281, parkb_low_mv=0.022022, parkb_high_drop_mv=6.9, park_v18=1.7434, bias_v18=1.7435, max_v18=1.7435 |
+| tt_high_c | park_release=4.8314e-09, park_assert=2.4441e-10, bias_enable=1.1763e-10, bias_disable=2.0117e-09, park_release_ns=4.8314, park_assert_ns=0.24441, bias_enable_ns=0.11763, bias_disable_ns=2.0117, parkb_low=1.4626e-05, parkb_high=3.2943, parkb_low_mv=0.014626, parkb_high_drop_mv=5.726, park_v18=1.8398, bias_v18=1.8398, max_v18=1.8398 |
+| tt_low_c | park_release=4.8314e-09, park_assert=2.444e-10, bias_enable=1.1763e-10, bias_disable=2.0117e-09, park_release_ns=4.8314, park_assert_ns=0.2444, bias_enable_ns=0.11763, bias_disable_ns=2.0117, parkb_low=1.5405e-05, parkb_high=3.2943, parkb_low_mv=0.015405, parkb_high_drop_mv=5.677, park_v18=1.8398, bias_v18=1.8398, max_v18=1.8398 |
 
 ## park_switches
 
