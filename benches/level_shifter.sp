@@ -34,7 +34,7 @@ iref vdd iref 5u
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* KLU gives the same figures to the last printed digit and takes about 14% less CPU.
+* KLU gave the same figures to the last printed digit at tt and ss_cold_high_vddl, with 14% less CPU.
 .option klu
 
 .control
